@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan of thaw (the document *thaw architecture*) was reviewed before any code was written, with only
+the statement of work and the plan as input. Each finding is a failing case worked through the plan by hand
+or in a short ngspice probe. The plan was then fixed, and the fixes are part of the architecture as it
+stands. The tables below keep each case with its severity, its fix, and the test or run that covers it.
+Where the part is not built yet, the last column gives its row in ``signoff/pending``, which CI prints on
+every run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The planted fault that reads the duty as its complement at 75% changes no deck. The shift took the
+       larger of a bitcell pair's two duties, and the larger of 0.25 and 0.75 is the same in either order.
+     - high
+     - The stress step records every device's own duty (duty_zero for the pull-up whose gate is Q,
+       1 - duty_zero for its partner). The larger of the pair is taken only when the shift is chosen.
+     - Hand-worked test of both duties of a bitcell at 0.75, and the fault's entry. Not built yet, pending
+       rows ``thaw-unbuilt:stress-duty`` and ``thaw-unbuilt:fault-duty-complement``.
+   * - R2
+     - A late derate that contains the ageing factor D, applied to the aged macro Liberty, counts the
+       ageing twice and gives a path far slower than the transistor-level run.
+     - high
+     - Every derate is relative to the fresh delay and is applied only to instances timed with fresh
+       Liberty. The aged macro Liberty takes no derate.
+     - Timed-path check. Not built yet, pending row ``thaw-unbuilt:timed-path``.
+   * - R3
+     - The CI budget does not close with a deck per load point, bisection on every input pin, constraint
+       sigma, and signoff re-simulating each dout bit from a write sequence.
+     - high
+     - One read transient per sample and slew gives a whole table row, because each dout bit carries a
+       different load. Constraints are found only for the address pins, from the neighbouring point's
+       result in 10 steps. Constraint sigma is deferred. Reads start from initial conditions. Budget rows
+       are set from measurements, and the CI sample shrinks in mission points, never in checks.
+     - ``runs/budget.md``, which names the command and commit of each figure. Constraint sigma stands as
+       ``thaw-unbuilt:constraint-sigma``.
+   * - R4
+     - Latin hypercube sampling does not tighten a sigma estimate of a sum of many device terms, so the
+       2 ps gate on sigma passes or fails by chance.
+     - high
+     - A control variate from a linear delay model, built from a sensitivity deck. The estimate is
+       unbiased whatever the sensitivities are.
+     - Sigma check against the 200-sample run. Not built yet, pending row
+       ``thaw-unbuilt:monte-carlo-sigma``.
+   * - R5
+     - signoff's ``reference`` check takes one median over delays and transitions together. The shipped
+       transitions are far shorter than the ngspice transitions of the same output driver, so the fresh TT
+       median cannot meet 25%.
+     - high
+     - thaw's own check holds the statement's median on the access-time delays. If the pooled median
+       misses, the TT corner is left out of signoff's corners and of the written set, and is listed with its
+       measured error.
+     - ``thaw/checks/kit.py`` and its tests. Pending row ``thaw:liberty:tt_025C_1v80/present`` when the
+       pooled median misses.
+   * - R6
+     - With ``vectors`` set, signoff does not simulate setup and hold, so swapped setup and hold tables
+       would pass.
+     - medium
+     - A second simulation at one grid point per class: the read must pass at the written value and fail
+       30% short of it. A planted fault swaps the tables.
+     - Constraint check and the fault's entry. Not built yet, pending rows
+       ``thaw-unbuilt:address-setup-hold`` and ``thaw-unbuilt:fault-setup-hold-swapped``.
+   * - R7
+     - The cache key was the deck text alone, which names the netlist and models by include lines, so a
+       changed cut or model file (also one included from another) reused stale results.
+     - high
+     - The key is the SHA-256 of the deck with every include expanded recursively, plus the ngspice
+       version. Failed runs are not cached.
+     - Cache test in ``tests/test_sim.py`` that changes an included file and must miss the cache.
+   * - R8
+     - With one aged point in CI the time and duty invariants had nothing to compare, and separately
+       seeded points made any sigma comparison depend on chance.
+     - medium
+     - Shift invariants at every mission point, delay invariants on nominal decks of every point at the
+       first corner, and the same draws for every point of a corner.
+     - Invariant checks in CI. Not built yet, pending row ``thaw-unbuilt:invariants``.
+   * - R9
+     - The bitcell pull-up model (``sky130_fd_pr__special_pfet_latch``) has no ``delvto`` expression, so
+       code that only extends one would leave the pull-up unaged without an error.
+     - medium
+     - Where the kit has no expression, ``delvto`` is the shift alone. The run stops if any PMOS of the
+       cut gets no shift term.
+     - DC threshold-shift test for each PMOS model. Not built yet, pending row ``thaw-unbuilt:aged-points``.
+   * - R10
+     - Compressing the clock period to fit a cycle budget is exact only if the recovery term of Table I
+       scales with elapsed time.
+     - medium
+     - The cycle map is iterated exactly up to 1,000,000 cycles and integrated beyond that as an ordinary
+       differential equation in the cycle index, at the real period.
+     - Test in which both methods run and must agree within 0.5%. Not built yet, pending row
+       ``thaw-unbuilt:ageing-model``.
+   * - R11
+     - The Liberty of ``sram_1rw1r_32_256_8_sky130`` has a ``wmask1`` bus that its netlist lacks, so a
+       bisection on it cannot hold its bracket.
+     - low
+     - Liberty pins are compared with the subcircuit's ports first. Arcs on a pin without a port are
+       dropped and listed.
+     - Pin and port comparison test in ``tests/test_liberty.py``.
+   * - R12
+     - A fresh point, or a device never stressed, compares zero with zero in the convergence check.
+     - low
+     - An absolute floor is used beside the relative bound.
+     - Test at mission length 0. Not built yet, pending row ``thaw-unbuilt:ageing-model``.
+   * - R13
+     - A read judged by a crossing ``.measure`` fails the measure rather than the read at the failing end
+       of a bisection.
+     - low
+     - The read is judged by the level of ``dout`` at a fixed sampling time.
+     - ``templates/decks/access.sp.j2`` measures the ``dout`` level at a fixed time. The bisection test
+       comes with ``thaw-unbuilt:address-setup-hold``.
+   * - R14
+     - The plan gave the flat device count of the default macro as 300,000. It is 143,910.
+     - low
+     - Corrected in the plan.
+     - None needed.
+   * - R15
+     - Each kit FET subcircuit copies its binned model cards for every instance, so deck setup time and
+       memory grow faster than the device count, and the plan's memory and setup rows were not met.
+     - high
+     - Geometry-specialised models are written once per distinct model, w, l and nf at the top level,
+       keeping the expressions on the kit's global parameters, and every deck uses the KLU solver.
+     - ``tests/test_models.py`` compares the specialised models with the kit subcircuits at tt, ss and ff.
+       Measured figures are in ``runs/budget.md``.
+
+Second review
+-------------
+
+A second review of the plan raised the cases below from the plan and the statement alone, with no
+simulation. Each will be run in the shortest simulation that shows it when the part it concerns is built.
+Until then the rule that it gives stands in the part's pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - Case
+     - Failing case
+     - Severity
+     - Status
+   * - 1
+     - The early derate uses only the fresh spread. For an aged short path the 3-sigma early delay,
+       taken from the aged spread of equation 1 and the ageing factor D, can be below the written early
+       derate, so OpenSTA can pass a hold check that the aged part fails.
+     - high
+     - Not built yet, pending row ``thaw-unbuilt:early-derate-aged-spread``.
+   * - 2
+     - If the 200-sample reference uses the same control variate as the written sigma, both share the
+       linear model's exact variance. An error in that term then moves both alike, and the check passes a
+       wrong sigma.
+     - high
+     - Not built yet, pending row ``thaw-unbuilt:sigma-reference-plain``.
+   * - 3
+     - At the plan's first estimate of a read transient, address bisection and Monte Carlo with its
+       200-sample reference do not fit CI's 60 minutes even at one mission point, and the plan's only
+       fallback is fewer points.
+     - high
+     - Not built yet, pending row ``thaw-unbuilt:ci-budget-constraints-mc``.
+   * - 4
+     - Stress cycles run at one address leave every PMOS whose gate carries the complement of an address
+       bit unstressed, so the aged setup of that address edge comes out nearly fresh.
+     - high
+     - Not built yet, pending row ``thaw-unbuilt:stress-both-address-levels``.
+   * - 5
+     - Giving both cross-coupled PMOS of a sense amplifier the larger shift of the pair removes the offset
+       that skewed data causes, so the written delay is optimistic for the read that the more aged device
+       must pull high.
+     - medium
+     - Not built yet, pending row ``thaw-unbuilt:sense-amp-own-duties``.

@@ -1,0 +1,50 @@
+* thaw access time, {{ cell }} at {{ corner }}, clock transition {{ "%g"|format(slew_ns) }} ns
+{% for line in model_lines %}
+{{ line }}
+{% endfor %}
+.include "{{ netlist }}"
+.options klu
+.temp {{ temperature }}
+
+* supplies
+vsupply vccd1 0 {{ supply }}
+vground vssd1 0 0
+
+* macro
+xmacro {{ ports | join(" ") }} {{ cell }}
+
+* clocks: low at power-up, a rising edge captures each read, the falling edge starts it
+{% for clock in clocks %}
+v{{ clock.pin }} {{ clock.pin }} 0 pwl({{ clock.pwl }})
+{% endfor %}
+
+* static inputs
+{% for pin, level in static_inputs %}
+v{{ pin | replace("[", "_") | replace("]", "") }} {{ pin }} 0 {{ level }}
+{% endfor %}
+
+* addresses, one value per read
+{% for pin, pwl in addresses %}
+v{{ pin | replace("[", "_") | replace("]", "") }} {{ pin }} 0 pwl({{ pwl }})
+{% endfor %}
+
+* output loads, one per bit
+{% for pin, load_pf in loads %}
+c{{ pin | replace("[", "_") | replace("]", "") }} {{ pin }} 0 {{ "%.6g"|format(load_pf) }}p
+{% endfor %}
+
+.save {% for node in saved %}v({{ node }}) {% endfor %}
+
+.tran {{ step_ps }}p {{ stop_ns }}n
+
+* read levels, judged at a fixed time
+{% for measure in levels %}
+.measure tran {{ measure.name }} find v({{ measure.pin }}) at={{ "%.6g"|format(measure.time_ns) }}n
+{% endfor %}
+
+* delays and transitions
+{% for measure in edges %}
+.measure tran {{ measure.name }}_delay trig v({{ measure.clock }}) val={{ "%.6g"|format(measure.clock_threshold) }} {{ measure.clock_edge }}={{ measure.clock_count }} targ v({{ measure.pin }}) val={{ "%.6g"|format(measure.delay_threshold) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n
+.measure tran {{ measure.name }}_transition trig v({{ measure.pin }}) val={{ "%.6g"|format(measure.slew_start) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n targ v({{ measure.pin }}) val={{ "%.6g"|format(measure.slew_end) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n
+{% endfor %}
+.end

@@ -1,0 +1,367 @@
+# Characterisation flow
+
+from __future__ import annotations
+
+import json
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from thaw import liberty, models, profile, sim
+from thaw.checks import kit
+from thaw.decks.access import AccessPlan, ReadPort, Thresholds, access_deck
+from thaw.decks.capacitance import capacitance_deck, capacitance_pf
+from thaw.netlist import cut as cutting
+from thaw.writers import liberty as writer
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CORNER = profile.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+# The read of the cut ends about 2.2 ns after the falling clock edge at 25 C, far later than the
+# shipped Liberty's 1.791 ns minimum period suggests, so each phase lasts 4 ns.
+PERIOD_NS = 8.0
+# Each load carries two neighbouring bits, which hold opposite values, so at every load point
+# one bit reads a 1 and gives a rising and a falling edge.
+BITS_PER_LOAD = 2
+LEVEL_FRACTION = 0.1
+
+
+@dataclass
+class Macro:
+    name: str
+    netlist: Path
+    liberty: Path
+    mux: int = 2
+
+
+@dataclass
+class Grid:
+    transitions_ns: list[float]
+    loads_pf: list[float]
+
+
+@dataclass
+class CornerResult:
+    corner: profile.Corner
+    model: writer.MacroModel
+    liberty_path: Path
+    netlist: Path
+    seconds: dict[str, float] = field(default_factory=dict)
+
+
+def default_macro(name: str) -> Macro:
+    base = models.kit_root() / "libs.ref" / "sky130_sram_macros"
+    return Macro(name, base / "spice" / f"{name}.spice", base / "lib" / f"{name}_TT_1p8V_25C.lib")
+
+
+def thresholds_of(shipped: liberty.ShippedLibrary) -> Thresholds:
+    values = shipped.header.thresholds
+    return Thresholds(
+        delay_input_rise=values["input_threshold_pct_rise"],
+        delay_input_fall=values["input_threshold_pct_fall"],
+        delay_output_rise=values["output_threshold_pct_rise"],
+        delay_output_fall=values["output_threshold_pct_fall"],
+        slew_lower_rise=values["slew_lower_threshold_pct_rise"],
+        slew_upper_rise=values["slew_upper_threshold_pct_rise"],
+        slew_lower_fall=values["slew_lower_threshold_pct_fall"],
+        slew_upper_fall=values["slew_upper_threshold_pct_fall"],
+        slew_derate=shipped.header.slew_derate_from_library or 1.0,
+    )
+
+
+def grid_of(shipped: liberty.ShippedLibrary, extra_loads_pf: list[float]) -> Grid:
+    template = shipped.templates["CELL_TABLE"]
+    loads = sorted(set(float(value) for value in template.index_2) | set(extra_loads_pf))
+    return Grid([float(value) for value in template.index_1], loads)
+
+
+def read_ports(shipped: liberty.ShippedLibrary, rows: int, mux: int, selected: tuple[int, ...]) -> list[ReadPort]:
+    """One read per port, each on its own selected row."""
+    ports = []
+    cell = shipped.cell
+    outputs = [pin for pin in cell.pins if pin.direction == "output" and pin.memory_read]
+    for number, output in enumerate(outputs):
+        address = output.memory_read["address"]
+        clock = next(group.related_pin for group in output.timing)
+        suffix = clock.removeprefix("clk")
+        row = selected[number % len(selected)]
+        width = len(shipped.pin_bits(cell.pin(address)))
+        pin_names = {pin.name for pin in cell.pins}
+        ports.append(
+            ReadPort(
+                clock=clock,
+                address=address,
+                address_bits=width,
+                output=output.name,
+                data_bits=len(shipped.pin_bits(output)),
+                chip_select=f"csb{suffix}",
+                write_enable=f"web{suffix}" if f"web{suffix}" in pin_names else None,
+                reads=(row * mux,),
+            )
+        )
+    return ports
+
+
+def static_levels(shipped: liberty.ShippedLibrary, ports: list[ReadPort], supply: float) -> dict[str, float]:
+    """Chip selected, write disabled, data and mask low."""
+    driven = {port.clock for port in ports} | {port.address for port in ports}
+    levels = {}
+    for pin in shipped.cell.pins:
+        if pin.direction != "input" or pin.name in driven:
+            continue
+        level = supply if pin.name.startswith("web") else 0.0
+        for bit in shipped.pin_bits(pin):
+            levels[bit] = level
+    return levels
+
+
+def assign_loads(ports: list[ReadPort], loads: list[float]) -> dict[str, float]:
+    assignment = {}
+    for port in ports:
+        if port.data_bits < BITS_PER_LOAD * len(loads):
+            raise ValueError(f"{port.output} has {port.data_bits} bits for {len(loads)} loads")
+        for bit in range(port.data_bits):
+            assignment[f"{port.output}[{bit}]"] = loads[(bit // BITS_PER_LOAD) % len(loads)]
+    return assignment
+
+
+def check_levels(measured: dict[str, float], plan: AccessPlan, supply: float, deck: str) -> None:
+    """Every bit must read its stored value at the end of each read."""
+    for pin, values in plan.expected.items():
+        output, bit = pin.rstrip("]").split("[")
+        for index, value in enumerate(values):
+            level = measured[f"level_{output}_{bit}_{index}"]
+            good = level > (1 - LEVEL_FRACTION) * supply if value else level < LEVEL_FRACTION * supply
+            if not good:
+                raise sim.SimulationError(
+                    f"deck {deck}: {pin} read {level:.3f} V in read {index}, expected {value}"
+                )
+
+
+def characterise_corner(
+    macro: Macro,
+    shipped: liberty.ShippedLibrary,
+    cut: cutting.Cut,
+    corner: profile.Corner,
+    grid: Grid,
+    build: Path,
+    jobs: int,
+) -> CornerResult:
+    started = time.monotonic()
+    seconds: dict[str, float] = {}
+    cell_dir = build / "cut" / corner.name
+    cell_dir.mkdir(parents=True, exist_ok=True)
+    netlist = cell_dir / f"{macro.name}.sp"
+    specialiser = models.Specialiser(corner.process)
+    cutting.write_specialised(cut, netlist, corner.supply, specialiser)
+    model_lines = models.section_lines(corner.process)
+    thresholds = thresholds_of(shipped)
+    ports = read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)
+    loads = assign_loads(ports, grid.loads_pf)
+    statics = static_levels(shipped, ports, corner.supply)
+    port_names = cut.ports
+    seconds["netlist"] = time.monotonic() - started
+
+    # build one access deck per clock transition
+    decks = []
+    plans = []
+    for slew in grid.transitions_ns:
+        text, plan, _ = access_deck(
+            cell=macro.name,
+            corner=corner.name,
+            ports=port_names,
+            netlist=netlist.resolve(),
+            model_lines=model_lines,
+            supply=corner.supply,
+            temperature=corner.temperature,
+            thresholds=thresholds,
+            slew_ns=slew,
+            read_ports=ports,
+            loads_pf=loads,
+            selected_rows=cut.selected_rows,
+            column_mux=macro.mux,
+            period_ns=PERIOD_NS,
+            static_inputs=statics,
+        )
+        decks.append((f"access_{corner.name}_{slew:g}ns", text))
+        plans.append(plan)
+
+    # build the capacitance deck
+    inputs = [pin for pin in shipped.cell.pins if pin.direction == "input"]
+    bits = [bit for pin in inputs for bit in shipped.pin_bits(pin)]
+    rest = {bit: 0.0 for bit in bits}
+    rest.update({bit: level for bit, level in statics.items() if bit.startswith("csb")})
+    rest.update({bit: corner.supply for bit in bits if bit.startswith("csb")})
+    capacitance_text, stems = capacitance_deck(
+        cell=macro.name,
+        corner=corner.name,
+        ports=port_names,
+        netlist=netlist.resolve(),
+        model_lines=model_lines,
+        supply=corner.supply,
+        temperature=corner.temperature,
+        pins=bits,
+        rest_levels=rest,
+        ramp_ns=thresholds.ramp_ns(grid.transitions_ns[len(grid.transitions_ns) // 2]),
+        window_ns=0.4,
+    )
+    decks.append((f"capacitance_{corner.name}", capacitance_text))
+
+    # run them
+    run_started = time.monotonic()
+    results = sim.run_decks(decks, build / "runs" / corner.name, build / "cache", jobs)
+    seconds["simulation"] = time.monotonic() - run_started
+
+    # collect the tables
+    rise_delay, rise_slew, fall_delay, fall_slew = ({} for _ in range(4))
+    for (name, _), plan, measured in zip(decks, plans, results):
+        check_levels(measured, plan, corner.supply, name)
+    arcs = []
+    for port in ports:
+        tables = {key: [] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        for measured in results[: len(grid.transitions_ns)]:
+            rows = {key: [] for key in tables}
+            for load in grid.loads_pf:
+                members = [
+                    bit for bit in range(port.data_bits)
+                    if loads[f"{port.output}[{bit}]"] == load and f"rise_{port.output}_{bit}_delay" in measured
+                ]
+                if not members:
+                    raise ValueError(f"{port.output}: no bit with load {load} pF reads a 1")
+                # the slowest bit of the load point stands for the bus
+                for key, stem in (("cell_rise", "rise"), ("cell_fall", "fall")):
+                    delays = [measured[f"{stem}_{port.output}_{bit}_delay"] for bit in members]
+                    slews = [measured[f"{stem}_{port.output}_{bit}_transition"] for bit in members]
+                    rows[key].append(max(delays) * 1e9)
+                    rows[key.replace("cell_", "") + "_transition"].append(max(slews) * 1e9)
+            for key in tables:
+                tables[key].append(rows[key])
+        index = dict(index_1=list(grid.transitions_ns), index_2=list(grid.loads_pf))
+        arcs.append(
+            writer.Arc(
+                port.output, port.clock, "falling_edge", "non_unate",
+                {key: writer.Table(values=tables[key], **index) for key in ("cell_rise", "rise_transition")},
+            )
+        )
+        arcs.append(
+            writer.Arc(
+                port.output, port.clock, "rising_edge", "non_unate",
+                {key: writer.Table(values=tables[key], **index) for key in ("cell_fall", "fall_transition")},
+            )
+        )
+
+    # collect the capacitances, the largest bit standing for its bus
+    measured = results[-1]
+    capacitance = {}
+    for pin in inputs:
+        values = [capacitance_pf(measured, stems[bit], corner.supply) for bit in shipped.pin_bits(pin)]
+        capacitance[pin.name] = max(values)
+
+    comments = [
+        f"{macro.name} at {corner.name}, fresh (no ageing)",
+        "Characterised by thaw on the read-path cut in ngspice.",
+    ]
+    if corner.extrapolated:
+        comments.append(f"{corner.temperature:g} C lies outside -40 to 125 C: model extrapolation.")
+    model = writer.MacroModel(
+        cell=macro.name,
+        corner=corner.name,
+        process=corner.process,
+        voltage=corner.supply,
+        temperature=corner.temperature,
+        comments=comments,
+        capacitance=capacitance,
+        arcs=arcs,
+    )
+    seconds["total"] = time.monotonic() - started
+    return CornerResult(corner, model, Path(), netlist, seconds)
+
+
+def pooled_median_pct(result: kit.KitResult) -> float:
+    errors = sorted(100.0 * row.error for row in result.rows)
+    if not errors:
+        raise ValueError("kit check compared no point")
+    middle = len(errors) // 2
+    return errors[middle] if len(errors) % 2 else (errors[middle - 1] + errors[middle]) / 2
+
+
+def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None, build: Path) -> dict:
+    started = time.monotonic()
+    mission = profile.read(profile_path)
+    macro = default_macro(mission.macro)
+    shipped = liberty.read_shipped(macro.liberty)
+    jobs = jobs or sim.default_jobs()
+    build.mkdir(parents=True, exist_ok=True)
+    summary: dict = {"macro": macro.name, "profile": str(profile_path), "corners": {}}
+
+    # compare the Liberty's pins with the netlist's ports
+    ports = liberty.subckt_ports(macro.netlist, macro.name)
+    comparison = liberty.compare_pins(shipped, ports)
+    summary["pins_without_port"] = comparison.pins_without_port
+    summary["ports_without_liberty"] = comparison.ports_without_liberty
+    summary["dropped_arcs"] = comparison.dropped_arcs(shipped)
+    print(f"thaw: {macro.name}: {len(ports)} ports; Liberty pins without a port: "
+          f"{comparison.pins_without_port or 'none'}; dropped arcs: {summary['dropped_arcs'] or 'none'}")
+    if summary["dropped_arcs"]:
+        raise ValueError(f"arcs on pins that the netlist lacks are not characterised yet: {summary['dropped_arcs']}")
+
+    # cut the read path
+    cut_started = time.monotonic()
+    cut = cutting.cut_macro(macro.netlist, macro.name)
+    summary["cut"] = cut.counts() | {"seconds": round(time.monotonic() - cut_started, 1)}
+    print(f"thaw: cut {summary['cut']}")
+
+    # choose the corners: the kit's own for the kit check, then the mission's
+    corners = [KIT_CORNER] + [corner for corner in mission.operating if corner.name != KIT_CORNER.name]
+    if points:
+        unknown = set(points) - {corner.name for corner in corners}
+        if unknown:
+            raise ValueError(f"no corner or mission point named {', '.join(sorted(unknown))}")
+        corners = [corner for corner in corners if corner.name in points]
+    grid = grid_of(shipped, [])
+
+    for corner in corners:
+        print(f"thaw: characterising {corner.name}")
+        result = characterise_corner(macro, shipped, cut, corner, grid, build, jobs)
+        entry: dict = {"seconds": {key: round(value, 1) for key, value in result.seconds.items()}}
+
+        # check the kit corner against the shipped tables
+        deliver = True
+        if corner.name == KIT_CORNER.name:
+            check = kit.kit_check(result.model, shipped)
+            report = kit.format_report(check)
+            (build / "report").mkdir(parents=True, exist_ok=True)
+            (build / "report" / f"kit_{corner.name}.txt").write_text(report)
+            print(report)
+            pooled = pooled_median_pct(check)
+            entry["kit"] = {
+                "delay_median_pct": round(check.delay_median_pct, 2),
+                "transition_median_pct": round(check.transition_median_pct, 2),
+                "pooled_median_pct": round(pooled, 2),
+                "passed": check.passed,
+                "not_compared": check.not_compared,
+            }
+            if not check.passed:
+                raise ValueError(
+                    f"kit check failed at {corner.name}: delay median {check.delay_median_pct:.1f} % "
+                    f"is above {kit.MEDIAN_LIMIT_PCT} %"
+                )
+            # signoff pools delays and transitions, so a corner whose pooled median misses is kept out
+            deliver = pooled <= kit.MEDIAN_LIMIT_PCT
+
+        # write the Liberty and read it back
+        folder = build / ("liberty" if deliver else "kit") / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = writer.write_liberty(result.model, shipped, folder / f"{macro.name}.lib")
+        writer.read_back(path, result.model, shipped)
+        entry["liberty"] = str(path.relative_to(build.parent)) if path.is_relative_to(build.parent) else str(path)
+        entry["delivered"] = deliver
+        print(f"thaw: {corner.name}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
+        summary["corners"][corner.name] = entry
+
+    summary["seconds"] = round(time.monotonic() - started, 1)
+    summary["jobs"] = jobs
+    (build / "report").mkdir(parents=True, exist_ok=True)
+    (build / "report" / "summary.json").write_text(json.dumps(summary, indent=2) + "\n")
+    print(f"thaw: done in {summary['seconds']} s with {jobs} jobs")
+    return summary

@@ -1,0 +1,214 @@
+# Read-path cut of an SRAM macro
+
+from __future__ import annotations
+
+import re
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from thaw.netlist import spice
+
+# Array cells and the level of each internal node of a cell that is not on a selected row.
+# "stored" takes the cell's stored bit, "stored_bar" its complement. Replica cells tie their
+# own node low, and dummy cells have no path to the supply.
+ARRAY_CELLS: dict[str, dict[str, str]] = {
+    "sky130_fd_bd_sram__openram_dp_cell": {"q": "stored", "q_bar": "stored_bar"},
+    "sky130_fd_bd_sram__openram_dp_cell_replica": {"q": "0"},
+    "sky130_fd_bd_sram__openram_dp_cell_dummy": {"1": "0", "2": "0", "3": "0", "4": "0"},
+}
+WORDLINE_PORTS = ("wl0", "wl1")
+# Control flops start deselected and reading: Q of every buffered flop in the control logic
+# is high at power-up, so no access happens before the first captured clock edge.
+CONTROL_FLOP = "dff_buf_0"
+CONTROL_START = {"qint": 1.0, "xdff_buf_dff/on": 0.0}
+SUPPLY = "vccd1"
+GROUND = "vssd1"
+
+_ROW = re.compile(r"_r(\d+)_c(\d+)$")
+
+
+@dataclass
+class CutDevice:
+    name: str
+    model: str
+    nodes: tuple[str, str, str, str]
+    params: dict[str, str]
+    multiplier: int
+    origin: str  # kept, selected, merged
+    members: int = 1
+
+
+@dataclass
+class Cut:
+    cell: str
+    ports: list[str]
+    devices: list[CutDevice]
+    initial: dict[str, float]  # node -> volts, as fractions of the supply (0 or 1)
+    selected_rows: tuple[int, ...]
+    rows: int
+    columns: int
+    full_count: int
+    notes: list[str] = field(default_factory=list)
+
+    def counts(self) -> dict[str, int]:
+        by_origin = Counter(device.origin for device in self.devices)
+        return {
+            "devices_full": self.full_count,
+            "instances": len(self.devices),
+            "kept": by_origin["kept"],
+            "selected_rows": by_origin["selected"],
+            "merged": by_origin["merged"],
+            "represented": sum(device.members for device in self.devices),
+        }
+
+
+def stored_bit(row: int, column: int, selected: tuple[int, ...]) -> int:
+    """Bit held by the cell at (row, column) when the cut and the full macro start."""
+    if row in selected:
+        # Alternate bits along a word, the other column of the mux holds the complement and
+        # the last selected row the complement of the first, so every read toggles every bit.
+        word_bit = (column // 2) % 2
+        return (word_bit + column % 2 + selected.index(row)) % 2
+    return row % 2
+
+
+def _cell_position(path: str) -> tuple[int, int] | None:
+    match = _ROW.search(path)
+    if not match:
+        return None
+    return int(match.group(1)), int(match.group(2))
+
+
+def cut_macro(
+    netlist: Path,
+    cell: str,
+    selected_rows: tuple[int, ...] = (0, -1),
+) -> Cut:
+    subckts = spice.read(netlist)
+    cell = cell.lower()
+    if cell not in subckts:
+        raise spice.NetlistError(f"{netlist}: no subcircuit {cell}")
+    devices, instances = spice.flatten(subckts, cell, record=frozenset(ARRAY_CELLS) | {CONTROL_FLOP})
+    flops = [path for path, (kind, _) in instances.items() if kind == CONTROL_FLOP]
+    instances = {path: value for path, value in instances.items() if value[0] in ARRAY_CELLS}
+
+    # find the main array's size
+    main = [path for path, (kind, _) in instances.items() if kind == "sky130_fd_bd_sram__openram_dp_cell"]
+    positions = [_cell_position(path) for path in main]
+    if not main or any(position is None for position in positions):
+        raise spice.NetlistError(f"{netlist}: no bitcell array with _r<row>_c<column> names")
+    rows = 1 + max(position[0] for position in positions)
+    columns = 1 + max(position[1] for position in positions)
+    selected = tuple(sorted({row % rows for row in selected_rows}))
+
+    # collect the selected wordlines
+    selected_lines: set[str] = set()
+    for path, (kind, ports) in instances.items():
+        if kind != "sky130_fd_bd_sram__openram_dp_cell":
+            continue
+        row, _ = _cell_position(path)
+        if row in selected:
+            selected_lines.update(ports[port] for port in WORDLINE_PORTS)
+    # The replica wordlines fire on every read, so their cells stay whole too.
+    selected_lines.update(
+        net for _, ports in instances.values() for port in WORDLINE_PORTS
+        if re.search(r"(^|/)rbl_wl", (net := ports[port]))
+    )
+
+    # classify each array cell
+    whole: set[str] = set()
+    levels: dict[str, dict[str, str]] = {}
+    initial: dict[str, float] = {}
+    for path, (kind, ports) in instances.items():
+        position = _cell_position(path)
+        on_selected = any(ports[port] in selected_lines for port in WORDLINE_PORTS)
+        if kind == "sky130_fd_bd_sram__openram_dp_cell":
+            bit = stored_bit(position[0], position[1], selected)
+        else:
+            bit = 0
+        node_levels = {}
+        for node, rule in ARRAY_CELLS[kind].items():
+            value = {"stored": bit, "stored_bar": 1 - bit}.get(rule, None)
+            node_levels[f"{path}/{node}"] = int(rule) if value is None else value
+        if on_selected:
+            whole.add(path)
+            if kind == "sky130_fd_bd_sram__openram_dp_cell":
+                initial.update({node: float(value) for node, value in node_levels.items()})
+        else:
+            levels[path] = {node: (SUPPLY if value else GROUND) for node, value in node_levels.items()}
+
+    # keep periphery and selected rows, reduce the rest to bitline loads
+    kept: list[CutDevice] = []
+    merged: dict[tuple, CutDevice] = {}
+    for device in devices:
+        owner = "/".join(device.path[:-1])
+        multiplier = int(float(device.params.get("m", "1")))
+        params = {key: value for key, value in device.params.items() if key != "m"}
+        if owner not in instances:
+            kept.append(CutDevice(device.name, device.model, device.nodes, params, multiplier, "kept"))
+            continue
+        if owner in whole:
+            kept.append(CutDevice(device.name, device.model, device.nodes, params, multiplier, "selected"))
+            continue
+        _, ports = instances[owner]
+        wordlines = {ports[port] for port in WORDLINE_PORTS}
+        signals = {net for port, net in ports.items() if port not in WORDLINE_PORTS} - {SUPPLY, GROUND}
+        if not any(node in signals for node in device.nodes):
+            continue
+        nodes = []
+        for node in device.nodes:
+            if node in wordlines:
+                nodes.append(GROUND)
+            elif node in levels[owner]:
+                nodes.append(levels[owner][node])
+            elif node.startswith(owner + "/"):
+                raise spice.NetlistError(f"{device.name}: internal node {node} has no held level")
+            else:
+                nodes.append(node)
+        key = (device.model, tuple(sorted(params.items())), tuple(nodes))
+        if key in merged:
+            merged[key].multiplier += multiplier
+            merged[key].members += 1
+        else:
+            merged[key] = CutDevice(device.name, device.model, tuple(nodes), params, multiplier, "merged")
+
+    for path in flops:
+        initial.update({f"{path}/{node}": level for node, level in CONTROL_START.items()})
+
+    cut_devices = kept + sorted(merged.values(), key=lambda device: device.name)
+    ports = subckts[cell].ports
+    return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices))
+
+
+def write_kit_form(cut: Cut, path: Path, supply: float) -> None:
+    """Write the cut on the kit's own FET subcircuits."""
+    lines = [f"* read-path cut of {cut.cell}, kit subcircuits", f".subckt {cut.cell} {' '.join(cut.ports)}"]
+    for device in cut.devices:
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"x{device.name} {' '.join(device.nodes)} {device.model} {params} m={device.multiplier}")
+    lines.extend(initial_lines(cut, supply))
+    lines.append(f".ends {cut.cell}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def initial_lines(cut: Cut, supply: float) -> list[str]:
+    return [f".ic v({node})={level * supply:g}" for node, level in sorted(cut.initial.items())]
+
+
+def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: dict[str, float] | None = None) -> None:
+    """Write the cut on geometry-specialised models, cards first and outside the subcircuit."""
+    shifts = shifts or {}
+    geometries = {device.name: specialiser.geometry(device.model, device.params) for device in cut.devices}
+    lines = [f"* read-path cut of {cut.cell}, geometry-specialised models, generated by thaw"]
+    lines.append(specialiser.model_text(set(geometries.values())))
+    lines.append(f".subckt {cut.cell} {' '.join(cut.ports)}")
+    for device in cut.devices:
+        params = dict(device.params)
+        params["m"] = str(device.multiplier)
+        lines.append(
+            specialiser.instance(device.name, device.nodes, device.model, params, shifts.get(device.name, 0.0))
+        )
+    lines.extend(initial_lines(cut, supply))
+    lines.append(f".ends {cut.cell}")
+    Path(path).write_text("\n".join(lines) + "\n")

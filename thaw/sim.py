@@ -1,0 +1,284 @@
+# ngspice runs and result cache
+
+import functools
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import tempfile
+import warnings
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NAME = r"[A-Za-z_][\w.\[\]()#:]*"
+RESULT_LINE = re.compile(rf"^\s*({NAME})\s*=\s*({NUMBER})((?:\s+\w+\s*=\s*{NUMBER})*)\s*$")
+FAILED_RESULT = re.compile(rf"^\s*({NAME})\s*=\s*(failed|nan|[-+]?inf)\b", re.IGNORECASE)
+FAILED_MEASURE = re.compile(r"^\s*\.meas\w*\s.*\bfailed!?\s*$", re.IGNORECASE)
+ERROR_LINES = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"\bfatal\b",
+        r"simulation interrupted",
+        r"simulation\(s\) aborted",
+        r"no simulations run",
+        r"timestep too small",
+        r"singular matrix",
+        r"line, ignored",
+        r"checkvalid",
+    )
+]
+
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(.*)$", re.IGNORECASE)
+LIB = re.compile(r"^\s*\.lib\s+(.*)$", re.IGNORECASE)
+ENDL = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@functools.cache
+def ngspice_version() -> str:
+    try:
+        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, errors="replace")
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* \t")
+    raise SimulationError(f"ngspice --version printed no version line (exit {done.returncode})")
+
+
+def split_tokens(rest: str) -> list[str]:
+    # Take quoted names whole, so paths with spaces survive
+    found = re.findall(r"\"([^\"]*)\"|'([^']*)'|(\S+)", rest)
+    return [double or single or bare for double, single, bare in found]
+
+
+def resolve(name: str, base: Path) -> Path:
+    path = Path(os.path.expanduser(name))
+    return path if path.is_absolute() else base / path
+
+
+def read_source(path: Path, stack: list[tuple[Path, str | None]]) -> str:
+    try:
+        return path.read_text(encoding="utf-8", errors="surrogateescape")
+    except OSError as error:
+        where = f" (named in {stack[-1][0]})" if stack else ""
+        raise SimulationError(f"cannot read include file {path}{where}: {error.strerror}") from error
+
+
+def lib_section(text: str, section: str, path: Path) -> list[str]:
+    lines = text.splitlines()
+    for start, line in enumerate(lines):
+        match = LIB.match(line)
+        if match and [token.lower() for token in split_tokens(match.group(1))] == [section.lower()]:
+            break
+    else:
+        raise SimulationError(f"library {path} has no section {section}")
+
+    body = []
+    for line in lines[start + 1:]:
+        if ENDL.match(line):
+            return body
+        body.append(line)
+    raise SimulationError(f"section {section} of library {path} has no .endl")
+
+
+def expand_lines(lines: list[str], base: Path, stack: list[tuple[Path, str | None]]) -> list[str]:
+    out = []
+    in_section = False
+    for line in lines:
+        include = INCLUDE.match(line)
+        lib = LIB.match(line)
+
+        # Keep uncalled section definitions as written
+        if in_section:
+            out.append(line)
+            in_section = not ENDL.match(line)
+            continue
+        if lib and len(split_tokens(lib.group(1))) == 1:
+            out.append(line)
+            in_section = True
+            continue
+
+        # Expand included files and called sections
+        if include or lib:
+            tokens = split_tokens((include or lib).group(1))
+            if not tokens or (lib and len(tokens) < 2):
+                raise SimulationError(f"cannot parse line: {line.strip()}")
+            path = resolve(tokens[0], base).resolve()
+            section = tokens[1] if lib else None
+            if (path, section) in stack:
+                chain = " -> ".join(str(item) for item, _ in stack)
+                raise SimulationError(f"include loop at {path}: {chain}")
+            text = read_source(path, stack)
+            body = lib_section(text, section, path) if section else text.splitlines()
+            out.append(f"* begin {line.strip()}")
+            out.extend(expand_lines(body, path.parent, stack + [(path, section)]))
+            out.append(f"* end {line.strip()}")
+            continue
+
+        out.append(line)
+    return out
+
+
+def expand_includes(text: str, base: Path) -> str:
+    return "\n".join(expand_lines(text.splitlines(), Path(base), [])) + "\n"
+
+
+def cache_key(text: str, base: Path) -> str:
+    digest = hashlib.sha256()
+    digest.update(expand_includes(text, base).encode("utf-8", "surrogateescape"))
+    digest.update(b"\0" + ngspice_version().encode("utf-8"))
+
+    # Hash the run folder's .spiceinit too, because it changes what ngspice computes
+    digest.update(b"\0" + SPICEINIT.encode("utf-8"))
+    return digest.hexdigest()
+
+
+def read_cache(path: Path, name: str) -> dict[str, float] | None:
+    if not path.exists():
+        return None
+    try:
+        measures = json.loads(path.read_text())["measures"]
+        result = {str(key): float(value) for key, value in measures.items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SimulationError(f"deck {name}: cache file {path} is garbled; delete it to rerun") from error
+    if not result:
+        raise SimulationError(f"deck {name}: cache file {path} holds no measurement; delete it to rerun")
+    return result
+
+
+def write_cache(path: Path, name: str, result: dict[str, float]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = {"deck": name, "ngspice": ngspice_version(), "measures": result}
+
+    # Write beside the target and rename, so a reader never sees half a file
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
+    with os.fdopen(handle, "w") as stream:
+        json.dump(entry, stream, indent=1, sort_keys=True)
+    os.replace(temporary, path)
+
+
+def check_output(stdout: str, stderr: str) -> tuple[dict[str, float], list[str]]:
+    problems = []
+    for line in (stdout + "\n" + stderr).splitlines():
+        if FAILED_MEASURE.match(line) or FAILED_RESULT.match(line):
+            problems.append(line.strip())
+        elif any(pattern.search(line) for pattern in ERROR_LINES):
+            problems.append(line.strip())
+
+    # Collect name = value lines from the listing
+    result: dict[str, float] = {}
+    for line in stdout.splitlines():
+        match = RESULT_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), float(match.group(2))
+        if not math.isfinite(value):
+            problems.append(line.strip())
+        elif name in result and result[name] != value:
+            problems.append(f"{name} printed twice with different values ({result[name]:g}, {value:g})")
+        result[name] = value
+    return result, problems
+
+
+def slug(name: str) -> str:
+    return re.sub(r"[^\w.-]+", "_", name)[:60] or "deck"
+
+
+def simulate(text: str, name: str, workdir: Path, cache_dir: Path | None) -> tuple[dict[str, float], bool]:
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=slug(name) + "-", dir=workdir))
+
+    # Look up the cache
+    cache_file = None
+    if cache_dir is not None:
+        try:
+            cache_file = Path(cache_dir) / f"{cache_key(text, folder)}.json"
+        except SimulationError as error:
+            raise SimulationError(f"deck {name} (run folder {folder}): {error}") from error
+        cached = read_cache(cache_file, name)
+        if cached is not None:
+            folder.rmdir()
+            return cached, True
+
+    # Run ngspice in its own folder
+    (folder / "deck.sp").write_text(text, encoding="utf-8", errors="surrogateescape")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, errors="replace")
+    except FileNotFoundError as error:
+        raise SimulationError(f"deck {name} (run folder {folder}): ngspice is not on PATH") from error
+    log = folder / "ngspice.log"
+    log.write_text(f"{done.stdout}\n---- stderr ----\n{done.stderr}")
+
+    # Reject failed runs
+    result, problems = check_output(done.stdout, done.stderr)
+    if done.returncode != 0:
+        problems.insert(0, f"ngspice exited with {done.returncode}")
+    if not result and not problems:
+        problems.append("no measurement in the output")
+    if problems:
+        listed = "; ".join(problems[:6]) + ("; ..." if len(problems) > 6 else "")
+        raise SimulationError(f"deck {name} failed (log {log}): {listed}")
+
+    if cache_file is not None:
+        write_cache(cache_file, name, result)
+    return result, False
+
+
+def run_deck(text: str, name: str, workdir: Path, cache_dir: Path | None) -> dict[str, float]:
+    return simulate(text, name, workdir, cache_dir)[0]
+
+
+def attempt(text: str, name: str, workdir: Path, cache_dir: Path | None):
+    try:
+        return simulate(text, name, workdir, cache_dir)
+    except SimulationError as error:
+        return error
+
+
+def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | None,
+              jobs: int) -> list[dict[str, float]]:
+    if jobs < 1:
+        raise ValueError(f"jobs must be at least 1, got {jobs}")
+    if not decks:
+        return []
+    workers = min(jobs, len(decks))
+    print(f"sim: {len(decks)} decks on {workers} workers", flush=True)
+
+    # Take outcomes in input order, so the first failure named is the first deck that failed
+    results, hits = [], 0
+    outcomes = Parallel(n_jobs=workers, prefer="threads", return_as="generator")(
+        delayed(attempt)(text, name, workdir, cache_dir) for name, text in decks)
+    for outcome in outcomes:
+        if isinstance(outcome, SimulationError):
+            print(f"sim: stopped after {len(results)} of {len(decks)} decks", flush=True)
+
+            # Cancel the rest quietly, because joblib warns about every unused task
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                outcomes.close()
+            raise outcome
+        results.append(outcome[0])
+        hits += outcome[1]
+
+    print(f"sim: {len(decks)} decks done, {hits} from cache", flush=True)
+    return results
+
+
+def default_jobs() -> int:
+    return max(1, len(os.sched_getaffinity(0)))

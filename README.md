@@ -1,0 +1,92 @@
+# thaw
+
+thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
+
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+
+## Setting up and running
+
+You need a Linux machine with the tools below on `PATH` and the sky130A kit under `$PDK_ROOT`. From the repository root, these two commands are the whole set-up:
+
+```
+make run
+make test
+```
+
+Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest tests/slow`.
+
+To run thaw on a profile of your own, or on one mission point:
+
+```
+python3 -m thaw run [PROFILE] [--point NAME] [--ci]
+```
+
+`--ci` restricts the run to the CI sample. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 or later | thaw, with numpy, scipy, pandas, matplotlib, jinja2, joblib, liberty-parser and pytest |
+| ngspice 45, built with KLU | every simulation (every deck sets `.options klu`) |
+| OpenSTA (`sta`) | reading every written Liberty, timing the small design |
+| Yosys | reading every written Liberty, mapping the small design |
+| `signoff` | sign-off of the written models |
+| sky130A under `$PDK_ROOT` | device models from `libs.tech/combined/sky130.lib.spice`, the macros from `libs.ref/sky130_sram_macros` |
+
+## Mission profile
+
+A profile is a TOML file. Every physical parameter is a table with `value`, `unit` and `source`, where the source cites a document by title and section or names the thaw run that measured it. thaw has no default for any of them, and a missing key, a missing source, a wrong unit or a value outside its physical range stops the run with the key's name. A temperature outside -40 to 125 C is accepted as a model extrapolation. The flag that marks it in every output is not built yet.
+
+| key | meaning | read now |
+|---|---|---|
+| `macro` | cell name of the macro | yes |
+| `operating` | corners, each with `process`, `temperature_c` and `supply_v` | yes |
+| `mission_years` | mission lengths (the paper's 2, 4 and 8 years) | no |
+| `duty_zero` | fractions of time a bitcell stores '0' (the paper's 0.75 and 0.50) | no |
+| `clock_period` | the macro's clock period in flight | no |
+| `rd` | the parameters of the stress, recovery and K_v equations | no |
+| `seed` | the Monte Carlo seed | no |
+
+The keys that are not read now come with the ageing model and Monte Carlo.
+
+## Flow
+
+Each step reads the files of the step before it and writes its own under `build/`, so you can rerun any step alone. Nothing under `build/` is committed.
+
+| step | writes | built |
+|---|---|---|
+| profile | validated profile and mission points | yes |
+| ageing | threshold shift per stress duty and mission point | no |
+| cut | read-path netlist with its specialised models, `build/cut/<point>/<cell>.sp` | yes |
+| stress | stress duty of every PMOS, `build/stress/<point>.csv` | no |
+| aged netlists | one netlist per mission point with shifted PMOS models | no |
+| decks and simulation | ngspice decks and their results, cached under `build/cache/` | yes |
+| characterise | NLDM tables and pin capacitance | yes |
+| statistics | sigma per table point, AOCV chains | no |
+| write | Liberty (parsed back after writing), AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | Liberty only |
+| check | kit comparison, invariants, accuracy gates | kit comparison only |
+
+## Sign-off
+
+`signoff/thaw.toml` configures the sign-off (kind `models`, kit `sky130`). signoff re-simulates the same cut netlist that thaw characterised and compares the written Liberty with ngspice and with the kit's tables. Its report is written to `build/signoff/thaw/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the run passes CI but is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test` and CI.
+
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet and is only printed. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `thaw/` | the Python package |
+| `templates/decks/`, `templates/liberty/`, `templates/tcl/` | Jinja2 templates |
+| `missions/` | mission profiles |
+| `designs/` | the small design that uses the macro, with its SDC, Yosys and OpenSTA scripts (not written yet) |
+| `signoff/` | `thaw.toml` and `pending` |
+| `doc/` | the design review table, `design_review.rst` |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) and `slow/` |
+| `runs/` | short committed results |
+| `build/` | everything generated |
+
+## Figures
+
+`runs/budget.md` holds every measured figure (cut size, run time and memory of a read transient, the cut against the whole macro, the kit medians, signoff's run time and the CI time), each with the command and commit that measured it. `runs/` also holds a small Liberty sample and the short result of the whole-macro comparison. A figure that misses its bound stands in `signoff/pending` with its measured error.
