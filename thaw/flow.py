@@ -14,16 +14,20 @@ from thaw.decks.access import AccessPlan, ReadPort, Thresholds, access_deck
 from thaw.decks.capacitance import capacitance_deck, capacitance_pf
 from thaw.netlist import cut as cutting
 from thaw.writers import liberty as writer
+from thaw.writers.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CORNER = profile.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 # The read of the cut ends about 2.2 ns after the falling clock edge at 25 C, far later than the
 # shipped Liberty's 1.791 ns minimum period suggests, so each phase lasts 4 ns.
 PERIOD_NS = 8.0
-# Each load carries two neighbouring bits, which hold opposite values, so at every load point
-# one bit reads a 1 and gives a rising and a falling edge.
+# The read word holds ones, so every bit gives a rising and a falling edge, and each load point
+# is carried by at least two bits.
 BITS_PER_LOAD = 2
 LEVEL_FRACTION = 0.1
+# The output's delay bends with load, because its inverter is driven by a slow bitline, so the
+# load axis gains the midpoints of the shipped template's intervals.
+EXTRA_LOADS_PF = [0.0043062, 0.017225]
 
 
 @dataclass
@@ -188,7 +192,9 @@ def characterise_corner(
 
     # build the capacitance deck
     inputs = [pin for pin in shipped.cell.pins if pin.direction == "input"]
-    bits = [bit for pin in inputs for bit in shipped.pin_bits(pin)]
+    # The bits of a bus drive identical flops, so its first and last bit stand for it.
+    measured_bits = {pin.name: sorted({shipped.pin_bits(pin)[0], shipped.pin_bits(pin)[-1]}) for pin in inputs}
+    bits = [bit for pin in inputs for bit in measured_bits[pin.name]]
     rest = {bit: 0.0 for bit in bits}
     rest.update({bit: level for bit, level in statics.items() if bit.startswith("csb")})
     rest.update({bit: corner.supply for bit in bits if bit.startswith("csb")})
@@ -254,7 +260,7 @@ def characterise_corner(
     measured = results[-1]
     capacitance = {}
     for pin in inputs:
-        values = [capacitance_pf(measured, stems[bit], corner.supply) for bit in shipped.pin_bits(pin)]
+        values = [capacitance_pf(measured, stems[bit], corner.supply) for bit in measured_bits[pin.name]]
         capacitance[pin.name] = max(values)
 
     comments = [
@@ -318,8 +324,9 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         if unknown:
             raise ValueError(f"no corner or mission point named {', '.join(sorted(unknown))}")
         corners = [corner for corner in corners if corner.name in points]
-    grid = grid_of(shipped, [])
+    grid = grid_of(shipped, EXTRA_LOADS_PF)
 
+    models_written = []
     for corner in corners:
         print(f"thaw: characterising {corner.name}")
         result = characterise_corner(macro, shipped, cut, corner, grid, build, jobs)
@@ -354,10 +361,31 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         folder.mkdir(parents=True, exist_ok=True)
         path = writer.write_liberty(result.model, shipped, folder / f"{macro.name}.lib")
         writer.read_back(path, result.model, shipped)
+        models_written.append(result.model)
         entry["liberty"] = str(path.relative_to(build.parent)) if path.is_relative_to(build.parent) else str(path)
         entry["delivered"] = deliver
         print(f"thaw: {corner.name}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
         summary["corners"][corner.name] = entry
+
+    # write the behavioural view with the slowest delays seen
+    delays = {"cell_rise": 0.0, "cell_fall": 0.0}
+    for entry in models_written:
+        for arc in entry.arcs:
+            for name in delays:
+                if name in arc.tables:
+                    delays[name] = max(delays[name], max(max(row) for row in arc.tables[name].values))
+    verilog_path = write_verilog(
+        build / "verilog" / f"{macro.name}.v",
+        macro.name,
+        width=len(shipped.pin_bits(shipped.cell.pin("dout0"))),
+        address_bits=len(shipped.pin_bits(shipped.cell.pin("addr0"))),
+        masks=len(shipped.pin_bits(shipped.cell.pin("wmask0"))),
+        selected_rows=cut.selected_rows,
+        mux=macro.mux,
+        return_delay_ns=delays["cell_fall"],
+        read_delay_ns=delays["cell_rise"],
+    )
+    print(f"thaw: wrote {verilog_path}")
 
     summary["seconds"] = round(time.monotonic() - started, 1)
     summary["jobs"] = jobs

@@ -91,8 +91,9 @@ def access_deck(
 ) -> tuple[str, AccessPlan, list[dict]]:
     ramp = thresholds.ramp_ns(slew_ns)
     reads = len(read_ports[0].reads)
-    plan = AccessPlan(period_ns, first_edge_ns=period_ns / 4 + ramp, ramp_ns=ramp, stop_ns=0.0)
-    plan.stop_ns = plan.rising_ns(reads) + period_ns / 4
+    plan = AccessPlan(period_ns, first_edge_ns=period_ns / 8 + ramp, ramp_ns=ramp, stop_ns=0.0)
+    # The output falls about 2 ns after the last rising edge, once the precharge has restored the bitline.
+    plan.stop_ns = plan.rising_ns(reads) + period_ns / 2
 
     # clocks: rising edges 0..reads capture, falling edges start each read
     clocks = []

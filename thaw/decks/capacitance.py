@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from thaw.decks import render
+from thaw.decks.access import STEP_PS
 
 
 def source_name(pin: str) -> str:
@@ -64,7 +65,7 @@ def capacitance_deck(
         supply=supply,
         ports=ports,
         pins=entries,
-        step_ps=1,
+        step_ps=STEP_PS,
         stop_ns=f"{stop:.6g}",
     )
     return text, stems

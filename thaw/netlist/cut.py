@@ -34,7 +34,7 @@ class CutDevice:
     model: str
     nodes: tuple[str, str, str, str]
     params: dict[str, str]
-    multiplier: int
+    multiplier: float
     origin: str  # kept, selected, merged
     members: int = 1
 
@@ -66,11 +66,12 @@ class Cut:
 def stored_bit(row: int, column: int, selected: tuple[int, ...]) -> int:
     """Bit held by the cell at (row, column) when the cut and the full macro start."""
     if row in selected:
-        # Alternate bits along a word, the other column of the mux holds the complement and
-        # the last selected row the complement of the first, so every read toggles every bit.
-        word_bit = (column // 2) % 2
-        return (word_bit + column % 2 + selected.index(row)) % 2
-    return row % 2
+        # The word in the first column of the mux holds ones and the other word zeros, so one
+        # read of the first word moves every output bit.
+        return 1 - column % 2
+    # count the unselected rows alone, so half of them store each value
+    below = sum(1 for chosen in selected if chosen < row)
+    return (row - below) % 2
 
 
 def _cell_position(path: str) -> tuple[int, int] | None:
@@ -84,7 +85,9 @@ def cut_macro(
     netlist: Path,
     cell: str,
     selected_rows: tuple[int, ...] = (0, -1),
+    whole_array: bool = False,
 ) -> Cut:
+    """Cut the macro to its read path. With whole_array every cell stays, for the comparison run."""
     subckts = spice.read(netlist)
     cell = cell.lower()
     if cell not in subckts:
@@ -100,7 +103,12 @@ def cut_macro(
         raise spice.NetlistError(f"{netlist}: no bitcell array with _r<row>_c<column> names")
     rows = 1 + max(position[0] for position in positions)
     columns = 1 + max(position[1] for position in positions)
+    if any(not -rows <= row < rows for row in selected_rows):
+        raise ValueError(f"selected rows {selected_rows} lie outside the {rows} rows of {cell}")
     selected = tuple(sorted({row % rows for row in selected_rows}))
+    for rail in (SUPPLY, GROUND):
+        if rail not in subckts[cell].ports:
+            raise spice.NetlistError(f"{cell} has no port {rail}, so the held levels have no rail")
 
     # collect the selected wordlines
     selected_lines: set[str] = set()
@@ -122,7 +130,7 @@ def cut_macro(
     initial: dict[str, float] = {}
     for path, (kind, ports) in instances.items():
         position = _cell_position(path)
-        on_selected = any(ports[port] in selected_lines for port in WORDLINE_PORTS)
+        on_selected = whole_array or any(ports[port] in selected_lines for port in WORDLINE_PORTS)
         if kind == "sky130_fd_bd_sram__openram_dp_cell":
             bit = stored_bit(position[0], position[1], selected)
         else:
@@ -143,7 +151,7 @@ def cut_macro(
     merged: dict[tuple, CutDevice] = {}
     for device in devices:
         owner = "/".join(device.path[:-1])
-        multiplier = int(float(device.params.get("m", "1")))
+        multiplier = float(device.params.get("m", "1"))
         params = {key: value for key, value in device.params.items() if key != "m"}
         if owner not in instances:
             kept.append(CutDevice(device.name, device.model, device.nodes, params, multiplier, "kept"))
@@ -176,6 +184,13 @@ def cut_macro(
     for path in flops:
         initial.update({f"{path}/{node}": level for node, level in CONTROL_START.items()})
 
+    # Start every bitline precharged. With the chip deselected nothing drives them at power-up,
+    # and a floating bitline leaves the operating point singular.
+    for _, ports in instances.values():
+        for port, net in ports.items():
+            if port not in WORDLINE_PORTS and net not in (SUPPLY, GROUND):
+                initial[net] = 1.0
+
     cut_devices = kept + sorted(merged.values(), key=lambda device: device.name)
     ports = subckts[cell].ports
     return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices))
@@ -186,7 +201,7 @@ def write_kit_form(cut: Cut, path: Path, supply: float) -> None:
     lines = [f"* read-path cut of {cut.cell}, kit subcircuits", f".subckt {cut.cell} {' '.join(cut.ports)}"]
     for device in cut.devices:
         params = " ".join(f"{key}={value}" for key, value in device.params.items())
-        lines.append(f"x{device.name} {' '.join(device.nodes)} {device.model} {params} m={device.multiplier}")
+        lines.append(f"x{device.name} {' '.join(device.nodes)} {device.model} {params} m={device.multiplier:g}")
     lines.extend(initial_lines(cut, supply))
     lines.append(f".ends {cut.cell}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -205,7 +220,7 @@ def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: 
     lines.append(f".subckt {cut.cell} {' '.join(cut.ports)}")
     for device in cut.devices:
         params = dict(device.params)
-        params["m"] = str(device.multiplier)
+        params["m"] = f"{device.multiplier:g}"
         lines.append(
             specialiser.instance(device.name, device.nodes, device.model, params, shifts.get(device.name, 0.0))
         )

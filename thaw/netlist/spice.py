@@ -45,7 +45,8 @@ _PARAM = re.compile(r"^([A-Za-z_][\w]*)\s*=\s*(\S+)$")
 def _logical_lines(text: str, source: str) -> list[tuple[int, str]]:
     lines: list[tuple[int, str]] = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.rstrip()
+        # drop an inline comment
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
         stripped = line.lstrip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -60,17 +61,12 @@ def _logical_lines(text: str, source: str) -> list[tuple[int, str]]:
 
 
 def _split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:
-    # join "k = v" written with spaces into "k=v"
-    joined: list[str] = []
-    index = 0
-    while index < len(tokens):
-        token = tokens[index]
-        if index + 2 < len(tokens) and tokens[index + 1] == "=":
-            joined.append(f"{token}={tokens[index + 2]}")
-            index += 3
-            continue
-        joined.append(token)
-        index += 1
+    # join "k = v", "k= v" and "k =v" into "k=v"
+    text = re.sub(r"\s*=\s*", "=", " ".join(tokens))
+    joined = text.split()
+    for token in joined:
+        if token.startswith("=") or token.endswith("="):
+            raise NetlistError(f"parameter without a name or value in {text!r}")
     positional = [token for token in joined if "=" not in token]
     params: dict[str, str] = {}
     for token in joined:
@@ -127,6 +123,17 @@ def read(path: Path) -> dict[str, Subckt]:
     return parse(path.read_text(), str(path))
 
 
+def _multiplier(params: dict[str, str], where: str) -> float:
+    text = params.get("m", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: multiplier m={text} is not a number") from None
+    if not value > 0:
+        raise NetlistError(f"{where}: multiplier m={text} is not positive")
+    return value
+
+
 def flatten(
     subckts: dict[str, Subckt],
     top: str,
@@ -143,7 +150,9 @@ def flatten(
         raise NetlistError(f"no subcircuit {top}")
     devices: list[Device] = []
 
-    def expand(cell: str, mapping: dict[str, str], path: tuple[str, ...], cells: tuple[str, ...]) -> None:
+    def expand(
+        cell: str, mapping: dict[str, str], path: tuple[str, ...], cells: tuple[str, ...], multiplier: float = 1.0
+    ) -> None:
         definition = subckts[cell]
         for instance in definition.instances:
             nodes = []
@@ -164,16 +173,25 @@ def flatten(
                 mapping_below = dict(zip(child.ports, nodes))
                 if instance.cell in record:
                     recorded["/".join(path + (instance.name,))] = (instance.cell, mapping_below)
-                expand(instance.cell, mapping_below, path + (instance.name,), cells + (instance.cell,))
+                unknown = set(instance.params) - {"m"}
+                if unknown:
+                    raise NetlistError(
+                        f"{'/'.join(path + (instance.name,))}: parameters {sorted(unknown)} on a subcircuit are not read"
+                    )
+                scale = multiplier * _multiplier(instance.params, "/".join(path + (instance.name,)))
+                expand(instance.cell, mapping_below, path + (instance.name,), cells + (instance.cell,), scale)
             elif instance.cell.startswith(leaf_prefix):
                 if len(nodes) != 4:
                     raise NetlistError(f"{'/'.join(path + (instance.name,))}: kit device with {len(nodes)} nodes")
+                params = dict(instance.params)
+                total = multiplier * _multiplier(params, "/".join(path + (instance.name,)))
+                params["m"] = f"{total:g}"
                 devices.append(
                     Device(
                         "/".join(path + (instance.name,)),
                         instance.cell,
                         (nodes[0], nodes[1], nodes[2], nodes[3]),
-                        dict(instance.params),
+                        params,
                         path + (instance.name,),
                         cells,
                     )

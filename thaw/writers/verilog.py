@@ -1,0 +1,51 @@
+# Behavioural Verilog of the cut
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from thaw.decks.access import word_bits
+
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates" / "verilog"
+
+
+def write_verilog(
+    path: Path,
+    cell: str,
+    width: int,
+    address_bits: int,
+    masks: int,
+    selected_rows: tuple[int, ...],
+    mux: int,
+    return_delay_ns: float,
+    read_delay_ns: float,
+) -> Path:
+    """Write the macro's behaviour with the cut's stored words; other words start unknown."""
+    words = []
+    for row in selected_rows:
+        for column in range(mux):
+            address = row * mux + column
+            bits = word_bits(address, width, selected_rows, mux)
+            words.append((address, "".join(str(bit) for bit in reversed(bits))))
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    text = environment.get_template("macro.v.j2").render(
+        cell=cell,
+        width=width,
+        address_bits=address_bits,
+        masks=masks,
+        words=words,
+        return_delay=f"{return_delay_ns:.3f}",
+        read_delay=f"{read_delay_ns:.3f}",
+    )
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
