@@ -291,6 +291,15 @@ def pooled_median_pct(result: kit.KitResult) -> float:
     return errors[middle] if len(errors) % 2 else (errors[middle - 1] + errors[middle]) / 2
 
 
+def pending_rows(path: Path) -> dict[str, str]:
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
 def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None, build: Path) -> dict:
     started = time.monotonic()
     mission = profile.read(profile_path)
@@ -348,13 +357,15 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
                 "passed": check.passed,
                 "not_compared": check.not_compared,
             }
-            if not check.passed:
-                raise ValueError(
-                    f"kit check failed at {corner.name}: delay median {check.delay_median_pct:.1f} % "
-                    f"is above {kit.MEDIAN_LIMIT_PCT} %"
-                )
-            # signoff pools delays and transitions, so a corner whose pooled median misses is kept out
-            deliver = pooled <= kit.MEDIAN_LIMIT_PCT
+            # signoff pools delays and transitions, so a corner whose pooled median misses is kept out too
+            deliver = check.passed and pooled <= kit.MEDIAN_LIMIT_PCT
+            if not deliver:
+                listed = pending_rows(ROOT / "signoff" / "pending")
+                key = f"thaw:liberty:{corner.name}/present"
+                print(f"thaw: {corner.name} misses the kit check (delay median {check.delay_median_pct:.1f} %, "
+                      f"pooled {pooled:.1f} %, limit {kit.MEDIAN_LIMIT_PCT} %), so it is not delivered")
+                if key not in listed:
+                    raise ValueError(f"{corner.name} is left out of the written set but signoff/pending has no row {key}")
 
         # write the Liberty and read it back
         folder = build / ("liberty" if deliver else "kit") / corner.name

@@ -18,10 +18,18 @@ ARRAY_CELLS: dict[str, dict[str, str]] = {
     "sky130_fd_bd_sram__openram_dp_cell_dummy": {"1": "0", "2": "0", "3": "0", "4": "0"},
 }
 WORDLINE_PORTS = ("wl0", "wl1")
-# Control flops start deselected and reading: Q of every buffered flop in the control logic
-# is high at power-up, so no access happens before the first captured clock edge.
+# Every flop starts from a set state, because a flop left to the operating point can settle
+# between its levels and leave the nets it drives floating. The buffered control flops start
+# high, deselected and reading, so no access happens before the first captured clock edge, and
+# every other flop starts low.
+FLOP = "sky130_fd_bd_sram__openram_dff"
 CONTROL_FLOP = "dff_buf_0"
-CONTROL_START = {"qint": 1.0, "xdff_buf_dff/on": 0.0}
+# Wordline drivers (decode input A, enable B, wordline Z) and the row decode gates that feed them.
+# On an unselected row the decode output stays low through every read of the selected rows,
+# so that row's driver is an idle copy: copies share their enable and merge into one instance,
+# and the decode gate, whose inputs and output no longer switch, is left out.
+WORDLINE_DRIVER = "wordline_driver"
+DECODE_GATES = ("and2_dec", "and3_dec", "and4_dec")
 SUPPLY = "vccd1"
 GROUND = "vssd1"
 
@@ -92,8 +100,12 @@ def cut_macro(
     cell = cell.lower()
     if cell not in subckts:
         raise spice.NetlistError(f"{netlist}: no subcircuit {cell}")
-    devices, instances = spice.flatten(subckts, cell, record=frozenset(ARRAY_CELLS) | {CONTROL_FLOP})
-    flops = [path for path, (kind, _) in instances.items() if kind == CONTROL_FLOP]
+    recorded = frozenset(ARRAY_CELLS) | {FLOP, CONTROL_FLOP, WORDLINE_DRIVER, *DECODE_GATES}
+    devices, instances = spice.flatten(subckts, cell, record=recorded)
+    control = [path for path, (kind, _) in instances.items() if kind == CONTROL_FLOP]
+    flops = {path: ports["q"] for path, (kind, ports) in instances.items() if kind == FLOP}
+    drivers = {path: ports for path, (kind, ports) in instances.items() if kind == WORDLINE_DRIVER}
+    gates = {path: ports for path, (kind, ports) in instances.items() if kind in DECODE_GATES}
     instances = {path: value for path, value in instances.items() if value[0] in ARRAY_CELLS}
 
     # find the main array's size
@@ -146,6 +158,19 @@ def cut_macro(
         else:
             levels[path] = {node: (SUPPLY if value else GROUND) for node, value in node_levels.items()}
 
+    # find the idle wordline drivers and the decode gates that feed only them
+    idle_drivers = {path: ports for path, ports in drivers.items() if ports["z"] not in selected_lines}
+    idle_inputs = {ports["a"]: path for path, ports in idle_drivers.items()}
+    idle_gates = {path for path, ports in gates.items() if ports["z"] in idle_inputs}
+    loads: dict[str, set[str]] = defaultdict(set)
+    for device in devices:
+        for node in device.nodes:
+            if node in idle_inputs:
+                loads[node].add(_owner_of(device.path, idle_drivers.keys() | idle_gates))
+    for net, owners in loads.items():
+        if None in owners:
+            raise spice.NetlistError(f"decode net {net} drives more than its wordline driver, so it cannot be held")
+
     # keep periphery and selected rows, reduce the rest to bitline loads
     kept: list[CutDevice] = []
     merged: dict[tuple, CutDevice] = {}
@@ -153,6 +178,24 @@ def cut_macro(
         owner = "/".join(device.path[:-1])
         multiplier = float(device.params.get("m", "1"))
         params = {key: value for key, value in device.params.items() if key != "m"}
+        group = _owner_of(device.path, idle_drivers.keys() | idle_gates)
+        if group in idle_gates:
+            continue
+        if group in idle_drivers:
+            ports = idle_drivers[group]
+            parent = group.rsplit("/", 1)[0]
+            nodes = []
+            for node in device.nodes:
+                if node == ports["a"]:
+                    nodes.append(GROUND)
+                elif node == ports["z"]:
+                    nodes.append(f"{parent}/idle_z")
+                elif node.startswith(group + "/"):
+                    nodes.append(f"{parent}/idle/{node[len(group) + 1:]}")
+                else:
+                    nodes.append(node)
+            _merge(merged, device, params, nodes, multiplier)
+            continue
         if owner not in instances:
             kept.append(CutDevice(device.name, device.model, device.nodes, params, multiplier, "kept"))
             continue
@@ -174,15 +217,12 @@ def cut_macro(
                 raise spice.NetlistError(f"{device.name}: internal node {node} has no held level")
             else:
                 nodes.append(node)
-        key = (device.model, tuple(sorted(params.items())), tuple(nodes))
-        if key in merged:
-            merged[key].multiplier += multiplier
-            merged[key].members += 1
-        else:
-            merged[key] = CutDevice(device.name, device.model, tuple(nodes), params, multiplier, "merged")
+        _merge(merged, device, params, nodes, multiplier)
 
-    for path in flops:
-        initial.update({f"{path}/{node}": level for node, level in CONTROL_START.items()})
+    for path, output in flops.items():
+        level = 1.0 if any(path.startswith(owner + "/") for owner in control) else 0.0
+        initial[output] = level
+        initial[f"{path}/on"] = 1.0 - level
 
     # Start every bitline precharged. With the chip deselected nothing drives them at power-up,
     # and a floating bitline leaves the operating point singular.
@@ -194,6 +234,24 @@ def cut_macro(
     cut_devices = kept + sorted(merged.values(), key=lambda device: device.name)
     ports = subckts[cell].ports
     return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices))
+
+
+def _owner_of(path: tuple[str, ...], groups) -> str | None:
+    """The recorded instance that holds the device at path, if any."""
+    for length in range(len(path) - 1, 0, -1):
+        prefix = "/".join(path[:length])
+        if prefix in groups:
+            return prefix
+    return None
+
+
+def _merge(merged: dict, device: spice.Device, params: dict, nodes: list[str], multiplier: float) -> None:
+    key = (device.model, tuple(sorted(params.items())), tuple(nodes))
+    if key in merged:
+        merged[key].multiplier += multiplier
+        merged[key].members += 1
+    else:
+        merged[key] = CutDevice(device.name, device.model, tuple(nodes), params, multiplier, "merged")
 
 
 def write_kit_form(cut: Cut, path: Path, supply: float) -> None:
