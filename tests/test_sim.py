@@ -248,3 +248,12 @@ def test_cache_entry_records_deck(tmp_path):
     assert entry["deck"] == "rc"
     assert entry["ngspice"] == sim.ngspice_version()
     assert set(entry["measures"]) == {"tdel"}
+
+
+def test_operating_point_outcome():
+    print("check_output: homotopy warnings pass only when the pseudo-transient operating point converges")
+    steps = "Warning: singular matrix:  check node n1\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+    _, problems = sim.check_output("tdel = 7e-10\n", steps + "Note: Transient op finished successfully\n")
+    assert problems == []
+    _, problems = sim.check_output("tdel = 7e-10\n", steps)
+    assert problems == ["the operating point did not converge"]

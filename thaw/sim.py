@@ -30,7 +30,6 @@ ERROR_LINES = [
         r"simulation\(s\) aborted",
         r"no simulations run",
         r"timestep too small",
-        r"singular matrix",
         r"line, ignored",
         r"checkvalid",
     )
@@ -176,6 +175,12 @@ def check_output(stdout: str, stderr: str) -> tuple[dict[str, float], list[str]]
             problems.append(line.strip())
         elif any(pattern.search(line) for pattern in ERROR_LINES):
             problems.append(line.strip())
+
+    # A singular matrix during the homotopy steps is no failure when the pseudo-transient
+    # operating point then converges, which is how ngspice settles a macro full of latches.
+    text = (stdout + "\n" + stderr).lower()
+    if "stepping failed" in text and "transient op finished successfully" not in text:
+        problems.append("the operating point did not converge")
 
     # Collect name = value lines from the listing
     result: dict[str, float] = {}

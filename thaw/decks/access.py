@@ -28,9 +28,12 @@ class Thresholds:
     slew_upper_fall: float
     slew_derate: float = 1.0
 
-    def ramp_ns(self, transition_ns: float) -> float:
-        """Full 0 to 100 % ramp whose measured transition, derated, equals the table index."""
-        return transition_ns / self.slew_derate / ((self.slew_upper_rise - self.slew_lower_rise) / 100.0)
+    def ramp_ns(self, transition_ns: float, rising: bool = True) -> float:
+        """Full 0 to 100 % ramp whose time between the slew thresholds is the index times the derate."""
+        lower, upper = (
+            (self.slew_lower_rise, self.slew_upper_rise) if rising else (self.slew_lower_fall, self.slew_upper_fall)
+        )
+        return transition_ns * self.slew_derate / ((upper - lower) / 100.0)
 
 
 @dataclass(frozen=True)
@@ -68,7 +71,7 @@ def word_bits(address: int, data_bits: int, selected: tuple[int, ...], mux: int)
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
+    return " ".join(f"{time:.9g}n {level:.6g}" for time, level in points)
 
 
 def access_deck(
@@ -90,6 +93,7 @@ def access_deck(
     static_inputs: dict[str, float],
 ) -> tuple[str, AccessPlan, list[dict]]:
     ramp = thresholds.ramp_ns(slew_ns)
+    fall_ramp = thresholds.ramp_ns(slew_ns, rising=False)
     reads = len(read_ports[0].reads)
     plan = AccessPlan(period_ns, first_edge_ns=period_ns / 8 + ramp, ramp_ns=ramp, stop_ns=0.0)
     # The output falls about 2 ns after the last rising edge, once the precharge has restored the bitline.
@@ -104,7 +108,7 @@ def access_deck(
             points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply)]
             if index < reads:
                 fall = plan.falling_ns(index)
-                points += [(fall - ramp / 2, supply), (fall + ramp / 2, 0.0)]
+                points += [(fall - fall_ramp / 2, supply), (fall + fall_ramp / 2, 0.0)]
         clocks.append({"pin": port.clock, "pwl": _pwl(points)})
 
     # addresses change in the low phase before their capturing edge

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from thaw.decks import render
@@ -76,6 +77,6 @@ def capacitance_pf(measured: dict[str, float], stem: str, supply: float) -> floa
     rise = measured[f"{stem}_rise"]
     fall = measured[f"{stem}_fall"]
     # The source delivers the charge, so its current is negative on the rising swing.
-    if rise > 0 or fall < 0:
+    if not (math.isfinite(rise) and math.isfinite(fall)) or rise > 0 or fall < 0:
         raise ValueError(f"{stem}: charge has the wrong sign (rise {rise:.3e} C, fall {fall:.3e} C)")
     return (abs(rise) + abs(fall)) / 2 / supply * 1e12
