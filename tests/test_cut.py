@@ -12,6 +12,7 @@ from thaw.netlist.spice import NetlistError
 
 TESTS = Path(__file__).parent
 BITCELL = TESTS / "fixtures" / "netlist" / "dp_cell.sp"
+FLOP_CELL = TESTS / "fixtures" / "netlist" / "openram_dff.sp"
 CASES = TESTS / "cases" / "netlist"
 SUPPLY = 1.8
 TOLERANCE = 1e-3
@@ -21,10 +22,14 @@ ACCESS_Q = {"x0": "bl1", "x3": "bl0"}
 ACCESS_Q_BAR = {"x4": "br1", "x7": "br0"}
 TAPS = {"x10": "bl1", "x14": "bl1", "x11": "br1", "x15": "br1"}
 HELD_ONLY = {"x1", "x2", "x5", "x6", "x8", "x9", "x12", "x13"}
+# Devices of a whole kit cell left after the final merge: x2, x6, x14 and x15 are copies of x1, x5,
+# x10 and x11 on the same nets, and the two taps join the other cells' taps on their bitline
+WHOLE_CELL = {"x0", "x1", "x3", "x4", "x5", "x7", "x8", "x9", "x12", "x13"}
+DOUBLED = {"x1", "x5"}
 
 
-def macro_file(folder: Path, case: str, edit=None) -> Path:
-    text = BITCELL.read_text() + (CASES / f"{case}.sp").read_text()
+def macro_file(folder: Path, case: str, edit=None, fixtures=(BITCELL,)) -> Path:
+    text = "".join(fixture.read_text() for fixture in fixtures) + (CASES / f"{case}.sp").read_text()
     if edit is not None:
         text = edit(text)
     path = folder / f"{case}.sp"
@@ -117,17 +122,19 @@ def test_unselected_cells_split_evenly(selected):
 # Cut of the eight-row array
 
 def test_selected_rows_are_kept_whole(array_cut, array_devices):
-    print("cut: rows 0 and 7 keep every device with its own nodes")
+    print("cut: rows 0 and 7 keep every device with its own nodes, copies on the same nets folded")
     assert array_cut.selected_rows == (0, 7)
     assert (array_cut.rows, array_cut.columns) == (8, 2)
     whole = {device.name: device for device in array_cut.devices if device.origin == "selected"}
-    expected = {name for name in array_devices if re.match(r"xarray/xbit_r[07]_c\d/", name)}
-    print(f"  {len(whole)} devices kept whole, {len(expected)} in the full rows")
-    assert set(whole) == expected and len(expected) == 2 * 2 * 16
+    expected = {f"xarray/xbit_r{row}_c{column}/{name}" for row in (0, 7) for column in (0, 1) for name in WHOLE_CELL}
+    print(f"  {len(whole)} devices kept whole, {len(expected)} expected")
+    assert set(whole) == expected and len(expected) == 2 * 2 * 10
     for name, device in whole.items():
         original = array_devices[name]
         assert device.nodes == original.nodes and device.model == original.model, name
-        assert device.multiplier == 1 and "m" not in device.params, name
+        assert "m" not in device.params, name
+        copies = 2 if name.rsplit("/", 1)[1] in DOUBLED else 1
+        assert device.multiplier == device.members == copies, name
 
 
 @pytest.mark.parametrize("selected, held_bits, ones, zeros", [
@@ -138,7 +145,6 @@ def test_unselected_cells_become_bitline_loads(array_macro, selected, held_bits,
     print(f"cut: unselected cells of the selection {selected} as bitline loads")
     result = cut.cut_macro(array_macro, "array_macro", selected)
     merged = [device for device in result.devices if device.origin == "merged"]
-    unselected = 8 - len(result.selected_rows)
 
     # Sum the access devices by bitline and held level
     loads = Counter()
@@ -147,8 +153,10 @@ def test_unselected_cells_become_bitline_loads(array_macro, selected, held_bits,
         row, column = map(int, re.search(r"_r(\d+)_c(\d+)$", cell).groups())
         assert device.nodes[1] == "vssd1" and device.nodes[3] == "vssd1", device
         if name in TAPS:
+            # the taps of the selected rows join the group, which takes the first selected tap's name
+            assert (row, name) == (result.selected_rows[0], {"bl1": "x10", "br1": "x11"}[TAPS[name]]), device
             assert device.nodes == ("vssd1", "vssd1", f"{TAPS[name]}_{column}", "vssd1"), device
-            assert device.multiplier == device.members == 2 * unselected, device
+            assert device.multiplier == device.members == 16, device
             continue
         bitline = {**ACCESS_Q, **ACCESS_Q_BAR}[name] + f"_{column}"
         held = device.nodes[2] if device.nodes[0] == bitline else device.nodes[0]
@@ -205,10 +213,12 @@ def test_periphery_is_kept(array_cut, array_devices):
 def test_counts_add_up(array_cut):
     counts = array_cut.counts()
     print(f"cut: counts {counts}")
-    assert counts == {"devices_full": 304, "instances": 132, "kept": 48, "selected_rows": 64, "merged": 20,
+    assert counts == {"devices_full": 304, "instances": 108, "kept": 48, "selected_rows": 40, "merged": 20,
                       "represented": 208}
     assert counts["kept"] + counts["selected_rows"] + counts["merged"] == counts["instances"]
-    assert sum(device.members for device in array_cut.devices if device.origin == "merged") == 12 * 8
+
+    # 12 unselected cells with 8 bitline devices each, and the 4 taps of each of the 4 selected cells
+    assert sum(device.members for device in array_cut.devices if device.origin == "merged") == 12 * 8 + 16
 
 
 def test_initial_holds_the_selected_rows(array_cut):
@@ -232,12 +242,235 @@ def test_whole_array_keeps_every_cell(array_macro, array_devices):
     result = cut.cut_macro(array_macro, "array_macro", whole_array=True)
     counts = result.counts()
     print(f"  counts {counts}")
-    assert counts["merged"] == 0 and counts["selected_rows"] == 16 * 16 and counts["kept"] == 48
-    assert {device.name for device in result.devices} == set(array_devices)
+    assert counts == {"devices_full": 304, "instances": 212, "kept": 48, "selected_rows": 16 * 10 + 4,
+                      "merged": 0, "represented": 304}
+
+    # every cell keeps its own devices, and the taps of each bitline join the first cell's
+    cells = [f"xarray/xbit_r{row}_c{column}" for row in range(8) for column in range(2)]
+    periphery = {name for name in array_devices if not name.startswith("xarray/")}
+    expected = periphery | {f"{cell}/{name}" for cell in cells for name in WHOLE_CELL}
+    expected |= {f"xarray/xbit_r0_c{column}/{name}" for column in range(2) for name in ("x10", "x11")}
+    devices = {device.name: device for device in result.devices}
+    assert set(devices) == expected
+    for column in range(2):
+        for name, bitline in (("x10", "bl1"), ("x11", "br1")):
+            tap = devices[f"xarray/xbit_r0_c{column}/{name}"]
+            assert tap.nodes == ("vssd1", "vssd1", f"{bitline}_{column}", "vssd1") and tap.origin == "selected"
+            assert tap.multiplier == tap.members == 16, tap.name
     assert len(result.initial) == 2 * 16 + 8
     for row, column, bit in ((0, 0, 1), (0, 1, 0), (3, 0, 0), (4, 1, 1), (7, 0, 1), (7, 1, 0)):
         cell = f"xarray/xbit_r{row}_c{column}"
         assert (result.initial[f"{cell}/q"], result.initial[f"{cell}/q_bar"]) == (bit, 1 - bit), cell
+
+
+# Final merge of parallel copies
+
+@pytest.fixture(scope="module")
+def parallel_cut(tmp_path_factory):
+    return cut.cut_macro(macro_file(tmp_path_factory.mktemp("parallel"), "parallel_devices"), "parallel_devices", (0,))
+
+
+def test_parallel_copies_merge(parallel_cut):
+    print("cut: copies on the same nets merge with their multipliers summed, one net or parameter apart stay")
+    devices = {device.name: device for device in parallel_cut.devices}
+    for name, device in sorted(devices.items()):
+        if not name.startswith("xbit"):
+            print(f"  {name}: {device.nodes} {device.params} m={device.multiplier:g} members {device.members}")
+
+    # precharge a (m=1) and b (m=2) become one device
+    pre = devices["xpre_a"]
+    assert "xpre_b" not in devices
+    assert pre.nodes == ("bl0_0", "p_en_bar0", "vccd1", "vccd1") and pre.params == {"w": "0.55", "l": "0.15"}
+    assert (pre.multiplier, pre.members, pre.origin) == (3, 2, "kept")
+
+    # c differs from a in its drain and d in its width
+    assert devices["xpre_c"].nodes == ("br0_0", "p_en_bar0", "vccd1", "vccd1")
+    assert devices["xpre_d"].params == {"w": "0.42", "l": "0.15"}
+    for name in ("xpre_c", "xpre_d"):
+        assert (devices[name].multiplier, devices[name].members, devices[name].origin) == (1, 1, "kept"), name
+
+    # the two sense inverters become one of m=2
+    assert not any(name.startswith("xsense_b/") for name in devices)
+    for name, nodes in (("xsense_a/xpmos", ("dout0", "bl0_0", "vccd1", "vccd1")),
+                        ("xsense_a/xnmos", ("dout0", "bl0_0", "vssd1", "vssd1"))):
+        assert devices[name].nodes == nodes, name
+        assert (devices[name].multiplier, devices[name].members, devices[name].origin) == (2, 2, "kept"), name
+
+
+def test_parallel_copies_in_cells(parallel_cut):
+    print("cut: twins inside the selected cell fold, and its taps join the unselected cells' taps")
+    devices = {device.name: device for device in parallel_cut.devices}
+    cell = "xbit_r0_c0"
+    expected = {f"{cell}/{name}" for name in WHOLE_CELL | {"x10", "x11"}}
+    assert {name for name in devices if name.startswith(cell + "/")} == expected
+
+    # x2 and x6 fold into x1 and x5, and stay selected
+    for name, nodes in (("x1", ("vssd1", "xbit_r0_c0/q_bar", "xbit_r0_c0/q", "vssd1")),
+                        ("x5", ("vssd1", "xbit_r0_c0/q", "xbit_r0_c0/q_bar", "vssd1"))):
+        device = devices[f"{cell}/{name}"]
+        assert device.nodes == nodes, name
+        assert (device.multiplier, device.members, device.origin) == (2, 2, "selected"), name
+
+    # two taps per bitline in each of four cells, a group that mixes origins
+    for name, bitline in (("x10", "bl1_0"), ("x11", "br1_0")):
+        tap = devices[f"{cell}/{name}"]
+        assert tap.nodes == ("vssd1", "vssd1", bitline, "vssd1") and tap.params == {"w": "0.21", "l": "0.08"}
+        assert (tap.multiplier, tap.members, tap.origin) == (8, 8, "merged"), name
+
+
+def test_parallel_counts(parallel_cut):
+    counts = parallel_cut.counts()
+    print(f"cut: counts {counts}")
+    # 8 periphery devices in 5, 16 of the selected cell in 10, and 8 access groups and 2 tap groups
+    # of the 3 unselected cells, whose 3 * 8 devices off the bitlines are dropped
+    assert counts == {"devices_full": 72, "instances": 25, "kept": 5, "selected_rows": 10, "merged": 10,
+                      "represented": 48}
+
+
+def test_parallel_copies_written_once(tmp_path, parallel_cut):
+    print("cut: kit form writes precharge a with m=3 and no line for b")
+    path = tmp_path / "parallel_kit.sp"
+    cut.write_kit_form(parallel_cut, path, SUPPLY)
+    lines = path.read_text().splitlines()
+    precharge = [line for line in lines if line.startswith("xxpre_")]
+    print("  " + "\n  ".join(precharge))
+    assert precharge == [
+        "xxpre_a bl0_0 p_en_bar0 vccd1 vccd1 sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=3",
+        "xxpre_c br0_0 p_en_bar0 vccd1 vccd1 sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m=1",
+        "xxpre_d bl0_0 p_en_bar0 vccd1 vccd1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1",
+    ]
+
+
+# Flop start levels
+
+FLOP_PATH = "xaddr_dff/xdff_r0"
+
+
+def flop_macro(folder: Path, edit=None) -> Path:
+    return macro_file(folder, "flop_macro", edit, fixtures=(BITCELL, FLOP_CELL))
+
+
+def flop_levels(level: int) -> dict[str, float]:
+    return {"addr_q": level, f"{FLOP_PATH}/on": 1 - level,
+            f"{FLOP_PATH}/a_n8_115#": level, f"{FLOP_PATH}/a_11_624#": 1 - level}
+
+
+@pytest.mark.parametrize("level, expected", [
+    (0, {"addr_q": 0.0, "xaddr_dff/xdff_r0/on": 1.0,
+         "xaddr_dff/xdff_r0/a_n8_115#": 0.0, "xaddr_dff/xdff_r0/a_11_624#": 1.0}),
+    (1, {"addr_q": 1.0, "xaddr_dff/xdff_r0/on": 0.0,
+         "xaddr_dff/xdff_r0/a_n8_115#": 1.0, "xaddr_dff/xdff_r0/a_11_624#": 0.0}),
+])
+def test_flop_start_levels(tmp_path, level, expected):
+    print(f"cut: flop on addr0[0] started at {level}")
+    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level, "clk0": 1 - level})
+    print(f"  initial {result.initial}")
+    assert result.initial == expected | {
+        # both rows are selected and store a 1
+        "xbit_r0_c0/q": 1.0, "xbit_r0_c0/q_bar": 0.0, "xbit_r1_c0/q": 1.0, "xbit_r1_c0/q_bar": 0.0,
+        "bl0_0": 1.0, "br0_0": 1.0, "bl1_0": 1.0, "br1_0": 1.0,
+    }
+
+
+def test_flop_start_levels_from_callable(tmp_path):
+    print("cut: start levels from a callable, which is given the rows and the selected rows")
+    calls = []
+
+    def levels(rows, selected):
+        calls.append((rows, selected))
+        return {"addr0[0]": 1}
+
+    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", (-1,), start_levels=levels)
+    print(f"  called with {calls}")
+    assert calls == [(2, (1,))]
+    assert {node: result.initial[node] for node in flop_levels(1)} == flop_levels(1)
+
+
+@pytest.mark.parametrize("label, start_levels", [
+    ("no start levels", None),
+    ("empty start levels", {}),
+    ("levels for other pins", {"clk0": 1, "addr0[1]": 0}),
+    ("callable without the pin", lambda rows, selected: {"clk0": 1}),
+])
+def test_flop_without_start_level_is_rejected(tmp_path, label, start_levels):
+    print(f"cut: flop on addr0[0], {label}")
+    with pytest.raises(ValueError, match=r"no start level for addr0\[0\]") as raised:
+        cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels=start_levels)
+    print(f"  {raised.value}")
+
+
+def test_flop_on_internal_net_is_rejected(tmp_path):
+    print("cut: flop whose D is the internal net addr_in, even with a level given for it")
+    path = flop_macro(tmp_path, lambda text: text.replace(
+        "Xaddr_dff addr0[0] addr_q", "Xaddr_buf addr0[0] addr_in vccd1 vssd1 pinv\nXaddr_dff addr_in addr_q"))
+    with pytest.raises(NetlistError, match="addr_in") as raised:
+        cut.cut_macro(path, "flop_macro", start_levels={"addr0[0]": 0, "addr_in": 1})
+    print(f"  {raised.value}")
+
+
+@pytest.mark.parametrize("level", [
+    pytest.param(1.8, marks=pytest.mark.xfail(
+        strict=True, reason="a start level given in volts is taken as a fraction of the supply, so the flop "
+                            "nodes start at 3.24 V at 1.8 V")),
+    pytest.param(0.5, marks=pytest.mark.xfail(
+        strict=True, reason="a start level between 0 and 1 is written as a mid-rail initial condition")),
+])
+def test_flop_start_level_off_the_rails_is_rejected(tmp_path, level):
+    print(f"cut: flop on addr0[0] started at {level}")
+    with pytest.raises(ValueError) as raised:
+        result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
+        print(f"  accepted, addr_q starts at {result.initial['addr_q'] * SUPPLY:g} V")
+    print(f"  {raised.value}")
+
+
+def test_array_without_flops_needs_no_start_levels(array_cut):
+    print("cut: the eight-row array has no flop and cuts without start levels")
+    assert not any(node.endswith("/on") for node in array_cut.initial)
+
+
+def flop_bench(ports: list[str], level: int) -> list[str]:
+    bench = ["vdd vccd1 0 1.8", "vss vssd1 0 0", "vclk clk0 0 pwl(0 1.8 1n 1.8 1.05n 0)",
+             f"vd addr0_0 0 {level * SUPPLY:g}"]
+    bench += [f"v{port} {port} 0 0" for port in ports if port.startswith("wl")]
+    bench += [f"xm {' '.join(net(port) for port in ports)} flop_macro", ".tran 1p 2n",
+              ".measure tran qmin min v(xm.addr_q) from=0 to=2n",
+              ".measure tran qmax max v(xm.addr_q) from=0 to=2n",
+              f".measure tran master find v(xm.{FLOP_PATH}/a_n8_115#) at=2n"]
+    return bench
+
+
+def run_flop(tmp_path: Path, specialiser, result: cut.Cut, level: int, label: str) -> dict[str, float]:
+    path = tmp_path / f"{label}.sp"
+    cut.write_specialised(result, path, SUPPLY, specialiser)
+    measured = sim.run_deck(deck(f"flop started at {level}, {label}", [f'.include "{path}"'],
+                                 flop_bench(result.ports, level)), label, tmp_path / "work", None)
+    print(f"  {label}: Q from {measured['qmin']:.4f} V to {measured['qmax']:.4f} V, "
+          f"master {measured['master']:.4f} V at 2 ns")
+    return measured
+
+
+def holds(measured: dict[str, float], level: int) -> bool:
+    if level:
+        return measured["qmin"] > 0.95 * SUPPLY
+    return measured["qmax"] < 0.05 * SUPPLY
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_flop_holds_start_level_in_ngspice(tmp_path, specialiser, level):
+    print(f"ngspice tt: flop started at {level} with D at {level}, clock high for 1 ns, then low")
+    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
+    measured = run_flop(tmp_path, specialiser, result, level, f"flop_{level}")
+
+    # Check that Q never leaves the start level, through power-up and the falling clock edge
+    assert holds(measured, level)
+    assert abs(measured["master"] - level * SUPPLY) < 0.05 * SUPPLY
+
+    # Show that Q flips at power-up when only the slave is started, because the slave is transparent
+    # while the clock is high and this ngspice settles the free master at the complement of D
+    for node in ("a_n8_115#", "a_11_624#"):
+        del result.initial[f"{FLOP_PATH}/{node}"]
+    slave_only = run_flop(tmp_path, specialiser, result, level, f"flop_{level}_slave_only")
+    assert not holds(slave_only, level)
 
 
 # Limits and garbled inputs

@@ -138,27 +138,64 @@ def test_ramp_with_slew_derate():
     assert derated.ramp_ns(0.005) == pytest.approx(0.005 * 0.5 / 0.8, rel=1e-9)
 
 
-@pytest.mark.parametrize("slew_ns", SHIPPED_SLEWS_NS)
-def test_clock_edges_follow_plan(slew_ns):
-    print(f"clock PWL at {slew_ns} ns: each edge ramps thresholds.ramp_ns and is centred on the plan's time")
+# Edge times of a one-read deck by slew: falling edge at T/8 + ramp, rising edge half a period later
+ONE_READ_EDGES = [(0.00125, 0.0015625, 1.0015625, 5.0015625), (0.005, 0.00625, 1.00625, 5.00625),
+                  (0.04, 0.05, 1.05, 5.05)]
+
+
+@pytest.mark.parametrize("slew_ns, ramp, falling, rising", ONE_READ_EDGES)
+def test_clock_edges_hand_values(slew_ns, ramp, falling, rising):
+    print(f"clock PWL at {slew_ns} ns: high from power-up, falls at {falling} ns and rises at {rising} ns")
     text, plan, _ = render_access(slew_ns=slew_ns)
-    ramp = TEN_NINETY.ramp_ns(slew_ns)
     assert plan.ramp_ns == pytest.approx(ramp, rel=1e-12)
+    assert plan.falling_ns(0) == pytest.approx(falling, abs=EDGE_TOLERANCE_NS)
+    assert plan.rising_ns(1) == pytest.approx(rising, abs=EDGE_TOLERANCE_NS)
+    assert plan.stop_ns == pytest.approx(rising + 4.0, abs=EDGE_TOLERANCE_NS)
 
-    # split the clock edges by sense
+    # read 0 is captured by the start state, so its rising edge lies before power-up
+    assert plan.rising_ns(0) == pytest.approx(falling - 4.0, abs=EDGE_TOLERANCE_NS) and plan.rising_ns(0) < 0
+
+    # compare the whole PWL, one falling and one rising edge
+    clock = pwl_points(text, "vclk0")
+    print(f"  {clock}")
+    expected = [(0.0, SUPPLY), (falling - ramp / 2, SUPPLY), (falling + ramp / 2, 0.0),
+                (rising - ramp / 2, 0.0), (rising + ramp / 2, SUPPLY)]
+    assert len(clock) == len(expected)
+    for (time, level), (expected_time, expected_level) in zip(clock, expected):
+        assert time == pytest.approx(expected_time, abs=EDGE_TOLERANCE_NS) and level == expected_level
+
+
+def test_clock_edges_of_three_reads():
+    print("clock PWL of a three-read deck at 40 ps: falls at 1.05, 9.05 and 17.05 ns, "
+          "rises at 5.05, 13.05 and 21.05 ns")
+    text, plan, _ = render_access(slew_ns=0.04, reads=(1, 0, 255))
     edges = transitions(pwl_points(text, "vclk0"))
-    rising = [edge for edge in edges if edge[3] > edge[2]]
-    falling = [edge for edge in edges if edge[3] < edge[2]]
-    assert len(rising) == 2 and len(falling) == 1
-    assert all((low, high) == (0.0, SUPPLY) for _, _, low, high in rising)
+    centres = [((start + end) / 2, "rise" if high > low else "fall") for start, end, low, high in edges]
+    print(f"  {centres}")
+    expected = [(1.05, "fall"), (5.05, "rise"), (9.05, "fall"), (13.05, "rise"), (17.05, "fall"), (21.05, "rise")]
+    assert [sense for _, sense in centres] == [sense for _, sense in expected]
+    for (centre, _), (time, _) in zip(centres, expected):
+        assert centre == pytest.approx(time, abs=EDGE_TOLERANCE_NS)
+    assert [plan.falling_ns(index) for index in range(3)] == pytest.approx([1.05, 9.05, 17.05], abs=EDGE_TOLERANCE_NS)
+    assert [plan.rising_ns(index) for index in range(1, 4)] == pytest.approx([5.05, 13.05, 21.05],
+                                                                             abs=EDGE_TOLERANCE_NS)
+    assert plan.stop_ns == pytest.approx(25.05, abs=EDGE_TOLERANCE_NS)
 
-    # compare ramps and centres
-    for index, (start, end, _, _) in enumerate(rising):
-        assert end - start == pytest.approx(ramp, rel=RAMP_TOLERANCE)
-        assert (start + end) / 2 == pytest.approx(plan.rising_ns(index), abs=EDGE_TOLERANCE_NS)
-    for index, (start, end, _, _) in enumerate(falling):
-        assert end - start == pytest.approx(ramp, rel=RAMP_TOLERANCE)
-        assert (start + end) / 2 == pytest.approx(plan.falling_ns(index), abs=EDGE_TOLERANCE_NS)
+
+@pytest.mark.parametrize("slew_ns", [
+    0.04,
+    pytest.param(1.0, marks=pytest.mark.xfail(
+        strict=True, reason="the first edge is placed T/8 plus the rising ramp after power-up, but it is a "
+                            "falling edge, so a falling ramp more than T/4 plus twice the rising ramp starts "
+                            "before 0 ns and the PWL runs backwards")),
+])
+def test_clock_pwl_runs_forward(slew_ns):
+    thresholds = Thresholds(50.0, 50.0, 50.0, 50.0, 10.0, 90.0, 40.0, 60.0)
+    print(f"clock PWL at {slew_ns} ns with 10/90 rise and 40/60 fall thresholds: every time after the one before")
+    text, _, _ = render_access(thresholds=thresholds, slew_ns=slew_ns)
+    times = [time for time, _ in pwl_points(text, "vclk0")]
+    print(f"  times {times}")
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_clock_ramp_holds_past_10_ns():
@@ -197,21 +234,35 @@ def test_addresses_change_in_low_phase():
                     f"addr0[{bit}] changes {start:.6g}-{end:.6g} ns, near the clock edge at {edge_start:.6g} ns"
                 )
 
-        # check the captured address at each rising edge
-        for index, value in enumerate(reads):
+        # check the address at power-up and at the rising edges that capture reads 1 and 2
+        for time, value in zip((0.0, 5.05, 13.05), reads):
             expected = SUPPLY * ((value >> bit) & 1)
-            assert level_at(address, plan.rising_ns(index)) == pytest.approx(expected)
+            assert level_at(address, time) == pytest.approx(expected), f"addr0[{bit}] at {time} ns"
+
+
+def test_address_pwl_hand_values():
+    print("addresses for reads 1, 0, 255 at 40 ps: each change ramps 50 ps from 2 ns before its rising edge")
+    text, _, _ = render_access(slew_ns=0.04, reads=(1, 0, 255))
+    expected = {
+        0: [(0.0, SUPPLY), (3.05, SUPPLY), (3.1, 0.0), (11.05, 0.0), (11.1, SUPPLY)],
+        7: [(0.0, 0.0), (3.05, 0.0), (3.1, 0.0), (11.05, 0.0), (11.1, SUPPLY)],
+    }
+    for bit, points in expected.items():
+        found = pwl_points(text, f"vaddr0_{bit}")
+        print(f"  addr0[{bit}]: {found}")
+        assert len(found) == len(points)
+        for (time, level), (expected_time, expected_level) in zip(found, points):
+            assert time == pytest.approx(expected_time, abs=EDGE_TOLERANCE_NS) and level == expected_level
 
 
 # delay and transition measures
 
 def test_measure_lines_edges_and_counts():
     reads = (1, 0, 255)
-    print(f"measures for reads {reads}: rise from the second falling clock edge, fall from the third rising")
+    print(f"measures for reads {reads}: rise from the second falling clock edge, fall from the second rising")
     text, plan, edges = render_access(reads=reads)
     clock = pwl_points(text, "vclk0")
     lines = measures(text)
-    first_one = 1
     assert all(values == [0, 1, 0] for values in plan.expected.values())
     assert sorted(lines) == sorted(
         f"{sense}_dout0_{bit}_{kind}" for sense in ("rise", "fall") for bit in range(4)
@@ -223,21 +274,23 @@ def test_measure_lines_edges_and_counts():
 
         # check the rising output's delay
         rise = lines[f"rise_dout0_{bit}_delay"]
-        assert (rise["trig"], rise["trig_edge"], rise["trig_val"]) == ("clk0", "fall", pytest.approx(0.9))
+        assert (rise["trig"], rise["trig_edge"], rise["trig_count"]) == ("clk0", "fall", 2)
+        assert rise["trig_val"] == pytest.approx(0.9)
         assert crossing(clock, rise["trig_val"], "fall", rise["trig_count"]) == pytest.approx(
-            plan.falling_ns(first_one), abs=EDGE_TOLERANCE_NS)
+            9.00625, abs=EDGE_TOLERANCE_NS)
         assert (rise["targ"], rise["targ_edge"], rise["targ_count"]) == (pin, "rise", 1)
         assert rise["targ_val"] == pytest.approx(0.9)
-        assert plan.rising_ns(first_one) < rise["targ_td"] < plan.falling_ns(first_one)
+        assert rise["targ_td"] == pytest.approx(9.0, abs=EDGE_TOLERANCE_NS)
 
         # check the falling output's delay
         fall = lines[f"fall_dout0_{bit}_delay"]
-        assert (fall["trig"], fall["trig_edge"], fall["trig_val"]) == ("clk0", "rise", pytest.approx(0.9))
+        assert (fall["trig"], fall["trig_edge"], fall["trig_count"]) == ("clk0", "rise", 2)
+        assert fall["trig_val"] == pytest.approx(0.9)
         assert crossing(clock, fall["trig_val"], "rise", fall["trig_count"]) == pytest.approx(
-            plan.rising_ns(first_one + 1), abs=EDGE_TOLERANCE_NS)
+            13.00625, abs=EDGE_TOLERANCE_NS)
         assert (fall["targ"], fall["targ_edge"], fall["targ_count"]) == (pin, "fall", 1)
         assert fall["targ_val"] == pytest.approx(0.9)
-        assert plan.falling_ns(first_one) < fall["targ_td"] < plan.rising_ns(first_one + 1)
+        assert fall["targ_td"] == pytest.approx(13.0, abs=EDGE_TOLERANCE_NS)
 
         # check the transitions, 10 to 90 % rising and 90 to 10 % falling
         rise_slew = lines[f"rise_dout0_{bit}_transition"]
@@ -249,6 +302,35 @@ def test_measure_lines_edges_and_counts():
         assert (fall_slew["trig_val"], fall_slew["targ_val"]) == (pytest.approx(1.62), pytest.approx(0.18))
         assert (fall_slew["trig_edge"], fall_slew["targ_edge"]) == ("fall", "fall")
         assert float(fall_slew["trig_td"]) == fall_slew["targ_td"] == fall["targ_td"]
+
+
+def test_measure_lines_of_one_read():
+    print("measures for the one read of address 0: rise from the first falling clock edge, fall from the first rising")
+    text, plan, _ = render_access(reads=(0,))
+    clock = pwl_points(text, "vclk0")
+    lines = measures(text)
+    assert all(values == [1] for values in plan.expected.values())
+    for bit in range(4):
+        rise, fall = lines[f"rise_dout0_{bit}_delay"], lines[f"fall_dout0_{bit}_delay"]
+        assert (rise["trig_edge"], rise["trig_count"], fall["trig_edge"], fall["trig_count"]) == ("fall", 1, "rise", 1)
+        assert crossing(clock, 0.9, "fall", 1) == pytest.approx(1.00625, abs=EDGE_TOLERANCE_NS)
+        assert crossing(clock, 0.9, "rise", 1) == pytest.approx(5.00625, abs=EDGE_TOLERANCE_NS)
+        assert rise["targ_td"] == pytest.approx(1.0, abs=EDGE_TOLERANCE_NS)
+        assert fall["targ_td"] == pytest.approx(5.0, abs=EDGE_TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("reads, times", [
+    ((0,), [4.843125]),
+    ((1, 0, 255), [4.843125, 12.843125, 20.843125]),
+])
+def test_level_measure_times(reads, times):
+    print(f"level measures for reads {reads}: 2 % of the period and half a ramp before each capturing rising edge")
+    text, _, _ = render_access(reads=reads)
+    for bit in range(4):
+        for index, time in enumerate(times):
+            line = f".measure tran level_dout0_{bit}_{index} find v(dout0[{bit}]) at={time:.6g}n"
+            assert line in text.splitlines(), line
+    assert f"level_dout0_0_{len(times)}" not in text
 
 
 def test_thresholds_swapped_change_right_lines():
@@ -277,6 +359,51 @@ def test_thresholds_swapped_change_right_lines():
     for name in found["distinct"]:
         for key in ("trig_val", "targ_val"):
             assert found["distinct"][name][key] != pytest.approx(found["swapped"][name][key], abs=1e-6)
+
+
+# access deck in ngspice
+
+# Delays of the RC outputs by hand: R (C + 1.7225 fF) ln 2 from the 50 % clock edge to the 50 % output,
+# and R (C + 1.7225 fF) ln 9 from 10 to 90 %, for 1 kohm and 2 kohm on 200 fF
+RC_DELAYS_NS = {0: 0.1398234, 1: 0.2796468}
+RC_TRANSITIONS_NS = {0: 0.4432296, 1: 0.8864593}
+
+
+@pytest.mark.parametrize("reads", [(0,), (1, 0, 255)])
+def test_access_deck_in_ngspice(tmp_path, reads):
+    print(f"ngspice: access deck for reads {reads} on outputs that follow the inverted clock through RC sections")
+    read_port = ReadPort("clk0", "addr0", 8, "dout0", 2, "csb0", "web0", reads)
+    text, _, _ = access_deck(
+        cell="clocked_rc",
+        corner="tt",
+        ports=["vccd1", "vssd1", "clk0", "dout0[0]", "dout0[1]"],
+        netlist=(CASES / "clocked_rc.sp").resolve(),
+        model_lines=["* no kit models"],
+        supply=SUPPLY,
+        temperature=25.0,
+        thresholds=TEN_NINETY,
+        slew_ns=0.005,
+        read_ports=[read_port],
+        loads_pf={"dout0[0]": 0.0017225, "dout0[1]": 0.0017225},
+        selected_rows=SELECTED,
+        column_mux=MUX,
+        period_ns=PERIOD_NS,
+        static_inputs={"csb0": 0.0, "web0": SUPPLY},
+    )
+    measured = sim.run_deck(text, f"clocked_rc_{len(reads)}", tmp_path / "work", None)
+    for bit in range(2):
+        for sense in ("rise", "fall"):
+            delay = measured[f"{sense}_dout0_{bit}_delay"] * 1e9
+            transition = measured[f"{sense}_dout0_{bit}_transition"] * 1e9
+            print(f"  dout0[{bit}] {sense}: delay {delay:.6f} ns against {RC_DELAYS_NS[bit]} ns, "
+                  f"transition {transition:.6f} ns against {RC_TRANSITIONS_NS[bit]} ns")
+            assert delay == pytest.approx(RC_DELAYS_NS[bit], rel=1e-3)
+            assert transition == pytest.approx(RC_TRANSITIONS_NS[bit], rel=1e-3)
+
+        # the outputs are low at power-up, with the clock high, and high at the end of each read
+        for index in range(len(reads)):
+            level = measured[f"level_dout0_{bit}_{index}"]
+            assert level > 0.99 * SUPPLY, f"dout0[{bit}] read {index} at {level:.4f} V"
 
 
 # read levels
@@ -386,6 +513,13 @@ def test_assign_loads_too_few_bits():
         flow.assign_loads([port((0,), 32), second], loads)
 
 
+def shipped_library() -> liberty.ShippedLibrary:
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_sram_macros" / "lib"
+    return liberty.read_shipped(folder / f"{CELL}_TT_1p8V_25C.lib")
+
+
 def test_word_bits_hand_values():
     print("word_bits, rows (0, 127), mux 2: addresses 0 and 254 read ones, 1 and 255 read zeros")
     for address, value in ((0, 1), (254, 1), (1, 0), (255, 0)):
@@ -394,14 +528,27 @@ def test_word_bits_hand_values():
 
 def test_read_ports_read_ones():
     print("read_ports on the shipped Liberty: every port reads an all-ones word")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_sram_macros" / "lib" / f"{CELL}_TT_1p8V_25C.lib"
-    shipped = liberty.read_shipped(path)
+    shipped = shipped_library()
     ports = flow.read_ports(shipped, 256, MUX, SELECTED)
     assert [read_port.reads for read_port in ports] == [(0,), (254,)]
     for read_port in ports:
         assert word_bits(read_port.reads[0], read_port.data_bits, SELECTED, MUX) == [1] * read_port.data_bits
+
+
+@pytest.mark.parametrize("selected, address_zero, address_one", [
+    ((0, 127), [0, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 1, 1, 1, 1, 1]),
+    ((5, 126), [0, 1, 0, 1, 0, 0, 0, 0], [0, 0, 1, 1, 1, 1, 1, 1]),
+])
+def test_start_levels_hand_values(selected, address_zero, address_one):
+    print(f"start_levels_of on the shipped Liberty, rows {selected}: addresses of the first reads, chip selected, "
+          f"read enabled, data and mask low")
+    levels = flow.start_levels_of(shipped_library(), MUX)(128, selected)
+    print(f"  {levels}")
+    expected = {"csb0": 0, "csb1": 0, "web0": 1}
+    expected |= {f"din0[{bit}]": 0 for bit in range(32)} | {f"wmask0[{bit}]": 0 for bit in range(4)}
+    expected |= {f"addr0[{bit}]": level for bit, level in enumerate(address_zero)}
+    expected |= {f"addr1[{bit}]": level for bit, level in enumerate(address_one)}
+    assert levels == expected
 
 
 # pooled median

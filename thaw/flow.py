@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import json
-import os
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -116,6 +116,20 @@ def static_levels(shipped: liberty.ShippedLibrary, ports: list[ReadPort], supply
         level = supply if pin.name.startswith("web") else 0.0
         for bit in shipped.pin_bits(pin):
             levels[bit] = level
+    return levels
+
+
+def start_levels_of(shipped: liberty.ShippedLibrary, mux: int):
+    """Pin levels of the first read, which every flop of the cut holds at power-up."""
+
+    def levels(rows: int, selected: tuple[int, ...]) -> dict[str, int]:
+        ports = read_ports(shipped, rows, mux, selected)
+        found = {pin: int(level > 0) for pin, level in static_levels(shipped, ports, 1.0).items()}
+        for port in ports:
+            for bit in range(port.address_bits):
+                found[f"{port.address}[{bit}]"] = (port.reads[0] >> bit) & 1
+        return found
+
     return levels
 
 
@@ -322,7 +336,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
 
     # cut the read path
     cut_started = time.monotonic()
-    cut = cutting.cut_macro(macro.netlist, macro.name)
+    cut = cutting.cut_macro(macro.netlist, macro.name, start_levels=start_levels_of(shipped, macro.mux))
     summary["cut"] = cut.counts() | {"seconds": round(time.monotonic() - cut_started, 1)}
     print(f"thaw: cut {summary['cut']}")
 
@@ -372,19 +386,22 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         folder.mkdir(parents=True, exist_ok=True)
         path = writer.write_liberty(result.model, shipped, folder / f"{macro.name}.lib")
         writer.read_back(path, result.model, shipped)
-        models_written.append(result.model)
+        if deliver:
+            models_written.append(result.model)
         entry["liberty"] = str(path.relative_to(build.parent)) if path.is_relative_to(build.parent) else str(path)
         entry["delivered"] = deliver
         print(f"thaw: {corner.name}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
         summary["corners"][corner.name] = entry
 
-    # write the behavioural view with the slowest delays seen
-    delays = {"cell_rise": 0.0, "cell_fall": 0.0}
+    # write the behavioural view with the fastest delays of the delivered tables
+    delays = {"cell_rise": math.inf, "cell_fall": math.inf}
     for entry in models_written:
         for arc in entry.arcs:
             for name in delays:
                 if name in arc.tables:
-                    delays[name] = max(delays[name], max(max(row) for row in arc.tables[name].values))
+                    delays[name] = min(delays[name], min(min(row) for row in arc.tables[name].values))
+    if not all(math.isfinite(value) for value in delays.values()):
+        raise ValueError("no delivered corner gives the delays of the behavioural view")
     verilog_path = write_verilog(
         build / "verilog" / f"{macro.name}.v",
         macro.name,

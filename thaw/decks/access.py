@@ -58,11 +58,13 @@ class AccessPlan:
     stop_ns: float
     expected: dict[str, list[int]] = field(default_factory=dict)  # output bit -> value per read
 
-    def rising_ns(self, index: int) -> float:
+    def falling_ns(self, index: int) -> float:
+        """Falling edge that starts read index."""
         return self.first_edge_ns + index * self.period_ns
 
-    def falling_ns(self, index: int) -> float:
-        return self.rising_ns(index) + self.period_ns / 2
+    def rising_ns(self, index: int) -> float:
+        """Rising edge that captures read index; read 0 is captured by the cut's start state."""
+        return self.falling_ns(index) - self.period_ns / 2
 
 
 def word_bits(address: int, data_bits: int, selected: tuple[int, ...], mux: int) -> list[int]:
@@ -99,16 +101,15 @@ def access_deck(
     # The output falls about 2 ns after the last rising edge, once the precharge has restored the bitline.
     plan.stop_ns = plan.rising_ns(reads) + period_ns / 2
 
-    # clocks: rising edges 0..reads capture, falling edges start each read
+    # clocks: high from power-up, each falling edge starts a read and the next rising edge ends it
     clocks = []
     for port in read_ports:
-        points = [(0.0, 0.0)]
-        for index in range(reads + 1):
-            rise = plan.rising_ns(index)
+        points = [(0.0, supply)]
+        for index in range(reads):
+            fall = plan.falling_ns(index)
+            rise = plan.rising_ns(index + 1)
+            points += [(fall - fall_ramp / 2, supply), (fall + fall_ramp / 2, 0.0)]
             points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply)]
-            if index < reads:
-                fall = plan.falling_ns(index)
-                points += [(fall - fall_ramp / 2, supply), (fall + fall_ramp / 2, 0.0)]
         clocks.append({"pin": port.clock, "pwl": _pwl(points)})
 
     # addresses change in the low phase before their capturing edge
@@ -169,7 +170,7 @@ def access_deck(
                     "pin": pin,
                     "clock": port.clock,
                     "clock_edge": "rise",
-                    "clock_count": first_one + 2,
+                    "clock_count": first_one + 1,
                     "clock_threshold": thresholds.delay_input_rise / 100 * supply,
                     "delay_threshold": thresholds.delay_output_fall / 100 * supply,
                     "edge": "fall",

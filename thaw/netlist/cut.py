@@ -18,12 +18,11 @@ ARRAY_CELLS: dict[str, dict[str, str]] = {
     "sky130_fd_bd_sram__openram_dp_cell_dummy": {"1": "0", "2": "0", "3": "0", "4": "0"},
 }
 WORDLINE_PORTS = ("wl0", "wl1")
-# Every flop starts from a set state, because a flop left to the operating point can settle
-# between its levels and leave the nets it drives floating. The buffered control flops start
-# high, deselected and reading, so no access happens before the first captured clock edge, and
-# every other flop starts low.
+# Every flop starts holding the level that its input pin has in the first read, master and slave
+# alike, so the cut powers up in the precharge phase of that read with the clock high. A flop left
+# to the operating point can settle between its levels and leave the nets it drives floating.
 FLOP = "sky130_fd_bd_sram__openram_dff"
-CONTROL_FLOP = "dff_buf_0"
+FLOP_NODES = {"q": "level", "on": "inverse", "a_n8_115#": "level", "a_11_624#": "inverse"}
 # Wordline drivers (decode input A, enable B, wordline Z) and the row decode gates that feed them.
 # On an unselected row the decode output stays low through every read of the selected rows,
 # so that row's driver is an idle copy: copies share their enable and merge into one instance,
@@ -94,16 +93,16 @@ def cut_macro(
     cell: str,
     selected_rows: tuple[int, ...] = (0, -1),
     whole_array: bool = False,
+    start_levels=None,
 ) -> Cut:
     """Cut the macro to its read path. With whole_array every cell stays, for the comparison run."""
     subckts = spice.read(netlist)
     cell = cell.lower()
     if cell not in subckts:
         raise spice.NetlistError(f"{netlist}: no subcircuit {cell}")
-    recorded = frozenset(ARRAY_CELLS) | {FLOP, CONTROL_FLOP, WORDLINE_DRIVER, *DECODE_GATES}
+    recorded = frozenset(ARRAY_CELLS) | {FLOP, WORDLINE_DRIVER, *DECODE_GATES}
     devices, instances = spice.flatten(subckts, cell, record=recorded)
-    control = [path for path, (kind, _) in instances.items() if kind == CONTROL_FLOP]
-    flops = {path: ports["q"] for path, (kind, ports) in instances.items() if kind == FLOP}
+    flops = {path: ports for path, (kind, ports) in instances.items() if kind == FLOP}
     drivers = {path: ports for path, (kind, ports) in instances.items() if kind == WORDLINE_DRIVER}
     gates = {path: ports for path, (kind, ports) in instances.items() if kind in DECODE_GATES}
     instances = {path: value for path, value in instances.items() if value[0] in ARRAY_CELLS}
@@ -219,10 +218,20 @@ def cut_macro(
                 nodes.append(node)
         _merge(merged, device, params, nodes, multiplier)
 
-    for path, output in flops.items():
-        level = 1.0 if any(path.startswith(owner + "/") for owner in control) else 0.0
-        initial[output] = level
-        initial[f"{path}/on"] = 1.0 - level
+    # the start levels may depend on the selected rows, which are known only now
+    if callable(start_levels):
+        start_levels = start_levels(rows, selected)
+    ports_of_cell = set(subckts[cell].ports)
+    for path, ports in flops.items():
+        pin = ports["d"]
+        if pin not in ports_of_cell:
+            raise spice.NetlistError(f"flop {path} takes {pin}, which is no pin, so its start level is unknown")
+        if start_levels is None or pin not in start_levels:
+            raise ValueError(f"no start level for {pin}, the input of flop {path}")
+        level = float(start_levels[pin])
+        for node, rule in FLOP_NODES.items():
+            net = ports[node] if node in ports else f"{path}/{node}"
+            initial[net] = level if rule == "level" else 1.0 - level
 
     # Start every bitline precharged. With the chip deselected nothing drives them at power-up,
     # and a floating bitline leaves the operating point singular.
@@ -231,7 +240,18 @@ def cut_macro(
             if port not in WORDLINE_PORTS and net not in (SUPPLY, GROUND):
                 initial[net] = 1.0
 
-    cut_devices = kept + sorted(merged.values(), key=lambda device: device.name)
+    # merge identical devices on identical nets, which are exact parallel copies
+    combined: dict[tuple, CutDevice] = {}
+    for device in kept + sorted(merged.values(), key=lambda device: device.name):
+        key = (device.model, tuple(sorted(device.params.items())), device.nodes)
+        if key in combined:
+            combined[key].multiplier += device.multiplier
+            combined[key].members += device.members
+            if combined[key].origin != device.origin:
+                combined[key].origin = "merged"
+        else:
+            combined[key] = device
+    cut_devices = list(combined.values())
     ports = subckts[cell].ports
     return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices))
 
@@ -274,7 +294,7 @@ def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: 
     shifts = shifts or {}
     geometries = {device.name: specialiser.geometry(device.model, device.params) for device in cut.devices}
     lines = [f"* read-path cut of {cut.cell}, geometry-specialised models, generated by thaw"]
-    lines.append(specialiser.model_text(set(geometries.values())))
+    lines.append(specialiser.model_text(sorted(set(geometries.values()), key=lambda geometry: geometry.name)))
     lines.append(f".subckt {cut.cell} {' '.join(cut.ports)}")
     for device in cut.devices:
         params = dict(device.params)
