@@ -18,7 +18,6 @@ SUPPLY = 1.8
 PERIOD_NS = 8.0
 SELECTED = (0, 127)
 MUX = 2
-SHIPPED_SLEWS_NS = (0.00125, 0.005, 0.04)
 # Deck times are printed to six significant digits, so a ramp below 10 ns holds to 0.5 %.
 RAMP_TOLERANCE = 5e-3
 EDGE_TOLERANCE_NS = 1e-5
@@ -138,7 +137,8 @@ def test_ramp_with_slew_derate():
     assert derated.ramp_ns(0.005) == pytest.approx(0.005 * 0.5 / 0.8, rel=1e-9)
 
 
-# Edge times of a one-read deck by slew: falling edge at T/8 + ramp, rising edge half a period later
+# Edge times of a one-read deck at the shipped slews: falling edge at T/8 + ramp, rising edge half a
+# period later
 ONE_READ_EDGES = [(0.00125, 0.0015625, 1.0015625, 5.0015625), (0.005, 0.00625, 1.00625, 5.00625),
                   (0.04, 0.05, 1.05, 5.05)]
 

@@ -50,7 +50,9 @@ def test_cut_against_full_macro():
     results = {}
     for form, whole in (("cut", False), ("full", True)):
         print(f"building the {form} netlist")
-        netlist_cut = cutting.cut_macro(macro.netlist, macro.name, whole_array=whole)
+        netlist_cut = cutting.cut_macro(
+            macro.netlist, macro.name, whole_array=whole, start_levels=flow.start_levels_of(shipped, macro.mux)
+        )
         folder = build / form
         folder.mkdir(exist_ok=True)
         netlist = folder / f"{macro.name}.sp"
