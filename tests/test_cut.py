@@ -217,7 +217,7 @@ def test_counts_add_up(array_cut):
                       "represented": 208}
     assert counts["kept"] + counts["selected_rows"] + counts["merged"] == counts["instances"]
 
-    # 12 unselected cells with 8 bitline devices each, and the 4 taps of each of the 4 selected cells
+    # Count 12 unselected cells with 8 bitline devices each, and the 4 taps of each of the 4 selected cells
     assert sum(device.members for device in array_cut.devices if device.origin == "merged") == 12 * 8 + 16
 
 
@@ -245,7 +245,7 @@ def test_whole_array_keeps_every_cell(array_macro, array_devices):
     assert counts == {"devices_full": 304, "instances": 212, "kept": 48, "selected_rows": 16 * 10 + 4,
                       "merged": 0, "represented": 304}
 
-    # every cell keeps its own devices, and the taps of each bitline join the first cell's
+    # Check that every cell keeps its own devices, and that the taps of each bitline join the first cell's
     cells = [f"xarray/xbit_r{row}_c{column}" for row in range(8) for column in range(2)]
     periphery = {name for name in array_devices if not name.startswith("xarray/")}
     expected = periphery | {f"{cell}/{name}" for cell in cells for name in WHOLE_CELL}
@@ -277,19 +277,19 @@ def test_parallel_copies_merge(parallel_cut):
         if not name.startswith("xbit"):
             print(f"  {name}: {device.nodes} {device.params} m={device.multiplier:g} members {device.members}")
 
-    # precharge a (m=1) and b (m=2) become one device
+    # Check that precharge a (m=1) and b (m=2) become one device
     pre = devices["xpre_a"]
     assert "xpre_b" not in devices
     assert pre.nodes == ("bl0_0", "p_en_bar0", "vccd1", "vccd1") and pre.params == {"w": "0.55", "l": "0.15"}
     assert (pre.multiplier, pre.members, pre.origin) == (3, 2, "kept")
 
-    # c differs from a in its drain and d in its width
+    # Keep c, a drain apart from a, and d, a width apart
     assert devices["xpre_c"].nodes == ("br0_0", "p_en_bar0", "vccd1", "vccd1")
     assert devices["xpre_d"].params == {"w": "0.42", "l": "0.15"}
     for name in ("xpre_c", "xpre_d"):
         assert (devices[name].multiplier, devices[name].members, devices[name].origin) == (1, 1, "kept"), name
 
-    # the two sense inverters become one of m=2
+    # Check that the two sense inverters become one of m=2
     assert not any(name.startswith("xsense_b/") for name in devices)
     for name, nodes in (("xsense_a/xpmos", ("dout0", "bl0_0", "vccd1", "vccd1")),
                         ("xsense_a/xnmos", ("dout0", "bl0_0", "vssd1", "vssd1"))):
@@ -304,14 +304,14 @@ def test_parallel_copies_in_cells(parallel_cut):
     expected = {f"{cell}/{name}" for name in WHOLE_CELL | {"x10", "x11"}}
     assert {name for name in devices if name.startswith(cell + "/")} == expected
 
-    # x2 and x6 fold into x1 and x5, and stay selected
+    # Check that x2 and x6 fold into x1 and x5, which stay selected
     for name, nodes in (("x1", ("vssd1", "xbit_r0_c0/q_bar", "xbit_r0_c0/q", "vssd1")),
                         ("x5", ("vssd1", "xbit_r0_c0/q", "xbit_r0_c0/q_bar", "vssd1"))):
         device = devices[f"{cell}/{name}"]
         assert device.nodes == nodes, name
         assert (device.multiplier, device.members, device.origin) == (2, 2, "selected"), name
 
-    # two taps per bitline in each of four cells, a group that mixes origins
+    # Count two taps per bitline in each of four cells, a group that mixes origins
     for name, bitline in (("x10", "bl1_0"), ("x11", "br1_0")):
         tap = devices[f"{cell}/{name}"]
         assert tap.nodes == ("vssd1", "vssd1", bitline, "vssd1") and tap.params == {"w": "0.21", "l": "0.08"}
@@ -321,8 +321,8 @@ def test_parallel_copies_in_cells(parallel_cut):
 def test_parallel_counts(parallel_cut):
     counts = parallel_cut.counts()
     print(f"cut: counts {counts}")
-    # 8 periphery devices in 5, 16 of the selected cell in 10, and 8 access groups and 2 tap groups
-    # of the 3 unselected cells, whose 3 * 8 devices off the bitlines are dropped
+    # Count 8 periphery devices in 5 instances, 12 of the selected cell in 10, 8 access groups of the
+    # 3 unselected cells and 2 tap groups of all four, and drop the 3 * 8 devices off the bitlines
     assert counts == {"devices_full": 72, "instances": 25, "kept": 5, "selected_rows": 10, "merged": 10,
                       "represented": 48}
 
@@ -366,7 +366,7 @@ def test_flop_start_levels(tmp_path, level, expected):
     result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level, "clk0": 1 - level})
     print(f"  initial {result.initial}")
     assert result.initial == expected | {
-        # both rows are selected and store a 1
+        # both rows are selected and store a 1, and every bitline starts precharged
         "xbit_r0_c0/q": 1.0, "xbit_r0_c0/q_bar": 0.0, "xbit_r1_c0/q": 1.0, "xbit_r1_c0/q_bar": 0.0,
         "bl0_0": 1.0, "br0_0": 1.0, "bl1_0": 1.0, "br1_0": 1.0,
     }
@@ -408,13 +408,7 @@ def test_flop_on_internal_net_is_rejected(tmp_path):
     print(f"  {raised.value}")
 
 
-@pytest.mark.parametrize("level", [
-    pytest.param(1.8, marks=pytest.mark.xfail(
-        strict=True, reason="a start level given in volts is taken as a fraction of the supply, so the flop "
-                            "nodes start at 3.24 V at 1.8 V")),
-    pytest.param(0.5, marks=pytest.mark.xfail(
-        strict=True, reason="a start level between 0 and 1 is written as a mid-rail initial condition")),
-])
+@pytest.mark.parametrize("level", [1.8, 0.5])
 def test_flop_start_level_off_the_rails_is_rejected(tmp_path, level):
     print(f"cut: flop on addr0[0] started at {level}")
     with pytest.raises(ValueError) as raised:

@@ -152,10 +152,10 @@ def test_clock_edges_hand_values(slew_ns, ramp, falling, rising):
     assert plan.rising_ns(1) == pytest.approx(rising, abs=EDGE_TOLERANCE_NS)
     assert plan.stop_ns == pytest.approx(rising + 4.0, abs=EDGE_TOLERANCE_NS)
 
-    # read 0 is captured by the start state, so its rising edge lies before power-up
+    # Check that read 0, captured by the start state, has its rising edge before power-up
     assert plan.rising_ns(0) == pytest.approx(falling - 4.0, abs=EDGE_TOLERANCE_NS) and plan.rising_ns(0) < 0
 
-    # compare the whole PWL, one falling and one rising edge
+    # Compare the whole PWL, one falling and one rising edge
     clock = pwl_points(text, "vclk0")
     print(f"  {clock}")
     expected = [(0.0, SUPPLY), (falling - ramp / 2, SUPPLY), (falling + ramp / 2, 0.0),
@@ -182,13 +182,7 @@ def test_clock_edges_of_three_reads():
     assert plan.stop_ns == pytest.approx(25.05, abs=EDGE_TOLERANCE_NS)
 
 
-@pytest.mark.parametrize("slew_ns", [
-    0.04,
-    pytest.param(1.0, marks=pytest.mark.xfail(
-        strict=True, reason="the first edge is placed T/8 plus the rising ramp after power-up, but it is a "
-                            "falling edge, so a falling ramp more than T/4 plus twice the rising ramp starts "
-                            "before 0 ns and the PWL runs backwards")),
-])
+@pytest.mark.parametrize("slew_ns", [0.04, 1.0])
 def test_clock_pwl_runs_forward(slew_ns):
     thresholds = Thresholds(50.0, 50.0, 50.0, 50.0, 10.0, 90.0, 40.0, 60.0)
     print(f"clock PWL at {slew_ns} ns with 10/90 rise and 40/60 fall thresholds: every time after the one before")
@@ -400,7 +394,7 @@ def test_access_deck_in_ngspice(tmp_path, reads):
             assert delay == pytest.approx(RC_DELAYS_NS[bit], rel=1e-3)
             assert transition == pytest.approx(RC_TRANSITIONS_NS[bit], rel=1e-3)
 
-        # the outputs are low at power-up, with the clock high, and high at the end of each read
+        # Check that each output is high at the end of each read
         for index in range(len(reads)):
             level = measured[f"level_dout0_{bit}_{index}"]
             assert level > 0.99 * SUPPLY, f"dout0[{bit}] read {index} at {level:.4f} V"

@@ -393,14 +393,16 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         print(f"thaw: {corner.name}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
         summary["corners"][corner.name] = entry
 
-    # write the behavioural view with the fastest delays of the delivered tables
-    delays = {"cell_rise": math.inf, "cell_fall": math.inf}
+    # write the behavioural view with the fastest delays of each port's delivered tables
+    delays: dict[int, list[float]] = {}
     for entry in models_written:
         for arc in entry.arcs:
-            for name in delays:
+            number = int(arc.related_pin.removeprefix("clk"))
+            found = delays.setdefault(number, [math.inf, math.inf])
+            for slot, name in enumerate(("cell_rise", "cell_fall")):
                 if name in arc.tables:
-                    delays[name] = min(delays[name], min(min(row) for row in arc.tables[name].values))
-    if not all(math.isfinite(value) for value in delays.values()):
+                    found[slot] = min(found[slot], min(min(row) for row in arc.tables[name].values))
+    if not delays or not all(math.isfinite(value) for found in delays.values() for value in found):
         raise ValueError("no delivered corner gives the delays of the behavioural view")
     verilog_path = write_verilog(
         build / "verilog" / f"{macro.name}.v",
@@ -410,8 +412,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         masks=len(shipped.pin_bits(shipped.cell.pin("wmask0"))),
         selected_rows=cut.selected_rows,
         mux=macro.mux,
-        return_delay_ns=delays["cell_fall"],
-        read_delay_ns=delays["cell_rise"],
+        delays_ns={number: (found[0], found[1]) for number, found in delays.items()},
     )
     print(f"thaw: wrote {verilog_path}")
 

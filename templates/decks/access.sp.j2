@@ -13,7 +13,7 @@ vground vssd1 0 0
 * macro
 xmacro {{ ports | join(" ") }} {{ cell }}
 
-* clocks: low at power-up, a rising edge captures each read, the falling edge starts it
+* clocks: high at power-up, each falling edge starts a read and the next rising edge ends it
 {% for clock in clocks %}
 v{{ clock.pin }} {{ clock.pin }} 0 pwl({{ clock.pwl }})
 {% endfor %}

@@ -97,7 +97,7 @@ def access_deck(
     ramp = thresholds.ramp_ns(slew_ns)
     fall_ramp = thresholds.ramp_ns(slew_ns, rising=False)
     reads = len(read_ports[0].reads)
-    plan = AccessPlan(period_ns, first_edge_ns=period_ns / 8 + ramp, ramp_ns=ramp, stop_ns=0.0)
+    plan = AccessPlan(period_ns, first_edge_ns=period_ns / 8 + fall_ramp, ramp_ns=ramp, stop_ns=0.0)
     # The output falls about 2 ns after the last rising edge, once the precharge has restored the bitline.
     plan.stop_ns = plan.rising_ns(reads) + period_ns / 2
 

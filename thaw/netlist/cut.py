@@ -228,6 +228,8 @@ def cut_macro(
             raise spice.NetlistError(f"flop {path} takes {pin}, which is no pin, so its start level is unknown")
         if start_levels is None or pin not in start_levels:
             raise ValueError(f"no start level for {pin}, the input of flop {path}")
+        if start_levels[pin] not in (0, 1):
+            raise ValueError(f"start level {start_levels[pin]!r} of {pin} is not 0 or 1")
         level = float(start_levels[pin])
         for node, rule in FLOP_NODES.items():
             net = ports[node] if node in ports else f"{path}/{node}"

@@ -19,10 +19,12 @@ def write_verilog(
     masks: int,
     selected_rows: tuple[int, ...],
     mux: int,
-    return_delay_ns: float,
-    read_delay_ns: float,
+    delays_ns: dict[int, tuple[float, float]],
 ) -> Path:
-    """Write the macro's behaviour with the cut's stored words; other words start unknown."""
+    """Write the macro's behaviour with the cut's stored words; other words start unknown.
+
+    delays_ns maps a port number to its (read, return) delays.
+    """
     words = []
     for row in selected_rows:
         for column in range(mux):
@@ -42,8 +44,10 @@ def write_verilog(
         address_bits=address_bits,
         masks=masks,
         words=words,
-        return_delay=f"{return_delay_ns:.3f}",
-        read_delay=f"{read_delay_ns:.3f}",
+        delays=[
+            {"number": number, "rise": f"{rise:.4f}", "fall": f"{fall:.4f}"}
+            for number, (rise, fall) in sorted(delays_ns.items())
+        ],
     )
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

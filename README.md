@@ -2,7 +2,7 @@
 
 thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so only the 85 C Liberty is delivered. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
 
 ## Setting up and running
 
@@ -33,6 +33,16 @@ python3 -m thaw run [PROFILE] [--point NAME] [--ci]
 | Yosys | reading every written Liberty, mapping the small design |
 | `signoff` | sign-off of the written models |
 | sky130A under `$PDK_ROOT` | device models from `libs.tech/combined/sky130.lib.spice`, the macros from `libs.ref/sky130_sram_macros` |
+
+## The read-path cut
+
+The default macro flattens to 143,910 devices, of which the bitcell array, its replica columns and its dummy rows hold 136,760, and a transient of the whole macro takes over an hour. thaw therefore cuts it to the read path of two selected rows, by default the first and the last. The cut keeps both ports' control logic with the replica bitline and its delay chain, the address and data flops, the predecoders, every column's precharge, column multiplexer, sense amplifier and write driver, and every cell on the selected rows and on the replica wordlines. The macro's full port list is kept, so the Liberty's pins and the netlist's ports agree. The cut of the default macro holds 6,662 device instances that stand for 75,366 devices of the macro.
+
+The rest of the array is merged. The cells of the unselected rows keep only the devices that touch a bitline, with each internal node tied to the rail of its stored bit (half of the unselected rows store each value) and each access gate tied to ground, and identical devices on the same nets become one instance with ngspice's multiplier `m`. The wordline drivers of the unselected rows see the enable and an idle decode input, so they merge into one instance per port. Their row decode gates are left out, because their inputs and outputs do not switch while the row address stays on a selected row. A deck must therefore read only the selected rows, which every thaw deck and the sign-off vectors do.
+
+The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read. Port 0 reads word 0 of row 0 and port 1 word 254 of row 127. On each selected row the first word of a multiplexer pair holds all ones and the second all zeros, so the first falling clock edge moves every output bit up.
+
+The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected rows and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
 
 ## Mission profile
 
