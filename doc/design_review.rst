@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of thaw (the document *thaw architecture*) was reviewed before any code was written, with only
-the statement of work and the plan as input. Each finding is a failing case worked through the plan by hand
-or in a short ngspice probe. The plan was then fixed, and the fixes are part of the architecture as it
+the statement of work and the plan as input. Each finding is a failing case worked through the plan, some
+with a short ngspice probe. The plan was then fixed, and the fixes are part of the architecture as it
 stands. The tables below keep each case with its severity, its fix, and the test or run that covers it.
 Where the part is not built yet, the last column gives its row in ``signoff/pending``, which CI prints on
 every run.
@@ -137,43 +137,107 @@ Second review
 -------------
 
 A second review of the plan raised the cases below from the plan and the statement alone, with no
-simulation. Each will be run in the shortest simulation that shows it when the part it concerns is built.
-Until then the rule that it gives stands in the part's pending row.
+simulation. None of the parts that they concern is built yet, so none could be simulated. The rule that
+each case gives is part of the description of its part, and the case stands in that part's pending row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 45 8 42
+   :widths: 5 35 8 27 25
 
    * - Case
      - Failing case
      - Severity
+     - Rule for the part
      - Status
    * - 1
      - The early derate uses only the fresh spread. For an aged short path the 3-sigma early delay,
        taken from the aged spread of equation 1 and the ageing factor D, can be below the written early
        derate, so OpenSTA can pass a hold check that the aged part fails.
      - high
+     - At each depth the early derate is the smaller of 1 - 3 s_f/m_f and D (1 - 3 s_a/m_a), with a
+       depth-1 case in which the aged term is the smaller.
      - Not built yet, pending row ``thaw-unbuilt:early-derate-aged-spread``.
    * - 2
      - If the 200-sample reference uses the same control variate as the written sigma, both share the
        linear model's exact variance. An error in that term then moves both alike, and the check passes a
        wrong sigma.
      - high
+     - The reference is the plain sample standard deviation of the 200 simulated delays. The control
+       variate serves the written sigma only.
      - Not built yet, pending row ``thaw-unbuilt:sigma-reference-plain``.
    * - 3
      - At the plan's first estimate of a read transient, address bisection and Monte Carlo with its
        200-sample reference do not fit CI's 60 minutes even at one mission point, and the plan's only
        fallback is fewer points.
      - high
-     - Not built yet, pending row ``thaw-unbuilt:ci-budget-constraints-mc``.
+     - Constraints are bisected on the address flop and its clock buffers, with one full read per class to
+       confirm. Monte Carlo in CI runs at a fixed subset of slews on a single-port cut. Both are budgeted
+       before they are built. The measured read transient of the cut is in ``runs/budget.md``.
+     - Still open, pending row ``thaw-unbuilt:ci-budget-constraints-mc``.
    * - 4
      - Stress cycles run at one address leave every PMOS whose gate carries the complement of an address
        bit unstressed, so the aged setup of that address edge comes out nearly fresh.
      - high
+     - The idle, read and write stress cycles run with every address bit low and again with every bit
+       high, and each PMOS takes its largest gate-low share of the six.
      - Not built yet, pending row ``thaw-unbuilt:stress-both-address-levels``.
    * - 5
      - Giving both cross-coupled PMOS of a sense amplifier the larger shift of the pair removes the offset
        that skewed data causes, so the written delay is optimistic for the read that the more aged device
        must pull high.
      - medium
+     - Sense amplifier pairs are also simulated with each device's own duty, in both orientations, and
+       the slowest delay is written per output edge. signoff gets the matching netlist.
      - Not built yet, pending row ``thaw-unbuilt:sense-amp-own-duties``.
+
+Changes made while building the cut
+-----------------------------------
+
+Building the cut showed cases that the plan did not foresee. The plan was changed as below, and each
+change needs the same review as the plan before the next issue builds on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - C1
+     - The sense amplifier's output follows the bitline until the sense enable fires and returns low when
+       the rising clock edge starts the precharge. A read of 0 after a read of 1 therefore falls before the
+       falling edge that the shipped ``falling_edge`` arc is timed from, so its ``cell_fall`` has no
+       measurable delay.
+     - high
+     - Each output bus gets a ``falling_edge`` arc with ``cell_rise`` and ``rise_transition`` and a
+       ``rising_edge`` arc with ``cell_fall`` and ``fall_transition``. The behavioural Verilog view that
+       signoff compares with returns the output low at the rising edge.
+     - The access deck measures both edges of every output bit, and signoff's ``logic`` check compares
+       the cut with the view.
+   * - C2
+     - With 11,506 devices the cut took about 4 minutes per read transient, and signoff re-simulates the
+       path to every output edge, so its run did not fit CI.
+     - high
+     - The unselected rows' wordline drivers merge into one instance per port and their decode gates are
+       left out, which holds while the row address stays on a selected row. Identical devices on identical
+       nets merge. The cut powers up in the precharge phase of its first read, so no cycle runs before it.
+     - ``tests/test_cut.py`` (merges and start levels) and ``tests/slow/test_cut_against_full.py`` (the
+       whole macro against the cut within 2%).
+   * - C3
+     - Flops and bitlines left to the operating point settled between their levels and left nets floating,
+       and ngspice needed its pseudo-transient operating point.
+     - medium
+     - Every flop, master and slave, starts from the level that its input pin has in the first read, and
+       every bitline starts precharged.
+     - ``tests/test_cut.py`` runs a flop from each start level and checks that it holds.
+   * - C4
+     - The shipped Liberty's access times are 0.339 to 0.484 ns. The cut reads in 1.65 to 2.81 ns at
+       TT 1.8 V 25 C, so the statement's 25% kit median cannot be met by a faithful model.
+     - high
+     - The TT corner is characterised for the kit check, left out of the written set and listed in
+       ``signoff/pending`` with its measured error. The whole-macro comparison checks that the cut is not
+       the cause.
+     - ``thaw/checks/kit.py``, pending row ``thaw:liberty:tt_025C_1v80/present`` and
+       ``runs/cut_against_full.md``.

@@ -340,8 +340,9 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
     summary["cut"] = cut.counts() | {"seconds": round(time.monotonic() - cut_started, 1)}
     print(f"thaw: cut {summary['cut']}")
 
-    # choose the corners: the kit's own for the kit check, then the mission's
-    corners = [KIT_CORNER] + [corner for corner in mission.operating if corner.name != KIT_CORNER.name]
+    # choose the corners: the kit's own for the kit check, then the mission's (the first alone in CI)
+    operating = [corner for corner in mission.operating if corner.name != KIT_CORNER.name]
+    corners = [KIT_CORNER] + (operating[:1] if ci else operating)
     if points:
         unknown = set(points) - {corner.name for corner in corners}
         if unknown:
@@ -413,6 +414,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         selected_rows=cut.selected_rows,
         mux=macro.mux,
         delays_ns={number: (found[0], found[1]) for number, found in delays.items()},
+        start_levels=start_levels_of(shipped, macro.mux)(cut.rows, cut.selected_rows),
     )
     print(f"thaw: wrote {verilog_path}")
 

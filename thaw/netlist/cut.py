@@ -158,7 +158,9 @@ def cut_macro(
             levels[path] = {node: (SUPPLY if value else GROUND) for node, value in node_levels.items()}
 
     # find the idle wordline drivers and the decode gates that feed only them
-    idle_drivers = {path: ports for path, ports in drivers.items() if ports["z"] not in selected_lines}
+    idle_drivers = {
+        path: ports for path, ports in drivers.items() if ports["z"] not in selected_lines and not whole_array
+    }
     idle_inputs = {ports["a"]: path for path, ports in idle_drivers.items()}
     idle_gates = {path for path, ports in gates.items() if ports["z"] in idle_inputs}
     loads: dict[str, set[str]] = defaultdict(set)

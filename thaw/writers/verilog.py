@@ -20,11 +20,24 @@ def write_verilog(
     selected_rows: tuple[int, ...],
     mux: int,
     delays_ns: dict[int, tuple[float, float]],
+    start_levels: dict[str, int],
 ) -> Path:
     """Write the macro's behaviour with the cut's stored words; other words start unknown.
 
     delays_ns maps a port number to its (read, return) delays.
     """
+    def bus(name: str, count: int) -> str:
+        return "".join(str(start_levels[f"{name}[{bit}]"]) for bit in reversed(range(count)))
+
+    start = {
+        "csb0": start_levels["csb0"],
+        "web0": start_levels["web0"],
+        "csb1": start_levels["csb1"],
+        "wmask0": bus("wmask0", masks),
+        "din0": bus("din0", width),
+        "addr0": int(bus("addr0", address_bits), 2),
+        "addr1": int(bus("addr1", address_bits), 2),
+    }
     words = []
     for row in selected_rows:
         for column in range(mux):
@@ -44,6 +57,7 @@ def write_verilog(
         address_bits=address_bits,
         masks=masks,
         words=words,
+        start=start,
         delays=[
             {"number": number, "rise": f"{rise:.4f}", "fall": f"{fall:.4f}"}
             for number, (rise, fall) in sorted(delays_ns.items())
