@@ -138,7 +138,8 @@ Second review
 
 A second review of the plan raised the cases below from the plan and the statement alone, with no
 simulation. None of the parts that they concern is built yet, so none could be simulated. The rule that
-each case gives is part of the description of its part, and the case stands in that part's pending row.
+each case gives is written below and in the pending row of its part, where it stands until the part is
+built and the case is run.
 
 .. list-table::
    :header-rows: 1

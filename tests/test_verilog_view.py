@@ -239,8 +239,6 @@ def test_pending_rows(tmp_path):
         pending_rows(tmp_path / "absent")
 
 
-@pytest.mark.xfail(strict=True, reason="pending_rows splits a row at its first space, so a tab after the key "
-                                       "becomes part of the key and the row never matches")
 def test_pending_row_with_tab(tmp_path):
     print("pending row whose key is followed by a tab")
     path = tmp_path / "pending"
@@ -248,7 +246,6 @@ def test_pending_row_with_tab(tmp_path):
     assert pending_rows(path) == {"thaw-unbuilt:report": "The report is not written."}
 
 
-@pytest.mark.xfail(strict=True, reason="pending_rows takes a row without a reason and gives it an empty reason")
 def test_pending_row_without_reason(tmp_path):
     print("pending row without a reason")
     path = tmp_path / "pending"

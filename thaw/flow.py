@@ -209,9 +209,11 @@ def characterise_corner(
     # The bits of a bus drive identical flops, so its first and last bit stand for it.
     measured_bits = {pin.name: sorted({shipped.pin_bits(pin)[0], shipped.pin_bits(pin)[-1]}) for pin in inputs}
     bits = [bit for pin in inputs for bit in measured_bits[pin.name]]
-    rest = {bit: 0.0 for bit in bits}
-    rest.update({bit: level for bit, level in statics.items() if bit.startswith("csb")})
-    rest.update({bit: corner.supply for bit in bits if bit.startswith("csb")})
+    # rest every pin at its level in the cut's start state, the clocks high, and swing the clocks last
+    start = start_levels_of(shipped, macro.mux)(cut.rows, cut.selected_rows)
+    clocks = {port.clock for port in ports}
+    rest = {bit: corner.supply * (1 if bit in clocks else start[bit]) for bit in bits}
+    bits.sort(key=lambda bit: bit in clocks)
     capacitance_text, stems = capacitance_deck(
         cell=macro.name,
         corner=corner.name,
@@ -233,7 +235,6 @@ def characterise_corner(
     seconds["simulation"] = time.monotonic() - run_started
 
     # collect the tables
-    rise_delay, rise_slew, fall_delay, fall_slew = ({} for _ in range(4))
     for (name, _), plan, measured in zip(decks, plans, results):
         check_levels(measured, plan, corner.supply, name)
     arcs = []
@@ -307,10 +308,12 @@ def pooled_median_pct(result: kit.KitResult) -> float:
 
 def pending_rows(path: Path) -> dict[str, str]:
     rows = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
+            parts = line.split(None, 1)
+            if len(parts) < 2:
+                raise ValueError(f"{path}:{number}: pending row {parts[0]} gives no reason")
+            rows[parts[0]] = parts[1].strip()
     return rows
 
 
