@@ -225,7 +225,8 @@ change needs the same review as the plan before the next issue builds on it.
        left out, which holds while the row address stays on a selected row. Identical devices on identical
        nets merge. The cut powers up in the precharge phase of its first read, so no cycle runs before it.
      - ``tests/test_cut.py`` (merges and start levels) and ``tests/slow/test_cut_against_full.py`` (the
-       whole macro against the cut within 2%).
+       whole macro against the cut within 2%). signoff now takes 49 minutes on 8 cores and 67 on 2
+       (``runs/budget.md``), so the 2-core CI budget stays open as ``thaw-budget:ci-two-cores``.
    * - C3
      - Flops and bitlines left to the operating point settled between their levels and left nets floating,
        and ngspice needed its pseudo-transient operating point.
