@@ -11,7 +11,7 @@ These figures were measured on one machine of this workplace's kind (8 cores, 24
 | cut by origin | 3,622 periphery, 2,376 on the selected and replica wordlines, 664 merged | same | 4cca8d5 |
 | model load | 0.37 s for an inverter deck with the section's includes, 5.4 s with the `.lib` line | `python3 -m pytest tests/test_models.py -s` | 81aa75e |
 | device evaluation | 3.2 us per device per Newton iteration (67.6 s of matrix load over 3,156 iterations of the 6,662-device cut) | the 85 C access deck at 5 ps with `.options acct` | 384e478 |
-| one read transient of the cut, with set-up | 86 s and 82 MB peak at TT 25 C, 5 ps clock transition, 10 ps step limit | `python3 -m pytest -s -o addopts= tests/slow/test_cut_against_full.py` | 579a88c |
+| one read transient of the cut, with set-up | 86 s and 82 MB peak at TT 25 C, 5 ps clock transition, 10 ps step limit | `python3 -m pytest -s -o addopts= tests/slow/test_cut_against_full.py` | 1d4bd19 |
 | four decks of one corner, 4 workers | 127 s (tt_025C_1v80), 127 s (tt_085C_1v80) | `bash .ci/run` on a clean clone | 4cca8d5 |
 | thaw's CI sample, 8 workers | 261 s | same | 4cca8d5 |
 | pytest | 185 passed, 3 expected failures, 57 s | same | 4cca8d5 |
@@ -20,7 +20,7 @@ An earlier cut of 11,506 instances, before the idle wordline drivers and the ide
 
 ## Cut against the whole macro
 
-See `cut_against_full.md`.
+See `cut_against_full.md`: the cut runs 70 times faster than the whole macro (86 s and 82 MB against 6,028 s and 527 MB for one read transient) and misses the 2 % bound on the rising output by up to 2.83 %.
 
 ## Kit check at TT 1.8 V 25 C
 
