@@ -45,7 +45,7 @@ def deck(title: str, netlist: list[str], bench: list[str]) -> str:
     return "\n".join([f"* {title}", ".options klu", *models.section_lines("tt"), *netlist, *bench, ".end"]) + "\n"
 
 
-# Stored bits by row and column, written out by hand: ones then zeros along a selected row, and the
+# Stored bits by row and column, written out as literals: ones then zeros along a selected row, and the
 # unselected rows alternating from 0 in their own count
 BITLINE_PATTERN = [[1], [0], [1], [0], [1], [0], [1]]
 ARRAY_PATTERN = [[1, 0], [0, 0], [1, 1], [0, 0], [1, 1], [0, 0], [1, 1], [1, 0]]

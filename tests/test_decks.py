@@ -357,7 +357,7 @@ def test_thresholds_swapped_change_right_lines():
 
 # access deck in ngspice
 
-# Delays of the RC outputs by hand: R (C + 1.7225 fF) ln 2 from the 50 % clock edge to the 50 % output,
+# Delays of the RC outputs in closed form: R (C + 1.7225 fF) ln 2 from the 50 % clock edge to the 50 % output,
 # and R (C + 1.7225 fF) ln 9 from 10 to 90 %, for 1 kohm and 2 kohm on 200 fF
 RC_DELAYS_NS = {0: 0.1398234, 1: 0.2796468}
 RC_TRANSITIONS_NS = {0: 0.4432296, 1: 0.8864593}

@@ -109,7 +109,7 @@ def test_off_grid_point_against_hand_value():
     rows = {(row.table, row.index_1, row.index_2): row for row in result.rows}
     print(format_report(result))
 
-    print("checking interpolated kit values by hand")
+    print("checking interpolated kit values against worked values")
     assert rows["cell_rise", 0.015, 0.0015].kit == pytest.approx(0.296875, rel=1e-12)
     assert rows["cell_rise", 0.05, 0.005].kit == pytest.approx(0.765625, rel=1e-12)
     assert rows["cell_fall", 0.015, 0.0015].kit == pytest.approx(0.171875, rel=1e-12)

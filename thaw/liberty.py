@@ -194,7 +194,7 @@ def _number(value, where: str) -> float:
 
 
 def _parse_numbers(text: str, where: str) -> list[float]:
-    # Parse each field by hand because liberty-parser's get_array stops at the first bad one.
+    # Parse each field here, because liberty-parser's get_array stops at the first bad one.
     fields = text.replace("\\\n", " ").split(",")
     try:
         return [float(item) for item in fields]
