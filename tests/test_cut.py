@@ -28,6 +28,13 @@ WHOLE_CELL = {"x0", "x1", "x3", "x4", "x5", "x7", "x8", "x9", "x12", "x13"}
 DOUBLED = {"x1", "x5"}
 
 
+def first_cut(path: Path, cell: str, selected_rows=(0, -1), **options) -> cut.Cut:
+    """The first cut's reductions and stored pattern, on which most cases below were written."""
+    options.setdefault("reductions", ("unselected_cells", "idle_drivers"))
+    options.setdefault("pattern", "alternate")
+    return cut.cut_macro(path, cell, selected_rows, **options)
+
+
 def macro_file(folder: Path, case: str, edit=None, fixtures=(BITCELL,)) -> Path:
     text = "".join(fixture.read_text() for fixture in fixtures) + (CASES / f"{case}.sp").read_text()
     if edit is not None:
@@ -73,7 +80,7 @@ def array_macro(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def array_cut(array_macro):
-    return cut.cut_macro(array_macro, "array_macro")
+    return first_cut(array_macro, "array_macro")
 
 
 @pytest.fixture(scope="module")
@@ -100,7 +107,7 @@ def specialiser():
 def test_stored_bit_hand_values(selected, expected):
     print(f"stored_bit: selected rows {selected} of eight, four columns")
     for row, bits in expected.items():
-        found = [cut.stored_bit(row, column, selected) for column in range(4)]
+        found = [cut.stored_bit(row, column, selected, "alternate") for column in range(4)]
         print(f"  row {row}: {found}")
         assert found == bits, f"row {row}"
 
@@ -114,7 +121,7 @@ def test_stored_bit_hand_values(selected, expected):
 def test_unselected_cells_split_evenly(selected):
     print(f"stored_bit: share of each value among the unselected rows of eight, selected {selected}")
     for column in range(2):
-        bits = Counter(cut.stored_bit(row, column, selected) for row in range(8) if row not in selected)
+        bits = Counter(cut.stored_bit(row, column, selected, "alternate") for row in range(8) if row not in selected)
         print(f"  column {column}: {bits[1]} cells '1', {bits[0]} cells '0'")
         assert abs(bits[1] - bits[0]) <= 1, f"column {column}"
 
@@ -143,7 +150,7 @@ def test_selected_rows_are_kept_whole(array_cut, array_devices):
 ])
 def test_unselected_cells_become_bitline_loads(array_macro, selected, held_bits, ones, zeros):
     print(f"cut: unselected cells of the selection {selected} as bitline loads")
-    result = cut.cut_macro(array_macro, "array_macro", selected)
+    result = first_cut(array_macro, "array_macro", selected)
     merged = [device for device in result.devices if device.origin == "merged"]
 
     # Sum the access devices by bitline and held level
@@ -239,7 +246,7 @@ def test_initial_holds_the_selected_rows(array_cut):
 
 def test_whole_array_keeps_every_cell(array_macro, array_devices):
     print("cut: whole_array keeps every cell and starts each from the stored pattern")
-    result = cut.cut_macro(array_macro, "array_macro", whole_array=True)
+    result = first_cut(array_macro, "array_macro", reductions=())
     counts = result.counts()
     print(f"  counts {counts}")
     assert counts == {"devices_full": 304, "instances": 212, "kept": 48, "selected_rows": 16 * 10 + 4,
@@ -267,7 +274,7 @@ def test_whole_array_keeps_every_cell(array_macro, array_devices):
 
 @pytest.fixture(scope="module")
 def parallel_cut(tmp_path_factory):
-    return cut.cut_macro(macro_file(tmp_path_factory.mktemp("parallel"), "parallel_devices"), "parallel_devices", (0,))
+    return first_cut(macro_file(tmp_path_factory.mktemp("parallel"), "parallel_devices"), "parallel_devices", (0,))
 
 
 def test_parallel_copies_merge(parallel_cut):
@@ -363,7 +370,7 @@ def flop_levels(level: int) -> dict[str, float]:
 ])
 def test_flop_start_levels(tmp_path, level, expected):
     print(f"cut: flop on addr0[0] started at {level}")
-    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level, "clk0": 1 - level})
+    result = first_cut(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level, "clk0": 1 - level})
     print(f"  initial {result.initial}")
     assert result.initial == expected | {
         # both rows are selected and store a 1, and every bitline starts precharged
@@ -380,7 +387,7 @@ def test_flop_start_levels_from_callable(tmp_path):
         calls.append((rows, selected))
         return {"addr0[0]": 1}
 
-    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", (-1,), start_levels=levels)
+    result = first_cut(flop_macro(tmp_path), "flop_macro", (-1,), start_levels=levels)
     print(f"  called with {calls}")
     assert calls == [(2, (1,))]
     assert {node: result.initial[node] for node in flop_levels(1)} == flop_levels(1)
@@ -395,7 +402,7 @@ def test_flop_start_levels_from_callable(tmp_path):
 def test_flop_without_start_level_is_rejected(tmp_path, label, start_levels):
     print(f"cut: flop on addr0[0], {label}")
     with pytest.raises(ValueError, match=r"no start level for addr0\[0\]") as raised:
-        cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels=start_levels)
+        first_cut(flop_macro(tmp_path), "flop_macro", start_levels=start_levels)
     print(f"  {raised.value}")
 
 
@@ -404,7 +411,7 @@ def test_flop_on_internal_net_is_rejected(tmp_path):
     path = flop_macro(tmp_path, lambda text: text.replace(
         "Xaddr_dff addr0[0] addr_q", "Xaddr_buf addr0[0] addr_in vccd1 vssd1 pinv\nXaddr_dff addr_in addr_q"))
     with pytest.raises(NetlistError, match="addr_in") as raised:
-        cut.cut_macro(path, "flop_macro", start_levels={"addr0[0]": 0, "addr_in": 1})
+        first_cut(path, "flop_macro", start_levels={"addr0[0]": 0, "addr_in": 1})
     print(f"  {raised.value}")
 
 
@@ -412,7 +419,7 @@ def test_flop_on_internal_net_is_rejected(tmp_path):
 def test_flop_start_level_off_the_rails_is_rejected(tmp_path, level):
     print(f"cut: flop on addr0[0] started at {level}")
     with pytest.raises(ValueError) as raised:
-        result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
+        result = first_cut(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
         print(f"  accepted, addr_q starts at {result.initial['addr_q'] * SUPPLY:g} V")
     print(f"  {raised.value}")
 
@@ -452,7 +459,7 @@ def holds(measured: dict[str, float], level: int) -> bool:
 @pytest.mark.parametrize("level", [0, 1])
 def test_flop_holds_start_level_in_ngspice(tmp_path, specialiser, level):
     print(f"ngspice tt: flop started at {level} with D at {level}, clock high for 1 ns, then low")
-    result = cut.cut_macro(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
+    result = first_cut(flop_macro(tmp_path), "flop_macro", start_levels={"addr0[0]": level})
     measured = run_flop(tmp_path, specialiser, result, level, f"flop_{level}")
 
     # Check that Q never leaves the start level, through power-up and the falling clock edge
@@ -471,7 +478,7 @@ def test_flop_holds_start_level_in_ngspice(tmp_path, specialiser, level):
 
 @pytest.mark.parametrize("selected", [(7,), (-8,)])
 def test_last_row_is_accepted(array_macro, selected):
-    result = cut.cut_macro(array_macro, "array_macro", selected)
+    result = first_cut(array_macro, "array_macro", selected)
     print(f"cut: selection {selected} gives rows {result.selected_rows}")
     assert result.selected_rows == ((7,) if selected == (7,) else (0,))
 
@@ -480,7 +487,7 @@ def test_last_row_is_accepted(array_macro, selected):
 def test_row_past_the_array_is_rejected(array_macro, selected):
     print(f"cut: selection {selected} of eight rows")
     with pytest.raises((NetlistError, ValueError)):
-        result = cut.cut_macro(array_macro, "array_macro", selected)
+        result = first_cut(array_macro, "array_macro", selected)
         print(f"  accepted as rows {result.selected_rows}")
 
 
@@ -495,7 +502,7 @@ def test_garbled_macro_is_rejected(tmp_path, label):
     else:
         path = macro_file(tmp_path, "array_macro", lambda text: text.replace("Xbit_r", "Xbit_row"))
     with pytest.raises(NetlistError) as raised:
-        cut.cut_macro(path, cell)
+        first_cut(path, cell)
     print(f"  {raised.value}")
 
 
@@ -504,7 +511,7 @@ def test_macro_with_other_rail_names_is_rejected(tmp_path):
     path = macro_file(tmp_path, "array_macro",
                       lambda text: text.replace("vccd1", "vpwr").replace("vssd1", "vgnd"))
     with pytest.raises(NetlistError):
-        result = cut.cut_macro(path, "array_macro")
+        result = first_cut(path, "array_macro")
         rails = {node for device in result.devices for node in device.nodes if node in ("vccd1", "vssd1")}
         print(f"  cut accepted, devices tied to {sorted(rails)}, which are not ports")
 
@@ -515,7 +522,7 @@ def test_fractional_multiplier_is_kept_or_rejected(tmp_path):
         "Xpre_bl1_0 bl1_0 p_en_bar1 vccd1 vccd1 sky130_fd_pr__pfet_01v8 m=1",
         "Xpre_bl1_0 bl1_0 p_en_bar1 vccd1 vccd1 sky130_fd_pr__pfet_01v8 m=1.5"))
     try:
-        result = cut.cut_macro(path, "array_macro")
+        result = first_cut(path, "array_macro")
     except (NetlistError, ValueError) as error:
         print(f"  rejected: {error}")
         return
@@ -541,7 +548,7 @@ def bitline_bench(ports: list[str]) -> list[str]:
 def test_merged_cells_match_explicit_cells(tmp_path, specialiser):
     print("ngspice tt: one bitline, row 0 read, six unselected cells explicit against merged")
     path = macro_file(tmp_path, "bitline")
-    result = cut.cut_macro(path, "bitline", (0,))
+    result = first_cut(path, "bitline", (0,))
     print(f"  cut counts {result.counts()}")
     bench = bitline_bench(result.ports)
 
@@ -623,7 +630,7 @@ def array_runs(tmp_path_factory, array_macro, array_cut, specialiser):
     kit_path, specialised_path = folder / "kit_form.sp", folder / "specialised.sp"
     whole_path = folder / "whole_array.sp"
     cut.write_kit_form(array_cut, kit_path, SUPPLY)
-    cut.write_kit_form(cut.cut_macro(array_macro, "array_macro", whole_array=True), whole_path, SUPPLY)
+    cut.write_kit_form(first_cut(array_macro, "array_macro", reductions=()), whole_path, SUPPLY)
     cut.write_specialised(array_cut, specialised_path, SUPPLY, specialiser)
     decks = {
         "kit form": deck("array cut, kit form", [f'.include "{kit_path}"'], bench),
@@ -662,3 +669,212 @@ def test_array_cut_matches_full_array(array_runs, key):
 def test_whole_array_form_matches_full_array(array_runs):
     print("array cut: whole_array kit form against the full array")
     assert_close("whole array", array_runs["full"], array_runs["whole array"], ["tenable", "tread", "tcomplement"])
+
+
+# Slowest read condition and the merges of the smaller cut
+
+MUX_LEVELS = {"din0[0]": 0, "din0[1]": 0}
+
+
+@pytest.fixture(scope="module")
+def mux_macro(tmp_path_factory):
+    return macro_file(tmp_path_factory.mktemp("mux"), "mux_macro", fixtures=(BITCELL, FLOP_CELL))
+
+
+def mux_cut(path: Path, reductions=cut.REDUCTIONS, levels=MUX_LEVELS, read_columns=frozenset({0, 2})) -> cut.Cut:
+    return cut.cut_macro(path, "mux_macro", (0,), reductions=reductions, read_columns=read_columns,
+                         start_levels=levels)
+
+
+@pytest.mark.parametrize("selected, expected", [
+    ((0,), {0: [1, 0, 1, 0], 1: [0, 1, 0, 1], 6: [0, 1, 0, 1], 7: [0, 1, 0, 1]}),
+    ((3,), {3: [1, 0, 1, 0], 0: [0, 1, 0, 1], 7: [0, 1, 0, 1]}),
+])
+def test_complement_pattern_hand_values(selected, expected):
+    print(f"stored_bit: complement pattern, selected rows {selected}, four columns")
+    for row, bits in expected.items():
+        found = [cut.stored_bit(row, column, selected) for column in range(4)]
+        print(f"  row {row}: {found}")
+        assert found == bits
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"reductions": ("unselected_cells", "fewer_rows")}, "unknown reductions"),
+    ({"pattern": "checkerboard"}, "stored pattern"),
+])
+def test_unknown_reduction_or_pattern_is_rejected(array_macro, options, message):
+    print(f"cut: {options} must be refused")
+    with pytest.raises(ValueError, match=message):
+        cut.cut_macro(array_macro, "array_macro", (0,), **options)
+
+
+def test_stored_bit_rejects_unknown_pattern():
+    with pytest.raises(ValueError, match="stored pattern"):
+        cut.stored_bit(1, 0, (0,), "checkerboard")
+
+
+def test_unread_columns_need_the_read_columns(mux_macro):
+    print("cut: merging unread columns without the read columns, or with a column past the array")
+    with pytest.raises(ValueError, match="columns that the decks read"):
+        mux_cut(mux_macro, read_columns=None)
+    with pytest.raises(ValueError, match="do not lie in the 4 columns"):
+        mux_cut(mux_macro, read_columns={0, 4})
+    with pytest.raises(ValueError, match="do not lie in the 4 columns"):
+        mux_cut(mux_macro, read_columns=set())
+
+
+def test_unread_columns_merge_with_their_loads(mux_macro):
+    print("cut: columns 1 and 3 are read by no port and store the same pattern, so column 3 folds onto 1")
+    result = mux_cut(mux_macro, reductions=("unselected_cells", "idle_drivers", "unread_columns"))
+    names = {device.name: device for device in result.devices}
+    nets = {node for device in result.devices for node in device.nodes}
+    assert not {net for net in nets if re.search(r"(^|/)b[lr][01]_3$|_c3/", net)}
+
+    # every bit keeps its own mux device, the unread ones now on column 1's bitline
+    assert names["xmux_c1"].nodes == ("br0_1", "sel_1", "out_0", "vssd1")
+    assert names["xmux_c3"].nodes == ("br0_1", "sel_1", "out_1", "vssd1")
+    assert names["xmux_c0"].nodes == ("br0_0", "sel_0", "out_0", "vssd1")
+
+    # the selected cell of column 1 stands for two, its precharge too
+    access = names["xarray/xbit_r0_c1/x3"]
+    assert access.multiplier == 2 and access.nodes[0] == "bl0_1"
+    precharge = [device for device in result.devices if device.nodes[0] == "br0_1" and device.model.endswith("pfet_01v8")]
+    assert [device.multiplier for device in precharge] == [2]
+    assert names["xarray/xbit_r0_c0/x3"].multiplier == 1
+    assert result.initial["xarray/xbit_r0_c1/q"] == 0.0 and "xarray/xbit_r0_c3/q" not in result.initial
+
+
+def test_write_path_merges_with_its_pins_kept(mux_macro):
+    print("cut: the two data flops and write drivers fold onto the first copy; each pin keeps its input devices")
+    result = mux_cut(mux_macro, reductions=("write_path",))
+    by_name = {device.name: device for device in result.devices}
+    flop = "xdata_dff0/xdff_r0_c0"
+    for bit, owner in ((0, "xdata_dff0/xdff_r0_c0"), (1, "xdata_dff0/xdff_r0_c1")):
+        for device in ("x1009", "x1010"):
+            found = by_name[f"{owner}/{device}"]
+            assert found.nodes[1] == f"din0[{bit}]" and found.multiplier == 1
+            assert found.nodes[0].startswith(flop + "/")
+    assert by_name[f"{flop}/x1001"].multiplier == 2 and by_name[f"{flop}/x1001"].nodes[1] == "clk0"
+    assert not [device for device in result.devices if device.name.startswith("xdata_dff0/xdff_r0_c1/")
+                and device.name.rsplit("/", 1)[1] not in ("x1009", "x1010")]
+
+    # each driver keeps its pull-down on its own bitline, on the first driver's gate net
+    pulls = sorted((device.nodes[0], device.nodes[1]) for device in result.devices if device.name.endswith("/xpull"))
+    assert pulls == [("out_0", "xwrite_driver_array0/xwrite_driver0/pull"),
+                     ("out_1", "xwrite_driver_array0/xwrite_driver0/pull")]
+    counts = result.counts()
+    print(f"  {counts}")
+    assert counts["instances"] == 446 - 20 - 8
+
+
+def test_write_path_copies_in_other_states_are_rejected(mux_macro):
+    print("cut: data flops that start at different levels cannot merge")
+    with pytest.raises(NetlistError, match="start at different levels"):
+        mux_cut(mux_macro, levels={"din0[0]": 0, "din0[1]": 1})
+
+
+def mux_bench(ports: list[str], data_move: bool) -> list[str]:
+    bench = ["vdd vccd1 0 1.8", "vss vssd1 0 0", "vclk clk0 0 pwl(0 1.8 150p 1.8 200p 0 700p 0 750p 1.8)",
+             "vpre0 p_en_bar0 0 pwl(0 0 200p 0 250p 1.8)", "vpre1 p_en_bar1 0 1.8",
+             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "vwen w_en 0 0",
+             "vrow0_0 row0_b_0 0 pwl(0 1.8 300p 1.8 350p 0)"]
+    bench += [f"vrow0_{row} row0_b_{row} 0 1.8" for row in range(1, 8)]
+    bench += [f"vrow1_{row} row1_b_{row} 0 1.8" for row in range(8)]
+    data = "pwl(0 0 400p 0 450p 1.8)" if data_move else "0"
+    bench += [f"vdin0 din0_0 0 {data}", f"vdin1 din0_1 0 {data}"]
+    bench += [f"xm {' '.join(net(port) for port in ports)} mux_macro", "cout0 dout0_0 0 2f", "cout1 dout0_1 0 4f",
+              ".tran 1p 1.2n",
+              ".measure tran tread0 trig v(row0_b_0) val=0.9 fall=1 targ v(dout0_0) val=0.9 rise=1",
+              ".measure tran tread1 trig v(row0_b_0) val=0.9 fall=1 targ v(dout0_1) val=0.9 rise=1",
+              ".measure tran tunread trig v(row0_b_0) val=0.9 fall=1 targ v(xm.bl0_1) val=1.5 fall=1"]
+    return bench
+
+
+@pytest.mark.parametrize("data_move", [False, True], ids=["data held", "data moving together"])
+def test_merged_columns_and_write_path_match_in_ngspice(tmp_path, mux_macro, specialiser, data_move):
+    print(f"ngspice tt: mux array, first-cut reductions against all four ({'data moving' if data_move else 'held'})")
+    runs = {}
+    for label, reductions in (("first", ("unselected_cells", "idle_drivers")), ("all", cut.REDUCTIONS)):
+        result = mux_cut(mux_macro, reductions=reductions)
+        path = tmp_path / f"{label}.sp"
+        cut.write_specialised(result, path, SUPPLY, specialiser)
+        text = deck(f"mux array, {label} reductions", [f'.include "{path}"'], mux_bench(result.ports, data_move))
+        runs[label] = sim.run_deck(text, f"mux_{label}", tmp_path, None)
+    assert_close("all reductions", runs["first"], runs["all"], ["tread0", "tread1", "tunread"])
+
+
+# Sense amplifier start state
+
+SENSE_AMP = TESTS / "fixtures" / "netlist" / "sense_amp.sp"
+
+
+@pytest.fixture(scope="module")
+def sense_macro(tmp_path_factory):
+    return macro_file(tmp_path_factory.mktemp("sense"), "sense_macro", fixtures=(BITCELL, SENSE_AMP))
+
+
+def sense_cut(path: Path, read_columns=frozenset({0, 2}), **options) -> cut.Cut:
+    return cut.cut_macro(path, "sense_macro", (0,), read_columns=read_columns, **options)
+
+
+@pytest.mark.parametrize("read_columns, held", [({0, 2}, "br"), ({1, 3}, "bl")],
+                         ids=["reading ones", "reading zeros"])
+def test_sense_input_of_the_discharged_side_starts_high(sense_macro, read_columns, held):
+    print(f"cut: reading columns {sorted(read_columns)}, each sense amplifier starts with {held}_out at the supply")
+    result = sense_cut(sense_macro, read_columns)
+    found = sorted(node for node in result.initial if "_out_" in node)
+    print(f"  {found}")
+    assert found == [f"{held}_out_0", f"{held}_out_1"]
+    assert all(result.initial[node] == 1.0 for node in found)
+
+
+def test_sense_start_can_be_left_to_the_operating_point(sense_macro):
+    result = sense_cut(sense_macro, sense_start=False)
+    assert not [node for node in result.initial if "_out_" in node]
+
+
+def test_sense_start_needs_the_read_columns(sense_macro):
+    print("cut: no read columns, or a sense amplifier that reaches two read columns, must be refused")
+    with pytest.raises(ValueError, match="sense amplifiers' start state"):
+        sense_cut(sense_macro, read_columns=None, reductions=("unselected_cells", "idle_drivers"))
+    with pytest.raises(NetlistError, match="not one"):
+        sense_cut(sense_macro, read_columns={0, 1}, reductions=("unselected_cells", "idle_drivers"))
+
+
+def sense_bench(ports: list[str]) -> list[str]:
+    bench = ["vdd vccd1 0 1.8", "vss vssd1 0 0", "vclk clk0 0 1.8",
+             "vpre0 p_en_bar0 0 pwl(0 0 200p 0 250p 1.8)", "vpre1 p_en_bar1 0 1.8",
+             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "ven s_en 0 pwl(0 0 900p 0 950p 1.8)",
+             "vrow0_0 row0_b_0 0 pwl(0 1.8 300p 1.8 350p 0)"]
+    bench += [f"vrow0_{row} row0_b_{row} 0 1.8" for row in range(1, 8)]
+    bench += [f"vrow1_{row} row1_b_{row} 0 1.8" for row in range(8)]
+    bench += [f"xm {' '.join(net(port) for port in ports)} sense_macro", "cout0 dout0_0 0 2f", "cout1 dout0_1 0 2f",
+              ".tran 1p 1.4n",
+              ".measure tran vbr find v(xm.br_out_0) at=100p",
+              ".measure tran vbl find v(xm.bl_out_0) at=100p",
+              ".measure tran tread trig v(row0_b_0) val=0.9 fall=1 targ v(dout0_0) val=0.9 rise=1"]
+    return bench
+
+
+def test_sense_start_is_the_slower_side_in_ngspice(tmp_path, sense_macro, specialiser):
+    print("ngspice tt: sense amplifier started on the discharged side against the other side")
+    runs = {}
+    for label in ("discharged side high", "other side high"):
+        result = sense_cut(sense_macro)
+        if label == "other side high":
+            for bit in (0, 1):
+                del result.initial[f"br_out_{bit}"]
+                result.initial[f"bl_out_{bit}"] = 1.0
+        path = tmp_path / f"{label.replace(' ', '_')}.sp"
+        cut.write_specialised(result, path, SUPPLY, specialiser)
+        text = deck(f"sense amplifier, {label}", [f'.include "{path}"'], sense_bench(result.ports))
+        runs[label] = sim.run_deck(text, label.replace(" ", "_"), tmp_path, None)
+        print(f"  {label}: br_out {runs[label]['vbr']:.3f} V, bl_out {runs[label]['vbl']:.3f} V, "
+              f"read {runs[label]['tread'] * 1e12:.2f} ps")
+
+    # the held input sits at the supply and the other a threshold below it
+    held = runs["discharged side high"]
+    assert held["vbr"] > 0.99 * SUPPLY
+    assert held["vbl"] < 0.9 * SUPPLY
+    assert runs["other side high"]["vbr"] < 0.9 * SUPPLY
+    assert held["tread"] > runs["other side high"]["tread"]

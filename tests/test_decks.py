@@ -560,3 +560,102 @@ def test_pooled_median_empty():
     print("pooled_median_pct: no compared point fails")
     with pytest.raises(ValueError, match="no point"):
         flow.pooled_median_pct(kit_result([]))
+
+
+# Slowest read, kit condition, low phase and plateau
+
+def test_read_ports_share_one_row():
+    print("read_ports with one selected row: both ports read word 0, all ones")
+    ports = flow.read_ports(shipped_library(), 256, MUX, (0,))
+    assert [read_port.reads for read_port in ports] == [(0,), (0,)]
+    columns = flow.read_columns_of(shipped_library(), MUX)(128, (0,))
+    assert columns == set(range(0, 64, 2))
+
+
+def test_idle_port_holds_its_clock_high():
+    print("static_levels: port 1 idle holds clk1 high, port 0 reading leaves clk0 and addr0 to the deck")
+    shipped = shipped_library()
+    ports = flow.read_ports(shipped, 256, MUX, (0,))
+    levels = flow.static_levels(shipped, ports[:1], SUPPLY, ports[1:])
+    assert "clk0" not in levels and "addr0[0]" not in levels
+    assert levels["clk1"] == SUPPLY and levels["addr1[0]"] == 0.0 and levels["csb1"] == 0.0
+    assert levels["web0"] == SUPPLY and levels["din0[5]"] == 0.0
+
+    # both reading, nothing idle: no clock is static
+    both = flow.static_levels(shipped, ports, SUPPLY)
+    assert "clk0" not in both and "clk1" not in both
+
+
+@pytest.mark.parametrize("low_ns, rising", [(None, [-3.0, 5.0, 13.0]), (6.0, [-1.0, 7.0, 15.0]),
+                                            (2.0, [-5.0, 3.0, 11.0])])
+def test_low_phase_edges_hand_values(low_ns, rising):
+    print(f"AccessPlan, period 8 ns, first fall at 1 ns, low phase {low_ns}: rising edges {rising}")
+    plan = AccessPlan(8.0, first_edge_ns=1.0, ramp_ns=0.0, stop_ns=0.0, low_ns=low_ns)
+    assert [plan.rising_ns(index) for index in range(3)] == pytest.approx(rising)
+    assert [plan.falling_ns(index) for index in range(3)] == pytest.approx([1.0, 9.0, 17.0])
+
+
+@pytest.mark.parametrize("low_ns", [0.0, 8.0, 9.0, -1.0])
+def test_low_phase_outside_the_period_is_rejected(low_ns):
+    with pytest.raises(ValueError, match="low phase"):
+        access_deck(
+            cell="macro", corner="tt", ports=["clk0"], netlist=Path("cut.sp"), model_lines=[], supply=SUPPLY,
+            temperature=25.0, thresholds=TEN_NINETY, slew_ns=0.005, read_ports=[port((0,))], loads_pf={},
+            selected_rows=SELECTED, column_mux=MUX, period_ns=8.0, static_inputs={}, low_ns=low_ns,
+        )
+
+
+def test_low_phase_moves_rising_edge_only():
+    print("access deck: a 6 ns low phase in a 10 ns period puts the rising edge 6 ns after the fall")
+    text, plan, _ = access_deck(
+        cell="macro", corner="tt", ports=["clk0"], netlist=Path("cut.sp"), model_lines=[], supply=SUPPLY,
+        temperature=25.0, thresholds=TEN_NINETY, slew_ns=0.005, read_ports=[port((0,))],
+        loads_pf={f"dout0[{bit}]": 0.0017225 for bit in range(4)}, selected_rows=(0,), column_mux=MUX,
+        period_ns=10.0, static_inputs={}, low_ns=6.0,
+    )
+    assert plan.rising_ns(1) - plan.falling_ns(0) == pytest.approx(6.0)
+    assert plan.high_ns == pytest.approx(4.0)
+    assert plan.stop_ns == pytest.approx(plan.rising_ns(1) + 4.0)
+    assert "td=" in text
+
+
+def test_plateau_measure_on_rising_edges_only():
+    print("access deck with a sense enable: every rising output gets a plateau measure, no falling one")
+    text, _, edges = access_deck(
+        cell="macro", corner="tt", ports=["clk0"], netlist=Path("cut.sp"), model_lines=[], supply=SUPPLY,
+        temperature=25.0, thresholds=TEN_NINETY, slew_ns=0.005, read_ports=[port((0,))],
+        loads_pf={f"dout0[{bit}]": 0.0017225 for bit in range(4)}, selected_rows=(0,), column_mux=MUX,
+        period_ns=8.0, static_inputs={}, sense_enables={"clk0": "s_en0"},
+    )
+    plateaus = [line for line in text.splitlines() if "_plateau " in line]
+    assert len(plateaus) == 4
+    assert all("when v(xmacro.s_en0)=0.9 rise=1" in line and line.startswith(".measure tran rise_") for line in plateaus)
+
+
+def plateau_result(measured: dict[str, float]) -> flow.CornerResult:
+    return flow.CornerResult(
+        corner=flow.KIT_CORNER, model=None, liberty_path=Path(), netlist=Path(),
+        plateaus={"dout0": flow.plateau_rows(port((0,), 4), [measured], {f"dout0[{bit}]": 0.001 for bit in range(4)},
+                                             flow.Grid([0.005], [0.001]), SUPPLY)},
+    )
+
+
+def test_plateau_rows_hand_values(tmp_path):
+    print("plateau rows: 1.62 V of 1.8 V is 90 %, beside the measured rise transition")
+    measured = {}
+    for bit, level in enumerate((1.62, 1.44, 1.71, 1.53)):
+        measured |= {f"rise_dout0_{bit}_delay": 2e-9, f"rise_dout0_{bit}_plateau": level,
+                     f"rise_dout0_{bit}_transition": (bit + 1) * 1e-10}
+    result = plateau_result(measured)
+    rows = result.plateaus["dout0"]
+    assert [row["plateau_pct"] for row in rows] == pytest.approx([90.0, 80.0, 95.0, 85.0])
+    assert [row["rise_transition_ns"] for row in rows] == pytest.approx([0.1, 0.2, 0.3, 0.4])
+    assert flow.write_plateaus(result, tmp_path / "plateau.txt") == [80.0, 95.0]
+    assert "dout0[2]" in (tmp_path / "plateau.txt").read_text()
+
+
+def test_plateau_missing_measure_fails():
+    measured = {f"rise_dout0_{bit}_delay": 2e-9 for bit in range(4)}
+    measured |= {f"rise_dout0_{bit}_transition": 1e-10 for bit in range(4)}
+    with pytest.raises(ValueError, match="no plateau"):
+        plateau_result(measured)

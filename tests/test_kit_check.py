@@ -176,3 +176,16 @@ def test_kit_check_on_shipped_liberty():
     assert result.delay_points == 36 and result.transition_points == 36
     assert result.delay_median_pct == pytest.approx(10.0, rel=1e-9)
     assert result.passed
+
+
+def test_report_gives_the_slowest_read_beside_the_judged_one():
+    print("kit report: each port alone at 10 % passes and is judged; the slowest read at 30 % is only reported")
+    shipped = case_shipped()
+    alone = kit_check(model_from(shipped, {"cell_rise": [0.1] * 9, "cell_fall": [0.1] * 9}), shipped)
+    slowest = kit_check(model_from(shipped, {"cell_rise": [0.3] * 9, "cell_fall": [0.3] * 9}), shipped)
+    report = format_report(alone, slowest)
+    print(report.splitlines()[:2])
+    assert alone.passed and not slowest.passed
+    lines = report.splitlines()
+    assert "10.00 %" in lines[0] and "each port reading alone" in lines[0] and lines[0].endswith(": pass")
+    assert "slowest read" in lines[1] and "30.00 %" in lines[1] and "not judged" in lines[1]

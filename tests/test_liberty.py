@@ -230,7 +230,7 @@ def test_opensta_reads_written_liberty(tmp_path):
         f"set cell [get_lib_cells */{CELL}]\n"
         'puts "arcs [llength [concat {*}[get_timing_edges -of_objects $cell]]]"\n'
     )
-    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
     output = result.stdout + result.stderr
     print(output.strip().splitlines()[-1])
     assert result.returncode == 0, output

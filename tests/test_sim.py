@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 
 import pytest
 
@@ -257,3 +258,19 @@ def test_operating_point_outcome():
     assert problems == []
     _, problems = sim.check_output("tdel = 7e-10\n", steps)
     assert problems == ["the operating point did not converge"]
+
+
+def test_run_decks_reports_each_deck(tmp_path, capsys):
+    print("three decks: a line for each with its run time and the count left, then the cache hits")
+    decks = [(f"rc_{r}k", rc_deck(r=f"{r}k")) for r in (1, 2, 3)]
+    run_decks(decks, tmp_path / "work", tmp_path / "cache", jobs=2)
+    first = capsys.readouterr().out
+    done = [line for line in first.splitlines() if " done in " in line]
+    assert len(done) == 3
+    assert {line.split()[1] for line in done} == {"rc_1k", "rc_2k", "rc_3k"}
+    assert sorted(int(line.split(", ")[1].split()[0]) for line in done) == [0, 1, 2]
+    assert all(re.search(r"done in \d+\.\d s, \d of 3 left$", line) for line in done)
+
+    run_decks(decks, tmp_path / "work", tmp_path / "cache", jobs=2)
+    again = capsys.readouterr().out
+    assert len([line for line in again.splitlines() if "done from cache" in line]) == 3

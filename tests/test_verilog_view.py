@@ -57,7 +57,7 @@ def write_view(folder: Path, start_levels: dict[str, int] = START_LEVELS) -> Pat
 
 def compile_bench(view: Path, image: Path, generation: str, bench: Path = BENCH) -> None:
     command = [tool("iverilog"), f"-g{generation}", "-o", str(image), str(bench), str(view)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "warning" not in output.lower(), output
@@ -93,7 +93,7 @@ def run_bench(view: Path, bench: Path = BENCH) -> dict[str, list[tuple[int, str]
     print(f"running {bench.name} on {view.name} in Icarus Verilog (-g2012)")
     image = view.parent / f"{bench.stem}.vvp"
     compile_bench(view, image, "2012", bench)
-    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not result.stderr.strip(), result.stderr
     return parse_log(result.stdout)

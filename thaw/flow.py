@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import time
@@ -20,11 +21,14 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_CORNER = profile.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 # The read of the cut ends about 2.2 ns after the falling clock edge at 25 C, far later than the
 # shipped Liberty's 1.791 ns minimum period suggests, so each phase lasts 4 ns.
-PERIOD_NS = 8.0
+PERIOD_NS = 10.0
 # The read word holds ones, so every bit gives a rising and a falling edge, and each load point
 # is carried by at least two bits.
 BITS_PER_LOAD = 2
 LEVEL_FRACTION = 0.1
+STEP_PS = 10
+SOLVER_OPTIONS = ""
+LOW_NS = 6.0
 # The output's delay bends with load, because its inverter is driven by a slow bitline, so the
 # load axis gains the midpoints of the shipped template's intervals.
 EXTRA_LOADS_PF = [0.0043062, 0.017225]
@@ -36,6 +40,8 @@ class Macro:
     netlist: Path
     liberty: Path
     mux: int = 2
+    # sense enable net of each port, named by the port's number
+    sense_enable: str = "s_en{number}"
 
 
 @dataclass
@@ -51,6 +57,8 @@ class CornerResult:
     liberty_path: Path
     netlist: Path
     seconds: dict[str, float] = field(default_factory=dict)
+    kit_model: writer.MacroModel | None = None
+    plateaus: dict[str, list[dict]] = field(default_factory=dict)
 
 
 def default_macro(name: str) -> Macro:
@@ -106,14 +114,16 @@ def read_ports(shipped: liberty.ShippedLibrary, rows: int, mux: int, selected: t
     return ports
 
 
-def static_levels(shipped: liberty.ShippedLibrary, ports: list[ReadPort], supply: float) -> dict[str, float]:
-    """Chip selected, write disabled, data and mask low."""
+def static_levels(shipped: liberty.ShippedLibrary, ports: list[ReadPort], supply: float,
+                  idle: list[ReadPort] = ()) -> dict[str, float]:
+    """Chip selected, write disabled, data and mask low; idle ports hold their clock high."""
     driven = {port.clock for port in ports} | {port.address for port in ports}
+    idle_clocks = {port.clock for port in idle}
     levels = {}
     for pin in shipped.cell.pins:
         if pin.direction != "input" or pin.name in driven:
             continue
-        level = supply if pin.name.startswith("web") else 0.0
+        level = supply if pin.name.startswith("web") or pin.name in idle_clocks else 0.0
         for bit in shipped.pin_bits(pin):
             levels[bit] = level
     return levels
@@ -133,6 +143,19 @@ def start_levels_of(shipped: liberty.ShippedLibrary, mux: int):
     return levels
 
 
+def read_columns_of(shipped: liberty.ShippedLibrary, mux: int):
+    """Array columns that the reads of every port reach."""
+
+    def columns(rows: int, selected: tuple[int, ...]) -> set[int]:
+        found = set()
+        for port in read_ports(shipped, rows, mux, selected):
+            for address in port.reads:
+                found.update(bit * mux + address % mux for bit in range(port.data_bits))
+        return found
+
+    return columns
+
+
 def assign_loads(ports: list[ReadPort], loads: list[float]) -> dict[str, float]:
     assignment = {}
     for port in ports:
@@ -143,9 +166,17 @@ def assign_loads(ports: list[ReadPort], loads: list[float]) -> dict[str, float]:
     return assignment
 
 
+def sense_enables(macro: Macro, ports: list[ReadPort]) -> dict[str, str]:
+    return {port.clock: macro.sense_enable.format(number=port.clock.removeprefix("clk")) for port in ports}
+
+
 def check_levels(measured: dict[str, float], plan: AccessPlan, supply: float, deck: str) -> None:
+    check_reads(measured, plan.expected, supply, deck)
+
+
+def check_reads(measured: dict[str, float], expected: dict[str, list[int]], supply: float, deck: str) -> None:
     """Every bit must read its stored value at the end of each read."""
-    for pin, values in plan.expected.items():
+    for pin, values in expected.items():
         output, bit = pin.rstrip("]").split("[")
         for index, value in enumerate(values):
             level = measured[f"level_{output}_{bit}_{index}"]
@@ -164,6 +195,7 @@ def characterise_corner(
     grid: Grid,
     build: Path,
     jobs: int,
+    kit_condition: bool = False,
 ) -> CornerResult:
     started = time.monotonic()
     seconds: dict[str, float] = {}
@@ -176,33 +208,23 @@ def characterise_corner(
     thresholds = thresholds_of(shipped)
     ports = read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)
     loads = assign_loads(ports, grid.loads_pf)
-    statics = static_levels(shipped, ports, corner.supply)
     port_names = cut.ports
     seconds["netlist"] = time.monotonic() - started
 
-    # build one access deck per clock transition
+    # build one access deck per clock transition, every port reading the same row
+    # At the kit's corner each port also reads alone, with the other clock held high, as the
+    # kit's tables are defined.
+    conditions = [("", ports, [])]
+    if kit_condition:
+        conditions += [(f"_{port.clock}_alone", [port], [other for other in ports if other is not port])
+                       for port in ports]
     decks = []
     plans = []
-    for slew in grid.transitions_ns:
-        text, plan, _ = access_deck(
-            cell=macro.name,
-            corner=corner.name,
-            ports=port_names,
-            netlist=netlist.resolve(),
-            model_lines=model_lines,
-            supply=corner.supply,
-            temperature=corner.temperature,
-            thresholds=thresholds,
-            slew_ns=slew,
-            read_ports=ports,
-            loads_pf=loads,
-            selected_rows=cut.selected_rows,
-            column_mux=macro.mux,
-            period_ns=PERIOD_NS,
-            static_inputs=statics,
-        )
-        decks.append((f"access_{corner.name}_{slew:g}ns", text))
-        plans.append(plan)
+    for label, reading, idle in conditions:
+        for slew in grid.transitions_ns:
+            text, plan = read_deck(macro, shipped, cut, corner, netlist, slew, reading, idle, loads)
+            decks.append((f"access_{corner.name}{label}_{slew:g}ns", text))
+            plans.append(plan)
 
     # build the capacitance deck
     inputs = [pin for pin in shipped.cell.pins if pin.direction == "input"]
@@ -234,42 +256,18 @@ def characterise_corner(
     results = sim.run_decks(decks, build / "runs" / corner.name, build / "cache", jobs)
     seconds["simulation"] = time.monotonic() - run_started
 
-    # collect the tables
+    # collect the tables of the slowest read, and of each port alone at the kit's corner
     for (name, _), plan, measured in zip(decks, plans, results):
         check_levels(measured, plan, corner.supply, name)
-    arcs = []
-    for port in ports:
-        tables = {key: [] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        for measured in results[: len(grid.transitions_ns)]:
-            rows = {key: [] for key in tables}
-            for load in grid.loads_pf:
-                members = [
-                    bit for bit in range(port.data_bits)
-                    if loads[f"{port.output}[{bit}]"] == load and f"rise_{port.output}_{bit}_delay" in measured
-                ]
-                if not members:
-                    raise ValueError(f"{port.output}: no bit with load {load} pF reads a 1")
-                # the slowest bit of the load point stands for the bus
-                for key, stem in (("cell_rise", "rise"), ("cell_fall", "fall")):
-                    delays = [measured[f"{stem}_{port.output}_{bit}_delay"] for bit in members]
-                    slews = [measured[f"{stem}_{port.output}_{bit}_transition"] for bit in members]
-                    rows[key].append(max(delays) * 1e9)
-                    rows[key.replace("cell_", "") + "_transition"].append(max(slews) * 1e9)
-            for key in tables:
-                tables[key].append(rows[key])
-        index = dict(index_1=list(grid.transitions_ns), index_2=list(grid.loads_pf))
-        arcs.append(
-            writer.Arc(
-                port.output, port.clock, "falling_edge", "non_unate",
-                {key: writer.Table(values=tables[key], **index) for key in ("cell_rise", "rise_transition")},
-            )
-        )
-        arcs.append(
-            writer.Arc(
-                port.output, port.clock, "rising_edge", "non_unate",
-                {key: writer.Table(values=tables[key], **index) for key in ("cell_fall", "fall_transition")},
-            )
-        )
+    count = len(grid.transitions_ns)
+    arcs = [arc for port in ports for arc in port_arcs(port, results[:count], loads, grid)]
+    kit_arcs = []
+    for number, port in enumerate(ports if kit_condition else []):
+        first = count * (number + 1)
+        kit_arcs += port_arcs(port, results[first: first + count], loads, grid)
+    plateaus = {
+        port.output: plateau_rows(port, results[:count], loads, grid, corner.supply) for port in ports
+    }
 
     # collect the capacitances, the largest bit standing for its bus
     measured = results[-1]
@@ -295,7 +293,117 @@ def characterise_corner(
         arcs=arcs,
     )
     seconds["total"] = time.monotonic() - started
-    return CornerResult(corner, model, Path(), netlist, seconds)
+    kit_model = None
+    if kit_arcs:
+        kit_model = dataclasses.replace(model, arcs=kit_arcs)
+    return CornerResult(corner, model, Path(), netlist, seconds, kit_model, plateaus)
+
+
+def read_deck(macro: Macro, shipped: liberty.ShippedLibrary, cut: cutting.Cut, corner: profile.Corner,
+              netlist: Path, slew_ns: float, reading: list[ReadPort], idle: list[ReadPort],
+              loads: dict[str, float], period_ns: float = PERIOD_NS, low_ns: float = LOW_NS,
+              step_ps: float = STEP_PS, solver_options: str = SOLVER_OPTIONS,
+              probes: list[tuple[str, str, float]] = ()) -> tuple[str, AccessPlan]:
+    """One access transient of the cut with the ports in reading, the idle ones holding their clocks high."""
+    text, plan, _ = access_deck(
+        cell=macro.name,
+        corner=corner.name,
+        ports=cut.ports,
+        netlist=Path(netlist).resolve(),
+        model_lines=models.section_lines(corner.process),
+        supply=corner.supply,
+        temperature=corner.temperature,
+        thresholds=thresholds_of(shipped),
+        slew_ns=slew_ns,
+        read_ports=reading,
+        loads_pf=loads,
+        selected_rows=cut.selected_rows,
+        column_mux=macro.mux,
+        period_ns=period_ns,
+        low_ns=low_ns,
+        static_inputs=static_levels(shipped, reading, corner.supply, idle),
+        step_ps=step_ps,
+        solver_options=solver_options,
+        sense_enables=sense_enables(macro, reading),
+        probes=probes,
+    )
+    return text, plan
+
+
+def port_arcs(port: ReadPort, results: list[dict[str, float]], loads: dict[str, float], grid: Grid) -> list:
+    """Both arcs of one port from one access deck per clock transition."""
+    tables = {key: [] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    for measured in results:
+        rows = {key: [] for key in tables}
+        for load in grid.loads_pf:
+            members = load_members(port, measured, loads, load)
+            # the slowest bit of the load point stands for the bus
+            for key, stem in (("cell_rise", "rise"), ("cell_fall", "fall")):
+                delays = [measured[f"{stem}_{port.output}_{bit}_delay"] for bit in members]
+                slews = [measured[f"{stem}_{port.output}_{bit}_transition"] for bit in members]
+                rows[key].append(max(delays) * 1e9)
+                rows[key.replace("cell_", "") + "_transition"].append(max(slews) * 1e9)
+        for key in tables:
+            tables[key].append(rows[key])
+    index = dict(index_1=list(grid.transitions_ns), index_2=list(grid.loads_pf))
+    return [
+        writer.Arc(
+            port.output, port.clock, "falling_edge", "non_unate",
+            {key: writer.Table(values=tables[key], **index) for key in ("cell_rise", "rise_transition")},
+        ),
+        writer.Arc(
+            port.output, port.clock, "rising_edge", "non_unate",
+            {key: writer.Table(values=tables[key], **index) for key in ("cell_fall", "fall_transition")},
+        ),
+    ]
+
+
+def load_members(port: ReadPort, measured: dict[str, float], loads: dict[str, float], load: float) -> list[int]:
+    members = [
+        bit for bit in range(port.data_bits)
+        if loads[f"{port.output}[{bit}]"] == load and f"rise_{port.output}_{bit}_delay" in measured
+    ]
+    if not members:
+        raise ValueError(f"{port.output}: no bit with load {load} pF reads a 1")
+    return members
+
+
+def plateau_rows(port: ReadPort, results: list[dict[str, float]], loads: dict[str, float], grid: Grid,
+                 supply: float) -> list[dict]:
+    """Level of each rising output when its sense enable fires, beside its rise transition."""
+    rows = []
+    for slew, measured in zip(grid.transitions_ns, results):
+        for load in grid.loads_pf:
+            for bit in load_members(port, measured, loads, load):
+                stem = f"rise_{port.output}_{bit}"
+                if f"{stem}_plateau" not in measured:
+                    raise ValueError(f"{stem}: the deck measured no plateau level")
+                rows.append({
+                    "pin": f"{port.output}[{bit}]", "slew_ns": slew, "load_pf": load,
+                    "plateau_pct": 100.0 * measured[f"{stem}_plateau"] / supply,
+                    "rise_transition_ns": measured[f"{stem}_transition"] * 1e9,
+                })
+    return rows
+
+
+def write_plateaus(result: CornerResult, path: Path) -> list[float]:
+    """Tabulate each rising output's plateau level beside its transition; return the range."""
+    lines = [f"Plateau of each rising output at {result.corner.name}: the output level when its sense "
+             "enable crosses half the supply, in percent of the supply.", "",
+             f"{'pin':<12} {'slew ns':>8} {'load pF':>9} {'plateau %':>10} {'rise transition ns':>19}"]
+    levels = []
+    for rows in result.plateaus.values():
+        for row in rows:
+            levels.append(row["plateau_pct"])
+            lines.append(f"{row['pin']:<12} {row['slew_ns']:>8.4g} {row['load_pf']:>9.4g} "
+                         f"{row['plateau_pct']:>10.2f} {row['rise_transition_ns']:>19.4f}")
+    if not levels:
+        raise ValueError(f"{result.corner.name}: no plateau level was measured")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"thaw: {result.corner.name}: rising outputs sit at {min(levels):.1f} % to {max(levels):.1f} % "
+          f"of the supply when the sense enable fires ({path})")
+    return [round(min(levels), 2), round(max(levels), 2)]
 
 
 def pooled_median_pct(result: kit.KitResult) -> float:
@@ -339,7 +447,11 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
 
     # cut the read path
     cut_started = time.monotonic()
-    cut = cutting.cut_macro(macro.netlist, macro.name, start_levels=start_levels_of(shipped, macro.mux))
+    cut = cutting.cut_macro(
+        macro.netlist, macro.name,
+        start_levels=start_levels_of(shipped, macro.mux),
+        read_columns=read_columns_of(shipped, macro.mux),
+    )
     summary["cut"] = cut.counts() | {"seconds": round(time.monotonic() - cut_started, 1)}
     print(f"thaw: cut {summary['cut']}")
 
@@ -356,14 +468,17 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
     models_written = []
     for corner in corners:
         print(f"thaw: characterising {corner.name}")
-        result = characterise_corner(macro, shipped, cut, corner, grid, build, jobs)
+        kit_corner = corner.name == KIT_CORNER.name
+        result = characterise_corner(macro, shipped, cut, corner, grid, build, jobs, kit_condition=kit_corner)
         entry: dict = {"seconds": {key: round(value, 1) for key, value in result.seconds.items()}}
+        entry["plateau_pct"] = write_plateaus(result, build / "report" / f"plateau_{corner.name}.txt")
 
-        # check the kit corner against the shipped tables
+        # check the kit corner against the shipped tables, each port reading alone
         deliver = True
-        if corner.name == KIT_CORNER.name:
-            check = kit.kit_check(result.model, shipped)
-            report = kit.format_report(check)
+        if kit_corner:
+            check = kit.kit_check(result.kit_model, shipped)
+            slowest = kit.kit_check(result.model, shipped)
+            report = kit.format_report(check, slowest)
             (build / "report").mkdir(parents=True, exist_ok=True)
             (build / "report" / f"kit_{corner.name}.txt").write_text(report)
             print(report)
@@ -372,6 +487,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
                 "delay_median_pct": round(check.delay_median_pct, 2),
                 "transition_median_pct": round(check.transition_median_pct, 2),
                 "pooled_median_pct": round(pooled, 2),
+                "slowest_delay_median_pct": round(slowest.delay_median_pct, 2),
                 "passed": check.passed,
                 "not_compared": check.not_compared,
             }
@@ -380,8 +496,9 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
             if not deliver:
                 listed = pending_rows(ROOT / "signoff" / "pending")
                 key = f"thaw:liberty:{corner.name}/present"
-                print(f"thaw: {corner.name} misses the kit check (delay median {check.delay_median_pct:.1f} %, "
-                      f"pooled {pooled:.1f} %, limit {kit.MEDIAN_LIMIT_PCT} %), so it is not delivered")
+                print(f"thaw: {corner.name} misses the kit check (delay median {check.delay_median_pct:.1f} % "
+                      f"with each port alone, {slowest.delay_median_pct:.1f} % in the slowest read, pooled "
+                      f"{pooled:.1f} %, limit {kit.MEDIAN_LIMIT_PCT} %), so it is not delivered")
                 if key not in listed:
                     raise ValueError(f"{corner.name} is left out of the written set but signoff/pending has no row {key}")
 

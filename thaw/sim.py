@@ -8,6 +8,8 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
+import time
 import warnings
 from pathlib import Path
 
@@ -249,11 +251,24 @@ def run_deck(text: str, name: str, workdir: Path, cache_dir: Path | None) -> dic
     return simulate(text, name, workdir, cache_dir)[0]
 
 
-def attempt(text: str, name: str, workdir: Path, cache_dir: Path | None):
+def attempt(text: str, name: str, workdir: Path, cache_dir: Path | None, progress: dict):
+    started = time.monotonic()
     try:
-        return simulate(text, name, workdir, cache_dir)
+        outcome = simulate(text, name, workdir, cache_dir)
     except SimulationError as error:
-        return error
+        outcome = error
+
+    # report the deck as it ends, from the worker thread
+    with progress["lock"]:
+        progress["done"] += 1
+        left = progress["total"] - progress["done"]
+        if isinstance(outcome, SimulationError):
+            print(f"sim: {name} failed after {time.monotonic() - started:.1f} s, {left} of {progress['total']} left",
+                  flush=True)
+        else:
+            source = "from cache" if outcome[1] else f"in {time.monotonic() - started:.1f} s"
+            print(f"sim: {name} done {source}, {left} of {progress['total']} left", flush=True)
+    return outcome
 
 
 def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | None,
@@ -267,8 +282,9 @@ def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | Non
 
     # Take outcomes in input order, so the first failure named is the first deck that failed
     results, hits = [], 0
+    progress = {"lock": threading.Lock(), "done": 0, "total": len(decks)}
     outcomes = Parallel(n_jobs=workers, prefer="threads", return_as="generator")(
-        delayed(attempt)(text, name, workdir, cache_dir) for name, text in decks)
+        delayed(attempt)(text, name, workdir, cache_dir, progress) for name, text in decks)
     for outcome in outcomes:
         if isinstance(outcome, SimulationError):
             print(f"sim: stopped after {len(results)} of {len(decks)} decks", flush=True)

@@ -3,7 +3,8 @@
 {{ line }}
 {% endfor %}
 .include "{{ netlist }}"
-.options klu
+.options klu{% if solver_options %} {{ solver_options }}{% endif %}
+
 .temp {{ temperature }}
 
 * supplies
@@ -42,9 +43,19 @@ c{{ pin | replace("[", "_") | replace("]", "") }} {{ pin }} 0 {{ "%.6g"|format(l
 .measure tran {{ measure.name }} find v({{ measure.pin }}) at={{ "%.6g"|format(measure.time_ns) }}n
 {% endfor %}
 
+{% if probes %}
+* inner nodes, at fixed times
+{% for probe in probes %}
+.measure tran {{ probe.name }} find v(xmacro.{{ probe.node }}) at={{ "%.6g"|format(probe.time_ns) }}n
+{% endfor %}
+
+{% endif %}
 * delays and transitions
 {% for measure in edges %}
 .measure tran {{ measure.name }}_delay trig v({{ measure.clock }}) val={{ "%.6g"|format(measure.clock_threshold) }} {{ measure.clock_edge }}={{ measure.clock_count }} targ v({{ measure.pin }}) val={{ "%.6g"|format(measure.delay_threshold) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n
+{% if measure.plateau_net %}
+.measure tran {{ measure.name }}_plateau find v({{ measure.pin }}) when v(xmacro.{{ measure.plateau_net }})={{ "%.6g"|format(measure.plateau_threshold) }} rise=1 td={{ "%.6g"|format(measure.after_ns) }}n
+{% endif %}
 .measure tran {{ measure.name }}_transition trig v({{ measure.pin }}) val={{ "%.6g"|format(measure.slew_start) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n targ v({{ measure.pin }}) val={{ "%.6g"|format(measure.slew_end) }} {{ measure.edge }}=1 td={{ "%.6g"|format(measure.after_ns) }}n
 {% endfor %}
 .end

@@ -131,12 +131,18 @@ def kit_check(model: MacroModel, shipped: ShippedLibrary) -> KitResult:
     )
 
 
-def format_report(result: KitResult) -> str:
+def format_report(result: KitResult, slowest: KitResult | None = None) -> str:
+    """The judged check, each port reading alone, and beside it the slowest read's median."""
     verdict = "pass" if result.passed else "fail"
     lines = [
         f"Delay median error {result.delay_median_pct:.2f} % over {result.delay_points} points, "
-        f"limit {result.limit_pct:g} %: {verdict}",
+        f"each port reading alone, limit {result.limit_pct:g} %: {verdict}",
     ]
+    if slowest is not None:
+        lines.append(
+            f"Delay median error in the slowest read (both ports on one row) {slowest.delay_median_pct:.2f} % "
+            f"over {slowest.delay_points} points (reported, not judged)"
+        )
     if result.transition_median_pct is None:
         lines.append("Transition median error: no transition table compared")
     else:

@@ -57,6 +57,11 @@ class AccessPlan:
     ramp_ns: float
     stop_ns: float
     expected: dict[str, list[int]] = field(default_factory=dict)  # output bit -> value per read
+    low_ns: float | None = None  # read phase; half the period when not given
+
+    @property
+    def high_ns(self) -> float:
+        return self.period_ns - (self.period_ns / 2 if self.low_ns is None else self.low_ns)
 
     def falling_ns(self, index: int) -> float:
         """Falling edge that starts read index."""
@@ -64,7 +69,7 @@ class AccessPlan:
 
     def rising_ns(self, index: int) -> float:
         """Rising edge that captures read index; read 0 is captured by the cut's start state."""
-        return self.falling_ns(index) - self.period_ns / 2
+        return self.falling_ns(index) - self.high_ns
 
 
 def word_bits(address: int, data_bits: int, selected: tuple[int, ...], mux: int) -> list[int]:
@@ -93,13 +98,21 @@ def access_deck(
     column_mux: int,
     period_ns: float,
     static_inputs: dict[str, float],
+    step_ps: float = STEP_PS,
+    solver_options: str = "",
+    sense_enables: dict[str, str] | None = None,
+    low_ns: float | None = None,
+    probes: list[tuple[str, str, float]] = (),
 ) -> tuple[str, AccessPlan, list[dict]]:
     ramp = thresholds.ramp_ns(slew_ns)
     fall_ramp = thresholds.ramp_ns(slew_ns, rising=False)
     reads = len(read_ports[0].reads)
-    plan = AccessPlan(period_ns, first_edge_ns=period_ns / 8 + fall_ramp, ramp_ns=ramp, stop_ns=0.0)
+    if low_ns is not None and not 0 < low_ns < period_ns:
+        raise ValueError(f"low phase {low_ns} ns does not fit a period of {period_ns} ns")
+    plan = AccessPlan(period_ns, first_edge_ns=0.0, ramp_ns=ramp, stop_ns=0.0, low_ns=low_ns)
+    plan.first_edge_ns = plan.high_ns / 4 + fall_ramp
     # The output falls about 2 ns after the last rising edge, once the precharge has restored the bitline.
-    plan.stop_ns = plan.rising_ns(reads) + period_ns / 2
+    plan.stop_ns = plan.rising_ns(reads) + plan.high_ns
 
     # clocks: high from power-up, each falling edge starts a read and the next rising edge ends it
     clocks = []
@@ -161,6 +174,8 @@ def access_deck(
                     "after_ns": plan.falling_ns(first_one) - ramp,
                     "slew_start": low,
                     "slew_end": high,
+                    "plateau_net": (sense_enables or {}).get(port.clock),
+                    "plateau_threshold": 0.5 * supply,
                 }
             )
             # the sense amplifier output returns low when the next rising edge starts the precharge
@@ -177,6 +192,7 @@ def access_deck(
                     "after_ns": plan.rising_ns(first_one + 1) - ramp,
                     "slew_start": thresholds.slew_upper_fall / 100 * supply,
                     "slew_end": thresholds.slew_lower_fall / 100 * supply,
+                    "plateau_net": None,
                 }
             )
 
@@ -194,10 +210,12 @@ def access_deck(
         static_inputs=[(pin, f"{level:.6g}") for pin, level in static_inputs.items()],
         addresses=addresses,
         loads=sorted(loads_pf.items()),
-        step_ps=STEP_PS,
+        step_ps=f"{step_ps:g}",
+        solver_options=solver_options,
         saved=[port.clock for port in read_ports] + list(plan.expected),
         stop_ns=f"{plan.stop_ns:.6g}",
         levels=levels,
         edges=edges,
+        probes=[{"name": name, "node": node, "time_ns": time_ns} for name, node, time_ns in probes],
     )
     return text, plan, edges

@@ -28,9 +28,30 @@ FLOP_NODES = {"q": "level", "on": "inverse", "a_n8_115#": "level", "a_11_624#": 
 # so that row's driver is an idle copy: copies share their enable and merge into one instance,
 # and the decode gate, whose inputs and output no longer switch, is left out.
 WORDLINE_DRIVER = "wordline_driver"
+# The sense amplifier's inputs sit behind the column mux's pass devices and its cross-coupled
+# pull-ups, so at power-up either input can rest at the supply and the other a threshold below it.
+# The operating point picks a side per bit, which moved rising outputs by up to 5 %. The input on
+# the side that the read discharges starts at the supply, as after a read of the complement,
+# which is the slower of the two.
+SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
+SENSE_SIDES = ("bl", "br")
 DECODE_GATES = ("and2_dec", "and3_dec", "and4_dec")
 SUPPLY = "vccd1"
 GROUND = "vssd1"
+# Idle write path, by instance path. Reads hold the write enable low, so every copy of a kind
+# sits in one state and they merge into one instance per device. Each data and mask pin keeps
+# its own input devices, on the merged copy's internal nodes, so its load stays the macro's while
+# the pins of a bus move together, as they do in every thaw deck and in signoff's vectors.
+WRITE_PATH = re.compile(r"(^|/)(xdata_dff\d*|xwmask_dff\d*|xwrite_driver_array\d*|xwrite_mask_and_array\d*)/")
+BITLINE_PORTS = ("bl0", "br0", "bl1", "br1")
+
+# Reductions of the cut, each of which can be left out for the comparison with the whole macro.
+# unselected_cells: cells off the selected rows keep only their bitline devices, nodes held
+# idle_drivers: idle wordline drivers merge per port and their decode gates go
+# unread_columns: columns that no port reads merge by stored pattern with their bitline loads
+# write_path: idle data flops, mask flops, mask gates and write drivers merge per kind
+REDUCTIONS = ("unselected_cells", "idle_drivers", "unread_columns", "write_path")
+PATTERNS = ("complement", "alternate")
 
 _ROW = re.compile(r"_r(\d+)_c(\d+)$")
 
@@ -56,6 +77,8 @@ class Cut:
     rows: int
     columns: int
     full_count: int
+    reductions: tuple[str, ...] = REDUCTIONS
+    pattern: str = "complement"
     notes: list[str] = field(default_factory=list)
 
     def counts(self) -> dict[str, int]:
@@ -70,13 +93,19 @@ class Cut:
         }
 
 
-def stored_bit(row: int, column: int, selected: tuple[int, ...]) -> int:
+def stored_bit(row: int, column: int, selected: tuple[int, ...], pattern: str = "complement") -> int:
     """Bit held by the cell at (row, column) when the cut and the full macro start."""
+    if pattern not in PATTERNS:
+        raise ValueError(f"stored pattern {pattern!r} is not one of {', '.join(PATTERNS)}")
+    # The word in the first column of the mux holds ones and the other word zeros, so one
+    # read of the first word moves every output bit.
     if row in selected:
-        # The word in the first column of the mux holds ones and the other word zeros, so one
-        # read of the first word moves every output bit.
         return 1 - column % 2
-    # count the unselected rows alone, so half of them store each value
+
+    # Store the complement of the selected row's bit down each column, the worst case for
+    # bitline leakage. The alternate pattern of the first cut splits the unselected rows evenly.
+    if pattern == "complement":
+        return column % 2
     below = sum(1 for chosen in selected if chosen < row)
     return (row - below) % 2
 
@@ -91,20 +120,30 @@ def _cell_position(path: str) -> tuple[int, int] | None:
 def cut_macro(
     netlist: Path,
     cell: str,
-    selected_rows: tuple[int, ...] = (0, -1),
-    whole_array: bool = False,
+    selected_rows: tuple[int, ...] = (0,),
+    reductions=REDUCTIONS,
+    pattern: str = "complement",
+    read_columns=None,
     start_levels=None,
+    sense_start: bool = True,
 ) -> Cut:
-    """Cut the macro to its read path. With whole_array every cell stays, for the comparison run."""
+    """Cut the macro to its read path. With no reductions every device stays, for the comparison run."""
+    reductions = frozenset(reductions)
+    unknown = reductions - set(REDUCTIONS)
+    if unknown:
+        raise ValueError(f"unknown reductions {sorted(unknown)}; known: {', '.join(REDUCTIONS)}")
+    if pattern not in PATTERNS:
+        raise ValueError(f"stored pattern {pattern!r} is not one of {', '.join(PATTERNS)}")
     subckts = spice.read(netlist)
     cell = cell.lower()
     if cell not in subckts:
         raise spice.NetlistError(f"{netlist}: no subcircuit {cell}")
-    recorded = frozenset(ARRAY_CELLS) | {FLOP, WORDLINE_DRIVER, *DECODE_GATES}
-    devices, instances = spice.flatten(subckts, cell, record=recorded)
+    devices, instances = spice.flatten(subckts, cell, record=frozenset(subckts))
     flops = {path: ports for path, (kind, ports) in instances.items() if kind == FLOP}
     drivers = {path: ports for path, (kind, ports) in instances.items() if kind == WORDLINE_DRIVER}
     gates = {path: ports for path, (kind, ports) in instances.items() if kind in DECODE_GATES}
+    copies = _write_path_copies(instances)
+    sense_amps = {path: ports for path, (kind, ports) in instances.items() if kind == SENSE_AMP}
     instances = {path: value for path, value in instances.items() if value[0] in ARRAY_CELLS}
 
     # find the main array's size
@@ -141,9 +180,11 @@ def cut_macro(
     initial: dict[str, float] = {}
     for path, (kind, ports) in instances.items():
         position = _cell_position(path)
-        on_selected = whole_array or any(ports[port] in selected_lines for port in WORDLINE_PORTS)
+        on_selected = "unselected_cells" not in reductions or any(
+            ports[port] in selected_lines for port in WORDLINE_PORTS
+        )
         if kind == "sky130_fd_bd_sram__openram_dp_cell":
-            bit = stored_bit(position[0], position[1], selected)
+            bit = stored_bit(position[0], position[1], selected, pattern)
         else:
             bit = 0
         node_levels = {}
@@ -158,9 +199,9 @@ def cut_macro(
             levels[path] = {node: (SUPPLY if value else GROUND) for node, value in node_levels.items()}
 
     # find the idle wordline drivers and the decode gates that feed only them
-    idle_drivers = {
-        path: ports for path, ports in drivers.items() if ports["z"] not in selected_lines and not whole_array
-    }
+    idle_drivers = {}
+    if "idle_drivers" in reductions:
+        idle_drivers = {path: ports for path, ports in drivers.items() if ports["z"] not in selected_lines}
     idle_inputs = {ports["a"]: path for path, ports in idle_drivers.items()}
     idle_gates = {path for path, ports in gates.items() if ports["z"] in idle_inputs}
     loads: dict[str, set[str]] = defaultdict(set)
@@ -244,9 +285,37 @@ def cut_macro(
             if port not in WORDLINE_PORTS and net not in (SUPPLY, GROUND):
                 initial[net] = 1.0
 
+    # start each sense amplifier with the input that the read discharges at the supply
+    if callable(read_columns):
+        read_columns = read_columns(rows, selected)
+    if sense_start and sense_amps:
+        if read_columns is None:
+            raise ValueError("the sense amplifiers' start state needs the columns that the decks read")
+        initial.update(_sense_levels(sense_amps, instances, devices, selected, set(read_columns)))
+
+    # fold unread columns and the idle write path onto one copy each
+    renamed: dict[str, str] = {}
+    if "unread_columns" in reductions:
+        if read_columns is None:
+            raise ValueError("merging the unread columns needs the columns that the decks read")
+        renamed.update(_column_renames(instances, devices, rows, columns, selected, pattern, set(read_columns)))
+    if "write_path" in reductions:
+        renamed.update(_write_path_renames(copies, devices, set(subckts[cell].ports)))
+    candidates = kept + sorted(merged.values(), key=lambda device: device.name)
+    if renamed:
+        for device in candidates:
+            device.nodes = tuple(renamed.get(node, node) for node in device.nodes)
+        folded: dict[str, float] = {}
+        for node, level in initial.items():
+            target = renamed.get(node, node)
+            if folded.get(target, level) != level:
+                raise spice.NetlistError(f"{node} and the copy it merges into start at different levels")
+            folded[target] = level
+        initial = folded
+
     # merge identical devices on identical nets, which are exact parallel copies
     combined: dict[tuple, CutDevice] = {}
-    for device in kept + sorted(merged.values(), key=lambda device: device.name):
+    for device in candidates:
         key = (device.model, tuple(sorted(device.params.items())), device.nodes)
         if key in combined:
             combined[key].multiplier += device.multiplier
@@ -257,7 +326,155 @@ def cut_macro(
             combined[key] = device
     cut_devices = list(combined.values())
     ports = subckts[cell].ports
-    return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices))
+    return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices),
+               reductions=tuple(name for name in REDUCTIONS if name in reductions), pattern=pattern)
+
+
+def _write_path_copies(instances: dict) -> dict[tuple[str, str], list[tuple[str, dict[str, str]]]]:
+    """Copies of each kind in the write path, keyed by (array instance, cell)."""
+    kinds: dict[tuple[str, str], list[tuple[str, dict[str, str]]]] = defaultdict(list)
+    for path, (kind, ports) in instances.items():
+        parent = path.rsplit("/", 1)[0] if "/" in path else ""
+        if WRITE_PATH.search(parent + "/") and WRITE_PATH.search(parent + "/").end() == len(parent) + 1:
+            kinds[(parent, kind)].append((path, ports))
+    return {key: sorted(found, key=lambda item: _natural(item[0])) for key, found in kinds.items()}
+
+
+def _write_path_renames(copies: dict, devices: list[spice.Device], pins: set[str]) -> dict[str, str]:
+    """Map every copy's internal and private nets onto the first copy of its kind."""
+    # Nets that only write-path devices touch, other than pins and rails, are private to it.
+    outside: set[str] = set(pins) | {SUPPLY, GROUND, "0"}
+    for device in devices:
+        if not WRITE_PATH.search("/".join(device.path[:-1]) + "/"):
+            outside.update(device.nodes)
+
+    parent: dict[str, str] = {}
+
+    def find(net: str) -> str:
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    def union(first: str, second: str) -> None:
+        roots = sorted((find(first), find(second)), key=_natural)
+        if roots[0] != roots[1]:
+            parent[roots[1]] = roots[0]
+
+    # join the private nets that sit on the same port of each copy
+    prefixes: dict[str, str] = {}
+    for (_, kind), found in copies.items():
+        first_path, first_ports = found[0]
+        for path, ports in found:
+            prefixes[path] = first_path
+            for port, net in ports.items():
+                reference = first_ports[port]
+                if (net in outside) != (reference in outside):
+                    raise spice.NetlistError(f"{path}: port {port} of {kind} is wired unlike in {first_path}")
+                if net not in outside:
+                    union(net, reference)
+
+    # rename internal nodes by their copy's path, and private nets by their class
+    renames: dict[str, str] = {}
+    for device in devices:
+        for node in device.nodes:
+            if node in renames or node in outside:
+                continue
+            owner = next((path for path in _prefixes_of(node) if path in prefixes), None)
+            if owner is not None:
+                renames[node] = prefixes[owner] + node[len(owner):]
+            elif node in parent:
+                renames[node] = find(node)
+    return {node: target for node, target in renames.items() if node != target}
+
+
+def _column_renames(instances: dict, devices: list[spice.Device], rows: int, columns: int,
+                    selected: tuple[int, ...], pattern: str, read_columns: set[int]) -> dict[str, str]:
+    """Map the nets of each unread column onto the first column that stores the same pattern."""
+    if not read_columns or not read_columns <= set(range(columns)):
+        raise ValueError(f"read columns {sorted(read_columns)} do not lie in the {columns} columns")
+
+    # find each column's bitlines
+    bitlines: dict[int, dict[str, str]] = {}
+    for path, (kind, ports) in instances.items():
+        if kind != "sky130_fd_bd_sram__openram_dp_cell":
+            continue
+        _, column = _cell_position(path)
+        found = {port: ports[port] for port in BITLINE_PORTS}
+        if bitlines.setdefault(column, found) != found:
+            raise spice.NetlistError(f"{path}: bitlines of column {column} differ from its other cells")
+    net_column = {net: column for column, found in bitlines.items() for net in found.values()}
+
+    # group the unread columns by the bits stored down them
+    groups: dict[tuple[int, ...], list[int]] = defaultdict(list)
+    for column in sorted(set(range(columns)) - read_columns):
+        groups[tuple(stored_bit(row, column, selected, pattern) for row in range(rows))].append(column)
+    target = {column: members[0] for members in groups.values() for column in members}
+
+    # rename the bitlines and every array cell's internal nodes
+    renames = {}
+    for column, first in target.items():
+        for port in BITLINE_PORTS:
+            renames[bitlines[column][port]] = bitlines[first][port]
+    cells: dict[str, str] = {}
+    for path, (kind, ports) in instances.items():
+        column = net_column.get(ports["bl0"])
+        if column not in target or target[column] == column:
+            continue
+        position = _cell_position(path)
+        if position is None or position[1] != column:
+            raise spice.NetlistError(f"{path} sits on the bitlines of column {column} but is not named so")
+        first = _ROW.sub(f"_r{position[0]}_c{target[column]}", path)
+        if instances.get(first, (None,))[0] != kind:
+            raise spice.NetlistError(f"{path} has no {kind} in column {target[column]} to merge into")
+        cells[path] = first
+    for device in devices:
+        for node in device.nodes:
+            owner = next((path for path in _prefixes_of(node) if path in cells), None)
+            if owner is not None:
+                renames[node] = cells[owner] + node[len(owner):]
+    return {node: target for node, target in renames.items() if node != target}
+
+
+def _sense_levels(sense_amps: dict, instances: dict, devices: list[spice.Device], selected: tuple[int, ...],
+                  read_columns: set[int]) -> dict[str, float]:
+    """The input of each sense amplifier that its read discharges, held at the supply."""
+    net_column: dict[str, tuple[int, str]] = {}
+    for path, (kind, ports) in instances.items():
+        if kind == "sky130_fd_bd_sram__openram_dp_cell":
+            for port in BITLINE_PORTS:
+                net_column[ports[port]] = (_cell_position(path)[1], port[:2])
+    passes: dict[str, set[str]] = defaultdict(set)
+    for device in devices:
+        drain, _, source, _ = device.nodes
+        passes[drain].add(source)
+        passes[source].add(drain)
+
+    levels = {}
+    for path, ports in sense_amps.items():
+        # find the read column behind each input, through the column mux or directly
+        columns = set()
+        for side in SENSE_SIDES:
+            net = ports[side]
+            reach = {net} | passes[net]
+            columns |= {net_column[node] for node in reach if node in net_column
+                        and net_column[node][1] == side and net_column[node][0] in read_columns}
+        if len({column for column, _ in columns}) != 1:
+            raise spice.NetlistError(f"sense amplifier {path} reaches read columns {sorted(columns)}, not one")
+        column = columns.pop()[0]
+        bits = {stored_bit(row, column, selected) for row in selected}
+        if len(bits) != 1:
+            raise spice.NetlistError(f"column {column} stores different bits on the selected rows")
+        levels[ports["br" if bits.pop() else "bl"]] = 1.0
+    return levels
+
+
+def _prefixes_of(node: str) -> list[str]:
+    parts = node.split("/")
+    return ["/".join(parts[:length]) for length in range(len(parts) - 1, 0, -1)]
+
+
+def _natural(text: str) -> list:
+    return [int(piece) if piece.isdigit() else piece for piece in re.split(r"(\d+)", text)]
 
 
 def _owner_of(path: tuple[str, ...], groups) -> str | None:

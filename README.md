@@ -2,7 +2,7 @@
 
 thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so only the 85 C Liberty is delivered. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so only the 85 C Liberty is delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest tests/slow`.
+Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 To run thaw on a profile of your own, or on one mission point:
 
@@ -36,13 +36,26 @@ python3 -m thaw run [PROFILE] [--point NAME] [--ci]
 
 ## The read-path cut
 
-The default macro flattens to 143,910 devices, of which the bitcell array, its replica columns and its dummy rows hold 136,760, and a transient of the whole macro takes over an hour. thaw therefore cuts it to the read path of two selected rows, by default the first and the last. The cut keeps both ports' control logic with the replica bitline and its delay chain, the address and data flops, the predecoders, every column's precharge, column multiplexer, sense amplifier and write driver, and every cell on the selected rows and on the replica wordlines. The macro's full port list is kept, so the Liberty's pins and the netlist's ports agree. The cut of the default macro holds 6,662 device instances that stand for 75,366 devices of the macro.
+The default macro flattens to 143,910 devices, of which the bitcell array, its replica columns and its dummy rows hold 136,760, and a transient of the whole macro takes over an hour. thaw therefore cuts it to the read path of one selected row, row 0. The cut keeps both ports' control logic with the replica bitline and its delay chain, the address flops, the predecoders, every read column's precharge, column multiplexer and sense amplifier, every cell on the selected row and on the replica wordlines, and a load for everything else that touches a kept net. The macro's full port list is kept, so the Liberty's pins and the netlist's ports agree. The cut of the default macro holds 3,409 device instances that stand for 74,822 devices of the macro.
 
-The rest of the array is merged. The cells of the unselected rows keep only the devices that touch a bitline, with each internal node tied to the rail of its stored bit (half of the unselected rows store each value) and each access gate tied to ground, and identical devices on the same nets become one instance with ngspice's multiplier `m`. The wordline drivers of the unselected rows see the enable and an idle decode input, so they merge into one instance per port. Their row decode gates are left out, because their inputs and outputs do not switch while the row address stays on a selected row. A deck must therefore read only the selected rows, which every thaw deck and the sign-off vectors do.
+Every arc is characterised in the slowest legal read. Both ports read word 0 of row 0 at the same time, so every cell of the row feeds both ports' bitlines through one pull-down. Word 0 holds all ones and word 1 all zeros, and every unselected cell stores the complement of the selected row's bit in its column, which is the usual worst case for bitline leakage. Each sense amplifier starts with the input that the read discharges at the supply, as after a read of the complement, which is the slower of its two power-up states.
 
-The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read. Port 0 reads word 0 of row 0 and port 1 word 254 of row 127. On each selected row the first word of a multiplexer pair holds all ones and the second all zeros, so the first falling clock edge moves every output bit up.
+The rest of the macro is reduced in four steps, each of which keeps every load on the kept nets.
 
-The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected rows and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
+| reduction | what stays |
+|---|---|
+| unselected cells | each cell off the selected row keeps only its bitline devices, with its nodes tied to the rails of its stored bit and its access gates to ground, and identical devices on one bitline become one instance with ngspice's multiplier `m` |
+| idle wordline drivers | the drivers of the unselected rows see the enable and an idle decode input, so they merge into one instance per port, and their row decode gates, whose inputs and outputs do not switch, are left out |
+| unread columns | the 32 columns that no port reads hold the same pattern, so they fold onto one column with their cells, precharge and bitline loads, and each bit keeps its own column multiplexer device |
+| idle write path | reads hold the write enable low, so the data flops, mask flops, mask gates and write drivers fold onto one copy of each kind, and each data and mask pin keeps its own input devices |
+
+The merged write path is exact while the pins of a bus move together, as they do in every thaw deck and in signoff's vectors. A deck must read only word 0 of the selected row, which every thaw deck and the sign-off vectors do.
+
+The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
+
+Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.13 % of a 1 ps step on the cut. The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
+
+`python3 -m thaw.comparison` builds and runs the whole macro and any mix of the reductions from the same deck, and `tests/slow/test_cut_against_full.py` holds the cut to the whole macro (`runs/cut_against_full.md`).
 
 ## Mission profile
 
