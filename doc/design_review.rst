@@ -244,3 +244,121 @@ change needs the same review as the plan before the next issue builds on it.
        cut is not the cause.
      - ``thaw/checks/kit.py``, pending row ``thaw:liberty:tt_025C_1v80/present`` and
        ``runs/cut_against_full.md``.
+
+Review of the changes after the first build
+-------------------------------------------
+
+The first build measured the cut and showed that the rising output follows the bitline before the sense
+enable fires. The plan was changed (slowest read condition, netlists by purpose, CI sample, budgets) and
+reviewed again with only the statement of work and the changed plan. R21 comes from a waveform of the
+first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The shipped tables give 0.339 to 0.484 ns and the macro reads in 1.5 to 2.8 ns, so the kit median
+       is at least +210% against 25%. A plan that fails every build on it can never land.
+     - high
+     - The check runs on every build. A corner that misses is not written and stays in each signoff
+       configuration without its ``lib``, listed by name with its measured error, and the check fails the
+       run for any written corner. It reads each port alone, as the kit's tables are defined, and the
+       report gives the slowest read's median beside it.
+     - ``tests/test_kit_check.py`` and the pending row ``thaw:liberty:tt_025C_1v80/present``.
+   * - R17
+     - The wordline stays on through the low phase, so the return to zero starts from a level that depends
+       on the low phase. A low phase cut to the slowest access plus a margin would measure ``cell_fall``
+       from another bitline level than signoff's longer vectors.
+     - high
+     - The low phase is 6 ns, by which time the bitline has settled, and signoff's ``step_ns`` is the same.
+       signoff lengthens its vectors to about 12 ns from the tables, which the test below covers.
+     - ``tests/test_low_phase.py`` (doubling the low phase moves ``cell_fall`` and ``fall_transition`` by
+       less than 0.5% at 85 C and the largest clock transition).
+   * - R18
+     - A pending row ``thaw:liberty:tt_025C_1v80/present`` with no such corner in ``thaw.toml`` fails
+       signoff, and a ``thaw:`` row does not cover ``mission.toml``.
+     - high
+     - The TT corner stays in each configuration with its ``lib`` dropped, and each row is keyed by its
+       configuration's name.
+     - signoff run on ``thaw.toml`` in CI. ``signoff/mission.toml`` comes with the aged points, pending row
+       ``thaw-unbuilt:aged-points``.
+   * - R19
+     - signoff times its own vectors and uses its own solver, so a shorter thaw transient does not shorten
+       it, and two corners of a 5,640-instance cut cannot fit CI on 2 cores.
+     - high
+     - CI signs off one Liberty, and the timing cut's instance count is the lever, with a target of 3,500.
+     - The cut has 3,409 instances. ``runs/budget.md`` and the 2-core CI run.
+   * - R20
+     - 900 reads of a statistical cut and 10 minutes of bisection do not fit the CI budget.
+     - high
+     - The reference runs at one slew, each bisection table runs in one ngspice session, the sensitivities
+       are counted before they are built, and the budget closes before each part is built.
+     - Not built yet, pending rows ``thaw-unbuilt:monte-carlo-sigma``,
+       ``thaw-unbuilt:address-setup-hold`` and ``thaw-unbuilt:ci-budget-constraints-mc``.
+   * - R21
+     - The rising output reaches about 92% of the supply by following the bitline, then snaps to the rail
+       when the sense enable fires, so its 90% point sits on that plateau and its transition is far more
+       sensitive than its delay.
+     - medium
+     - The report gives each rising output's plateau level beside its transition, and the comparison with
+       the whole macro reports both. The Monte Carlo part measures the distribution of rise transitions
+       before it fits sigma.
+     - ``build/report/plateau_<corner>.txt`` from every build, ``runs/cut_against_full.md``, and pending row
+       ``thaw-unbuilt:monte-carlo-sigma``.
+
+Changes made while building the smaller cut
+-------------------------------------------
+
+Building the smaller cut and tracing the first cut's miss against the whole macro led to the changes
+below. They need the same review as the plan before the next issue builds on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - C5
+     - Each sense amplifier's inputs sit behind the column mux's pass devices and its cross-coupled
+       pull-ups, so at power-up either input can rest at the supply and the other a threshold below it.
+       The operating point picked a side per bit and per netlist, and that alone moved the first cut's
+       rising outputs by 1.5% to 5.4% between two netlists whose every other device was the same. This was
+       the cause of the first cut's miss against the whole macro.
+     - high
+     - Each sense amplifier starts with the input that the read discharges at the supply, as after a
+       read of the complement, which is the slower of its two states.
+     - ``tests/test_cut.py`` (the held input per read value, and the slower side in ngspice) and
+       ``runs/cut_reductions.md``.
+   * - C6
+     - With one selected row the 32 columns that no port reads still took 1,178 of the cut's 5,719
+       instances.
+     - medium
+     - The unread columns fold onto one column with their cells, precharge and bitline loads, while every
+       bit keeps its own column mux device on the merged bitline.
+     - ``tests/test_cut.py`` (counts, and ngspice against the unmerged cut within 0.1%) and
+       ``runs/cut_reductions.md``.
+   * - C7
+     - The idle write path (data and mask flops, mask gates and write drivers) took 1,132 more instances,
+       and dropping it would drop the loads on the input pins, the clock buffer and the bitlines.
+     - medium
+     - Every copy of a kind folds onto the first, and each data and mask pin keeps its own input devices
+       on the merged copy's nodes. This is exact while the pins of a bus move together, as in every thaw
+       deck and in signoff's vectors. A capacitance deck swings one pin at a time, so the folded master
+       node moves less than in the macro.
+     - ``tests/test_cut.py`` (counts, copies in other states refused, ngspice with the data held and moving)
+       and ``runs/cut_reductions.md``.
+   * - C8
+     - The 4 ns low phase of the first cut was not long enough for the bitline to settle at 85 C: a 12 ns
+       low phase moved ``cell_fall`` by 0.84%.
+     - medium
+     - The low phase is 6 ns in a 10 ns period, with the high phase kept at 4 ns.
+     - ``tests/test_low_phase.py`` and ``runs/solver_settings.md``.

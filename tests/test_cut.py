@@ -701,6 +701,7 @@ def test_complement_pattern_hand_values(selected, expected):
 @pytest.mark.parametrize("options, message", [
     ({"reductions": ("unselected_cells", "fewer_rows")}, "unknown reductions"),
     ({"pattern": "checkerboard"}, "stored pattern"),
+    ({"reductions": ("idle_drivers",)}, "idle wordline drivers merge only"),
 ])
 def test_unknown_reduction_or_pattern_is_rejected(array_macro, options, message):
     print(f"cut: {options} must be refused")
@@ -773,13 +774,17 @@ def test_write_path_copies_in_other_states_are_rejected(mux_macro):
         mux_cut(mux_macro, levels={"din0[0]": 0, "din0[1]": 1})
 
 
+def row_sources() -> list[str]:
+    """Row 0 of port 0 selected at 300 ps, every other row held off."""
+    sources = ["vrow0_0 row0_b_0 0 pwl(0 1.8 300p 1.8 350p 0)"]
+    sources += [f"vrow0_{row} row0_b_{row} 0 1.8" for row in range(1, 8)]
+    return sources + [f"vrow1_{row} row1_b_{row} 0 1.8" for row in range(8)]
+
+
 def mux_bench(ports: list[str], data_move: bool) -> list[str]:
     bench = ["vdd vccd1 0 1.8", "vss vssd1 0 0", "vclk clk0 0 pwl(0 1.8 150p 1.8 200p 0 700p 0 750p 1.8)",
              "vpre0 p_en_bar0 0 pwl(0 0 200p 0 250p 1.8)", "vpre1 p_en_bar1 0 1.8",
-             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "vwen w_en 0 0",
-             "vrow0_0 row0_b_0 0 pwl(0 1.8 300p 1.8 350p 0)"]
-    bench += [f"vrow0_{row} row0_b_{row} 0 1.8" for row in range(1, 8)]
-    bench += [f"vrow1_{row} row1_b_{row} 0 1.8" for row in range(8)]
+             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "vwen w_en 0 0", *row_sources()]
     data = "pwl(0 0 400p 0 450p 1.8)" if data_move else "0"
     bench += [f"vdin0 din0_0 0 {data}", f"vdin1 din0_1 0 {data}"]
     bench += [f"xm {' '.join(net(port) for port in ports)} mux_macro", "cout0 dout0_0 0 2f", "cout1 dout0_1 0 4f",
@@ -844,10 +849,7 @@ def test_sense_start_needs_the_read_columns(sense_macro):
 def sense_bench(ports: list[str]) -> list[str]:
     bench = ["vdd vccd1 0 1.8", "vss vssd1 0 0", "vclk clk0 0 1.8",
              "vpre0 p_en_bar0 0 pwl(0 0 200p 0 250p 1.8)", "vpre1 p_en_bar1 0 1.8",
-             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "ven s_en 0 pwl(0 0 900p 0 950p 1.8)",
-             "vrow0_0 row0_b_0 0 pwl(0 1.8 300p 1.8 350p 0)"]
-    bench += [f"vrow0_{row} row0_b_{row} 0 1.8" for row in range(1, 8)]
-    bench += [f"vrow1_{row} row1_b_{row} 0 1.8" for row in range(8)]
+             "vsel0 sel_0 0 1.8", "vsel1 sel_1 0 0", "ven s_en 0 pwl(0 0 900p 0 950p 1.8)", *row_sources()]
     bench += [f"xm {' '.join(net(port) for port in ports)} sense_macro", "cout0 dout0_0 0 2f", "cout1 dout0_1 0 2f",
               ".tran 1p 1.4n",
               ".measure tran vbr find v(xm.br_out_0) at=100p",

@@ -605,14 +605,18 @@ def test_low_phase_outside_the_period_is_rejected(low_ns):
         )
 
 
-def test_low_phase_moves_rising_edge_only():
-    print("access deck: a 6 ns low phase in a 10 ns period puts the rising edge 6 ns after the fall")
-    text, plan, _ = access_deck(
+def one_row_deck(**options):
+    return access_deck(
         cell="macro", corner="tt", ports=["clk0"], netlist=Path("cut.sp"), model_lines=[], supply=SUPPLY,
         temperature=25.0, thresholds=TEN_NINETY, slew_ns=0.005, read_ports=[port((0,))],
         loads_pf={f"dout0[{bit}]": 0.0017225 for bit in range(4)}, selected_rows=(0,), column_mux=MUX,
-        period_ns=10.0, static_inputs={}, low_ns=6.0,
+        static_inputs={}, **options,
     )
+
+
+def test_low_phase_moves_rising_edge_only():
+    print("access deck: a 6 ns low phase in a 10 ns period puts the rising edge 6 ns after the fall")
+    text, plan, _ = one_row_deck(period_ns=10.0, low_ns=6.0)
     assert plan.rising_ns(1) - plan.falling_ns(0) == pytest.approx(6.0)
     assert plan.high_ns == pytest.approx(4.0)
     assert plan.stop_ns == pytest.approx(plan.rising_ns(1) + 4.0)
@@ -621,12 +625,7 @@ def test_low_phase_moves_rising_edge_only():
 
 def test_plateau_measure_on_rising_edges_only():
     print("access deck with a sense enable: every rising output gets a plateau measure, no falling one")
-    text, _, edges = access_deck(
-        cell="macro", corner="tt", ports=["clk0"], netlist=Path("cut.sp"), model_lines=[], supply=SUPPLY,
-        temperature=25.0, thresholds=TEN_NINETY, slew_ns=0.005, read_ports=[port((0,))],
-        loads_pf={f"dout0[{bit}]": 0.0017225 for bit in range(4)}, selected_rows=(0,), column_mux=MUX,
-        period_ns=8.0, static_inputs={}, sense_enables={"clk0": "s_en0"},
-    )
+    text, _, _ = one_row_deck(period_ns=8.0, sense_enables={"clk0": "s_en0"})
     plateaus = [line for line in text.splitlines() if "_plateau " in line]
     assert len(plateaus) == 4
     assert all("when v(xmacro.s_en0)=0.9 rise=1" in line and line.startswith(".measure tran rise_") for line in plateaus)

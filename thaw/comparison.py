@@ -25,11 +25,13 @@ CONDITIONS = {
 }
 # sense amplifier inputs of each port's bit, probed before the first clock edge
 SENSE_INPUTS = "xbank0/xport_data{port}/{side}_out_{bit}"
-# Intermediate netlists, each the whole macro with some of the cut's reductions applied.
+# inputs closer than this count as balanced
+BALANCED_V = 0.05
+# Intermediate netlists, each the whole macro with some of the cut's reductions applied. The idle
+# wordline drivers merge only once the unselected cells no longer hang on their wordlines.
 VARIANTS = {
     "full": (),
     "cells": ("unselected_cells",),
-    "drivers": ("idle_drivers",),
     "columns": ("unread_columns",),
     "write": ("write_path",),
     "first_cut": ("unselected_cells", "idle_drivers"),
@@ -150,6 +152,20 @@ def bits(reference: dict, other: dict) -> list[dict]:
     return rows
 
 
+def sense_start(result: dict, output: str) -> str:
+    """The state in which the operating point left a port's sense amplifiers before the first edge."""
+    states = set()
+    for name, level in result["measured"].items():
+        match = re.fullmatch(rf"start_{output}_(\d+)_bl", name)
+        if not match:
+            continue
+        right = result["measured"][f"start_{output}_{match.group(1)}_br"]
+        states.add("balanced" if abs(level - right) < BALANCED_V else ("br high" if right > level else "bl high"))
+    if not states:
+        raise ValueError(f"the {result['variant']} run probed no sense amplifier of {output}")
+    return states.pop() if len(states) == 1 else "mixed"
+
+
 def table(folder: Path, condition: str, variants: list[str]) -> str:
     """Markdown table of each variant against the whole macro."""
     results = {}
@@ -159,9 +175,9 @@ def table(folder: Path, condition: str, variants: list[str]) -> str:
             raise FileNotFoundError(f"{path}: run that variant first")
         results[variant] = json.loads(path.read_text())
     lines = [
-        "| netlist | reductions | instances | run time | peak memory | rise delay dout0 | rise delay dout1 "
-        "| fall delay | rise transition dout0 | rise transition dout1 | fall transition |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| netlist | reductions | instances | run time | peak memory | sense start dout0, dout1 | rise delay dout0 "
+        "| rise delay dout1 | fall delay | rise transition dout0 | rise transition dout1 | fall transition |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for variant, result in results.items():
         errors = compare(results["full"], result)
@@ -171,11 +187,12 @@ def table(folder: Path, condition: str, variants: list[str]) -> str:
             if not found:
                 return "none"
             low, high = min(entry["low"] for entry in found), max(entry["high"] for entry in found)
-            return f"{low:+.2f} to {high:+.2f} %"
+            return f"{low:+.3f} to {high:+.3f} %"
 
         lines.append(
             f"| {variant} | {', '.join(result['reductions']) or 'none'} | {result['instances']:,} "
-            f"| {result['seconds']:.0f} s | {result['peak_mb']:.0f} MB | {span('dout0 rise delay')} "
+            f"| {result['seconds']:.0f} s | {result['peak_mb']:.0f} MB "
+            f"| {sense_start(result, 'dout0')}, {sense_start(result, 'dout1')} | {span('dout0 rise delay')} "
             f"| {span('dout1 rise delay')} | {span('fall delay')} | {span('dout0 rise transition')} "
             f"| {span('dout1 rise transition')} | {span('fall transition')} |"
         )
@@ -213,11 +230,39 @@ def condition_table(folder: Path, conditions: list[str], variant: str = "cut") -
     return "\n".join(lines) + "\n"
 
 
+def against(reference: Path, runs: list[Path]) -> str:
+    """Markdown rows of each run's worst errors against a reference run of the same deck."""
+    base = json.loads((reference / "result.json").read_text())
+    lines = [
+        "| run | step limit | options | low phase | run time | rise delay | fall delay | rise transition "
+        "| fall transition |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for folder in [reference, *runs]:
+        result = json.loads((folder / "result.json").read_text())
+        errors = compare(base, result)
+
+        def worst(key: str) -> str:
+            found = [entry for name, entry in errors.items() if name.endswith(key)]
+            if not found:
+                raise ValueError(f"{folder}: no {key} measure")
+            return f"{max(max(abs(entry['low']), abs(entry['high'])) for entry in found):.3f} %"
+
+        lines.append(
+            f"| {folder.parent.name}/{folder.name} | {result['step_ps']:g} ps | {result['solver_options'] or 'none'} "
+            f"| {result['low_ns']:g} ns | {result['seconds']:.0f} s | {worst('rise delay')} | {worst('fall delay')} "
+            f"| {worst('rise transition')} | {worst('fall transition')} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m thaw.comparison")
-    parser.add_argument("command", choices=["build", "run", "table", "conditions"])
-    parser.add_argument("--condition", choices=sorted(CONDITIONS), action="append", required=True)
-    parser.add_argument("--variant", choices=sorted(VARIANTS), action="append", required=True)
+    parser.add_argument("command", choices=["build", "run", "table", "conditions", "against"])
+    parser.add_argument("--condition", choices=sorted(CONDITIONS), action="append")
+    parser.add_argument("--reference", help="against: the run folder that the others are held to")
+    parser.add_argument("--runs", nargs="*", default=[], help="against: the run folders to compare")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), action="append")
     parser.add_argument("--out", default="build/comparison")
     parser.add_argument("--slew-ns", type=float, default=0.005)
     parser.add_argument("--step-ps", type=float, default=flow.STEP_PS)
@@ -226,6 +271,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--low-ns", type=float, default=flow.LOW_NS)
     parser.add_argument("--temperature", type=float, default=flow.KIT_CORNER.temperature)
     arguments = parser.parse_args(argv)
+    if arguments.command == "against":
+        if not arguments.reference or not arguments.runs:
+            raise SystemExit("against needs --reference and --runs")
+        print(against(Path(arguments.reference), [Path(run) for run in arguments.runs]), end="")
+        return 0
+    if not arguments.condition or not arguments.variant:
+        raise SystemExit(f"{arguments.command} needs --condition and --variant")
     if arguments.command == "conditions":
         print(condition_table(Path(arguments.out), arguments.condition, arguments.variant[0]), end="")
         return 0

@@ -134,6 +134,9 @@ def cut_macro(
         raise ValueError(f"unknown reductions {sorted(unknown)}; known: {', '.join(REDUCTIONS)}")
     if pattern not in PATTERNS:
         raise ValueError(f"stored pattern {pattern!r} is not one of {', '.join(PATTERNS)}")
+    # Merged idle drivers no longer drive their own wordlines, so whole cells would float on them.
+    if "idle_drivers" in reductions and "unselected_cells" not in reductions:
+        raise ValueError("the idle wordline drivers merge only with the unselected cells reduced")
     subckts = spice.read(netlist)
     cell = cell.lower()
     if cell not in subckts:

@@ -53,7 +53,7 @@ The merged write path is exact while the pins of a bus move together, as they do
 
 The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
 
-Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.13 % of a 1 ps step on the cut. The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
+Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut, and set `.options noopiter`, which sends the operating point straight to gmin stepping and saves 7 s a read with equal results (`runs/solver_settings.md`). signoff's runs get the same options. The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
 
 `python3 -m thaw.comparison` builds and runs the whole macro and any mix of the reductions from the same deck, and `tests/slow/test_cut_against_full.py` holds the cut to the whole macro (`runs/cut_against_full.md`).
 

@@ -1,25 +1,34 @@
 # Cut against the whole macro
 
-The same access deck (TT 1.8 V 25 C, 5 ps clock transition, one read of word 0 on port 0 and word 254 on port 1, five output loads from 1.72 to 27.6 fF) was run on the read-path cut and on the whole macro. The whole macro keeps every cell, driver and decode gate, starts from the same stored pattern and flop levels, and merges only identical devices on identical nets, which are exact parallel copies.
+The same access deck was run on the read-path cut and on the whole macro at TT 1.8 V 25 C, in the slowest read (both ports on word 0 of row 0, unselected cells storing the complement, sense amplifiers starting on the slow side), with a 5 ps clock transition, a 6 ns low phase and output loads from 1.72 to 27.6 fF. The whole macro keeps every cell, driver and decode gate, starts from the same stored pattern and start levels, and merges only identical devices on identical nets, which are exact parallel copies.
 
-Command: `python3 -m pytest -s -o addopts= tests/slow/test_cut_against_full.py`, at commit 1d4bd19 (the cut code is the same at 4cca8d5).
+Commands, with the decks of commit f3f5f93 (the whole-macro run took 92 minutes while up to eleven other ngspice runs shared the eight cores, and the cut's run time below comes from the same load):
+
+```
+python3 -m thaw.comparison run --condition slowest --variant full
+python3 -m thaw.comparison run --condition slowest --variant cut
+python3 -m thaw.comparison table --condition slowest --variant cut
+```
+
+`python3 -m pytest -o addopts= tests/slow/test_cut_against_full.py` runs the same two decks side by side and fails if any delay of the 64 output bits misses 2 % or any fall transition misses 5 %.
 
 | netlist | instances | run time | peak memory |
 |---|---|---|---|
-| cut | 6,662 | 86 s | 82 MB |
-| whole macro | 92,694 (143,910 devices) | 6,028 s | 527 MB |
+| cut | 3,409 | 91 s | 57 MB |
+| whole macro | 92,694 (143,910 devices) | 5,548 s | 527 MB |
 
-The cut ran 70 times faster.
+The cut ran 61 times faster.
 
-| figure | cut against whole macro, over 64 output bits |
-|---|---|
-| fall delay (rising clock edge to output) | within 0.01 % |
-| fall transition | within 0.01 % |
-| rise delay (falling clock edge to output), port 0 | -1.32 % to +2.83 % |
-| rise delay, port 1 | -2.21 % to +0.86 % |
-| rise transition, port 0 | +0.92 % to +16.2 % |
-| rise transition, port 1 | -11.8 % to -0.31 % |
+| figure, cut against whole macro | dout0 | dout1 |
+|---|---|---|
+| rise delay (falling clock edge to output) | +0.002 % to +0.003 % | +0.002 % to +0.003 % |
+| fall delay (rising clock edge to output) | -0.003 % to -0.003 % | -0.009 % to -0.007 % |
+| rise transition | -0.006 % to +0.004 % | -0.001 % to -0.001 % |
+| fall transition | -0.008 % to +0.007 % | -0.001 % to +0.002 % |
+| rising output level when the sense enable fires, whole macro | 48.5 % to 78.9 % of the supply | 41.9 % to 70.4 % |
+| the same level, cut | 48.5 % to 78.9 % | 41.9 % to 70.5 % |
+| rise transition, whole macro | 0.839 to 1.216 ns | 1.090 to 1.111 ns |
 
-The bound is 2 %, so the cut misses it on the rising output: the worst delay is `dout0[4]` at 27.6 fF, 2.473 ns on the cut against 2.405 ns on the whole macro. The test fails and stays as it is, and the miss stands in `signoff/pending` as `thaw-cut:against-full`. The output rises while it follows the slowly discharging bitline and then snaps when the sense enable fires, so a small change in the bitline's timing moves the 90 % point of the transition a long way. Which of the cut's reductions moves it was not found: a trial cut that also merged the idle write path moved port 0's rise by 1.3 % to 2.8 % and its rise transition by up to 14 % toward the whole macro, without an explanation, and was not kept.
+Every delay and transition agrees within 0.01 %, well inside the 2 % and 5 % bounds. The rising output is still climbing when the sense enable fires at 25 C, from 42 % to 79 % of the supply, and the cut reproduces that level within 0.02 %. At 85 C the same level is 89 % to 97 % (`build/report/plateau_tt_085C_1v80.txt`).
 
-The misses are small against the kit check's: the whole macro, like the cut, reads in about 1.6 to 2.5 ns where the shipped Liberty gives 0.34 to 0.48 ns.
+The first cut missed this comparison (rise delays -2.21 % to +2.83 %, rise transitions -11.8 % to +16.2 %). The cause was the sense amplifiers' start state, which the operating point chose differently in the two netlists; `cut_reductions.md` traces it.
