@@ -293,7 +293,7 @@ first cut.
        it, and two corners of a 5,640-instance cut cannot fit CI on 2 cores.
      - high
      - CI signs off one Liberty, and the timing cut's instance count is the lever, with a target of 3,500.
-     - The cut has 3,409 instances. ``runs/budget.md`` and the 2-core CI run.
+     - The cut has 3,477 instances. ``runs/budget.md`` and the 2-core CI run.
    * - R20
      - 900 reads of a statistical cut and 10 minutes of bisection do not fit the CI budget.
      - high
@@ -350,15 +350,25 @@ below. They need the same review as the plan before the next issue builds on the
      - The idle write path (data and mask flops, mask gates and write drivers) took 1,132 more instances,
        and dropping it would drop the loads on the input pins, the clock buffer and the bitlines.
      - medium
-     - Every copy of a kind folds onto the first, and each data and mask pin keeps its own input devices
-       on the merged copy's nodes. This is exact while the pins of a bus move together, as in every thaw
-       deck and in signoff's vectors. A capacitance deck swings one pin at a time, so the folded master
-       node moves less than in the macro.
-     - ``tests/test_cut.py`` (counts, copies in other states refused, ngspice with the data held and moving)
-       and ``runs/cut_reductions.md``.
+     - Every copy of a kind folds onto the first, and each data and mask pin keeps its own input stage
+       (the devices on the pin and the gates that pass its nodes into the folded master). The folded
+       rest is exact while the pins of a bus move together, as in every thaw deck and in signoff's
+       vectors. With the input devices alone on the folded nodes, ``din0`` swung alone read 9.0% above
+       the macro's 4.404 fF at 85 C; with the whole input stage kept it reads the same.
+     - ``tests/test_cut.py`` (counts, copies in other states refused, ngspice with the data held and moving,
+       and a pin's capacitance on the folded and the whole write path) and ``runs/cut_reductions.md``.
    * - C8
      - The 4 ns low phase of the first cut was not long enough for the bitline to settle at 85 C: a 12 ns
        low phase moved ``cell_fall`` by 0.84%.
      - medium
      - The low phase is 6 ns in a 10 ns period, with the high phase kept at 4 ns.
      - ``tests/test_low_phase.py`` and ``runs/solver_settings.md``.
+   * - C9
+     - The cut reached its operating point only through gmin stepping, which took about 20 s of a 50 s
+       read, so one read missed the 45 s budget.
+     - medium
+     - thaw solves the start state once per corner and writes it into the netlist as ``.nodeset`` lines, so
+       every read and signoff's runs of the same netlist converge without stepping. A read at 85 C then
+       takes 42.8 s.
+     - ``tests/test_cut.py`` (the solved state holds the start levels and a read from it is unchanged) and
+       ``runs/solver_settings.md``.

@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 from thaw import models, sim
+from thaw.decks.capacitance import capacitance_deck, capacitance_pf
+from thaw.decks.operating_point import node_levels, operating_point_deck
 from thaw.netlist import cut, spice
 from thaw.netlist.spice import NetlistError
 
@@ -746,18 +748,24 @@ def test_unread_columns_merge_with_their_loads(mux_macro):
 
 
 def test_write_path_merges_with_its_pins_kept(mux_macro):
-    print("cut: the two data flops and write drivers fold onto the first copy; each pin keeps its input devices")
+    print("cut: the two data flops and write drivers fold onto the first copy; each pin keeps its input stage")
     result = mux_cut(mux_macro, reductions=("write_path",))
     by_name = {device.name: device for device in result.devices}
     flop = "xdata_dff0/xdff_r0_c0"
+
+    # each pin drives its own input stage, which reaches the folded master node through its own gates
     for bit, owner in ((0, "xdata_dff0/xdff_r0_c0"), (1, "xdata_dff0/xdff_r0_c1")):
         for device in ("x1009", "x1010"):
             found = by_name[f"{owner}/{device}"]
             assert found.nodes[1] == f"din0[{bit}]" and found.multiplier == 1
-            assert found.nodes[0].startswith(flop + "/")
+            assert found.nodes[0].startswith(owner + "/a_161_")
+        for device in ("x1003", "x1004"):
+            found = by_name[f"{owner}/{device}"]
+            assert found.nodes[0] == f"{flop}/a_11_624#" and found.nodes[2].startswith(owner + "/a_161_")
+            assert found.multiplier == 1
     assert by_name[f"{flop}/x1001"].multiplier == 2 and by_name[f"{flop}/x1001"].nodes[1] == "clk0"
     assert not [device for device in result.devices if device.name.startswith("xdata_dff0/xdff_r0_c1/")
-                and device.name.rsplit("/", 1)[1] not in ("x1009", "x1010")]
+                and device.name.rsplit("/", 1)[1] not in ("x1003", "x1004", "x1009", "x1010")]
 
     # each driver keeps its pull-down on its own bitline, on the first driver's gate net
     pulls = sorted((device.nodes[0], device.nodes[1]) for device in result.devices if device.name.endswith("/xpull"))
@@ -765,7 +773,33 @@ def test_write_path_merges_with_its_pins_kept(mux_macro):
                      ("out_1", "xwrite_driver_array0/xwrite_driver0/pull")]
     counts = result.counts()
     print(f"  {counts}")
-    assert counts["instances"] == 446 - 20 - 8
+    assert counts["instances"] == 446 - 18 - 8
+
+
+def pin_capacitance(tmp_path: Path, result: cut.Cut, specialiser, label: str) -> float:
+    path = tmp_path / f"{label}.sp"
+    cut.write_specialised(result, path, SUPPLY, specialiser)
+    rest = {"din0[0]": 0.0, "din0[1]": 0.0, "clk0": SUPPLY}
+    text, stems = capacitance_deck(
+        cell="mux_macro", corner="tt", ports=result.ports, netlist=path, model_lines=models.section_lines("tt"),
+        supply=SUPPLY, temperature=25.0, pins=["din0[0]", "din0[1]", "clk0"], rest_levels=rest, ramp_ns=0.02,
+        window_ns=0.4,
+    )
+    text = text.replace("* outputs are left open", "\n".join(
+        f"v{port.replace('[', '_').replace(']', '')} {port} 0 {0.0 if port.startswith(('p_en', 'row')) else SUPPLY}"
+        for port in result.ports if port not in ("din0[0]", "din0[1]", "clk0", "vccd1", "vssd1")
+        and not port.startswith("dout")))
+    measured = sim.run_deck(text, label, tmp_path, None)
+    return capacitance_pf(measured, stems["din0[0]"], SUPPLY)
+
+
+def test_folded_write_path_keeps_pin_capacitance_in_ngspice(tmp_path, mux_macro, specialiser):
+    print("ngspice tt: din0[0] swung alone, clocks high, on the folded and the whole write path")
+    folded = pin_capacitance(tmp_path, mux_cut(mux_macro, reductions=("write_path",)), specialiser, "folded")
+    whole = pin_capacitance(tmp_path, mux_cut(mux_macro, reductions=()), specialiser, "whole")
+    print(f"  folded {folded * 1e3:.4f} fF, whole {whole * 1e3:.4f} fF")
+    assert whole > 1e-3
+    assert folded == pytest.approx(whole, rel=TOLERANCE)
 
 
 def test_write_path_copies_in_other_states_are_rejected(mux_macro):
@@ -880,3 +914,59 @@ def test_sense_start_is_the_slower_side_in_ngspice(tmp_path, sense_macro, specia
     assert held["vbl"] < 0.9 * SUPPLY
     assert runs["other side high"]["vbr"] < 0.9 * SUPPLY
     assert held["tread"] > runs["other side high"]["tread"]
+
+
+# Operating point seed
+
+def test_nodeset_lines_skip_held_nodes(mux_macro):
+    print("nodesets: a node held by .ic keeps only its .ic, and a node the cut lacks is refused")
+    result = mux_cut(mux_macro)
+    held = next(iter(result.initial))
+    free = next(node for node in cut.inner_nodes(result) if node not in result.initial)
+    lines = cut.nodeset_lines(result, {held: 1.8, free: 0.25})
+    assert lines == [f".nodeset v({free})=0.25"]
+    with pytest.raises(ValueError, match="nodesets for 1 nodes"):
+        cut.nodeset_lines(result, {"no/such/node": 0.0})
+
+
+def test_operating_point_deck_measures_every_node():
+    print("operating point deck: one measure at t=0 per inner node, inputs at their levels")
+    text, names = operating_point_deck(
+        cell="mux_macro", corner="tt", ports=["clk0", "din0[0]", "vccd1", "vssd1"], netlist=Path("cut.sp"),
+        model_lines=[], supply=SUPPLY, temperature=25.0, input_levels={"clk0": SUPPLY, "din0[0]": 0.0},
+        nodes=["a/b#", "c"],
+    )
+    assert names == {"node_0": "a/b#", "node_1": "c"}
+    assert ".measure tran node_0 find v(xmacro.a/b#) at=0" in text
+    assert "vclk0 clk0 0 1.8" in text and "vdin0_0 din0[0] 0 0" in text
+    assert node_levels({"node_0": 0.5, "node_1": 1.7}, names) == {"a/b#": 0.5, "c": 1.7}
+    with pytest.raises(ValueError, match="no value for c"):
+        node_levels({"node_0": 0.5}, names)
+
+
+def test_seeded_operating_point_keeps_the_read_in_ngspice(tmp_path, mux_macro, specialiser):
+    print("ngspice tt: the mux array read with and without nodesets from its solved start state")
+    result = mux_cut(mux_macro)
+    path = tmp_path / "plain.sp"
+    cut.write_specialised(result, path, SUPPLY, specialiser)
+    levels = {port: 0.0 for port in result.ports if port not in ("vccd1", "vssd1") and not port.startswith("dout")}
+    levels |= {"clk0": SUPPLY, "p_en_bar1": SUPPLY, "sel_0": SUPPLY} | {f"row{port}_b[{row}]": SUPPLY
+                                                                     for port in (0, 1) for row in range(8)}
+    text, names = operating_point_deck(
+        cell="mux_macro", corner="tt", ports=result.ports, netlist=path, model_lines=models.section_lines("tt"),
+        supply=SUPPLY, temperature=25.0, input_levels=levels, nodes=cut.inner_nodes(result),
+    )
+    solved = node_levels(sim.run_deck(text, "operating_point", tmp_path, None), names)
+
+    # the solved state holds the start levels, and a read from it matches the unseeded one
+    for node, level in result.initial.items():
+        if node in solved:
+            assert solved[node] == pytest.approx(level * SUPPLY, abs=0.02), node
+    seeded = tmp_path / "seeded.sp"
+    cut.write_specialised(result, seeded, SUPPLY, specialiser, nodesets=solved)
+    assert ".nodeset v(" in seeded.read_text()
+    runs = {}
+    for label, netlist in (("plain", path), ("seeded", seeded)):
+        runs[label] = sim.run_deck(deck(f"mux array, {label}", [f'.include "{netlist}"'],
+                                        mux_bench(result.ports, False)), f"mux_{label}", tmp_path, None)
+    assert_close("seeded", runs["plain"], runs["seeded"], ["tread0", "tread1", "tunread"])

@@ -13,6 +13,7 @@ from thaw import liberty, models, profile, sim
 from thaw.checks import kit
 from thaw.decks.access import AccessPlan, ReadPort, Thresholds, access_deck
 from thaw.decks.capacitance import capacitance_deck, capacitance_pf
+from thaw.decks.operating_point import node_levels, operating_point_deck
 from thaw.netlist import cut as cutting
 from thaw.writers import liberty as writer
 from thaw.writers.verilog import write_verilog
@@ -26,10 +27,9 @@ PERIOD_NS = 10.0
 # is carried by at least two bits.
 BITS_PER_LOAD = 2
 LEVEL_FRACTION = 0.1
-# A 10 ps step limit keeps every delay within 0.14 % of a 1 ps limit. The operating point of the cut
-# needs gmin stepping anyway, so noopiter goes there straight and saves 7 s a read with equal results.
+# A 10 ps step limit keeps every delay within 0.14 % of a 1 ps limit.
 STEP_PS = 10
-SOLVER_OPTIONS = "noopiter"
+SOLVER_OPTIONS = ""
 LOW_NS = 6.0
 # The output's delay bends with load, because its inverter is driven by a slow bitline, so the
 # load axis gains the midpoints of the shipped template's intervals.
@@ -205,12 +205,12 @@ def characterise_corner(
     cell_dir.mkdir(parents=True, exist_ok=True)
     netlist = cell_dir / f"{macro.name}.sp"
     specialiser = models.Specialiser(corner.process)
-    cutting.write_specialised(cut, netlist, corner.supply, specialiser)
     model_lines = models.section_lines(corner.process)
     thresholds = thresholds_of(shipped)
     ports = read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)
     loads = assign_loads(ports, grid.loads_pf)
     port_names = cut.ports
+    seed_operating_point(macro, shipped, cut, corner, netlist, specialiser, build, jobs)
     seconds["netlist"] = time.monotonic() - started
 
     # build one access deck per clock transition, every port reading the same row
@@ -300,6 +300,25 @@ def characterise_corner(
     if kit_arcs:
         kit_model = dataclasses.replace(model, arcs=kit_arcs)
     return CornerResult(corner, model, Path(), netlist, seconds, kit_model, plateaus)
+
+
+def seed_operating_point(macro: Macro, shipped: liberty.ShippedLibrary, cut: cutting.Cut, corner: profile.Corner,
+                         netlist: Path, specialiser: models.Specialiser, build: Path, jobs: int) -> dict[str, float]:
+    """Solve the cut's start state once and write it into the netlist as nodesets."""
+    cutting.write_specialised(cut, netlist, corner.supply, specialiser)
+    start = start_levels_of(shipped, macro.mux)(cut.rows, cut.selected_rows)
+    clocks = {port.clock for port in read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)}
+    levels = {pin: corner.supply * level for pin, level in start.items()} | {clock: corner.supply for clock in clocks}
+    text, names = operating_point_deck(
+        cell=macro.name, corner=corner.name, ports=cut.ports, netlist=Path(netlist).resolve(),
+        model_lines=models.section_lines(corner.process), supply=corner.supply,
+        temperature=corner.temperature, input_levels=levels, nodes=cutting.inner_nodes(cut),
+    )
+    [measured] = sim.run_decks([(f"operating_point_{corner.name}", text)], build / "runs" / corner.name,
+                               build / "cache", jobs)
+    nodesets = node_levels(measured, names)
+    cutting.write_specialised(cut, netlist, corner.supply, specialiser, nodesets=nodesets)
+    return nodesets
 
 
 def read_deck(macro: Macro, shipped: liberty.ShippedLibrary, cut: cutting.Cut, corner: profile.Corner,

@@ -40,8 +40,8 @@ SUPPLY = "vccd1"
 GROUND = "vssd1"
 # Idle write path, by instance path. Reads hold the write enable low, so every copy of a kind
 # sits in one state and they merge into one instance per device. Each data and mask pin keeps
-# its own input devices, on the merged copy's internal nodes, so its load stays the macro's while
-# the pins of a bus move together, as they do in every thaw deck and in signoff's vectors.
+# its own input stage, so its load stays the macro's. The folded rest is exact while the pins of a
+# bus move together, as they do in every thaw deck and in signoff's vectors.
 WRITE_PATH = re.compile(r"(^|/)(xdata_dff\d*|xwmask_dff\d*|xwrite_driver_array\d*|xwrite_mask_and_array\d*)/")
 BITLINE_PORTS = ("bl0", "br0", "bl1", "br1")
 
@@ -376,11 +376,24 @@ def _write_path_renames(copies: dict, devices: list[spice.Device], pins: set[str
                 if net not in outside:
                     union(net, reference)
 
+    # Keep each pin's input stage whole: the devices on a pin and the nodes they drive stay with their
+    # copy, so a pin swung alone sees the macro's load while the rest of its copy is folded.
+    # A clock pin that every copy shares is no copy's own input.
+    wired = Counter(net for found in copies.values() for _, ports in found for net in set(ports.values()))
+    own_pins = {pin for pin in pins if wired[pin] == 1} - {SUPPLY, GROUND, "0"}
+    staged: set[str] = set()
+    for device in devices:
+        if WRITE_PATH.search("/".join(device.path[:-1]) + "/") and own_pins & set(device.nodes):
+            staged.update(node for node in device.nodes if node not in outside)
+    staged_classes = {find(node) for node in staged if node in parent}
+
     # rename internal nodes by their copy's path, and private nets by their class
     renames: dict[str, str] = {}
     for device in devices:
         for node in device.nodes:
-            if node in renames or node in outside:
+            if node in renames or node in outside or node in staged:
+                continue
+            if node in parent and find(node) in staged_classes:
                 continue
             owner = next((path for path in _prefixes_of(node) if path in prefixes), None)
             if owner is not None:
@@ -509,11 +522,28 @@ def write_kit_form(cut: Cut, path: Path, supply: float) -> None:
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def inner_nodes(cut: Cut) -> list[str]:
+    """Nodes of the cut that are neither ports nor rails."""
+    ports = set(cut.ports) | {SUPPLY, GROUND, "0"}
+    return sorted({node for device in cut.devices for node in device.nodes} - ports)
+
+
+def nodeset_lines(cut: Cut, nodesets: dict[str, float]) -> list[str]:
+    # Seed the operating point with a solved one, so Newton converges without gmin stepping. A held
+    # start level stays an .ic, and a node unknown to the cut is refused.
+    known = set(inner_nodes(cut))
+    unknown = sorted(set(nodesets) - known)
+    if unknown:
+        raise ValueError(f"nodesets for {len(unknown)} nodes that the cut lacks, such as {unknown[0]}")
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodesets.items()) if node not in cut.initial]
+
+
 def initial_lines(cut: Cut, supply: float) -> list[str]:
     return [f".ic v({node})={level * supply:g}" for node, level in sorted(cut.initial.items())]
 
 
-def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: dict[str, float] | None = None) -> None:
+def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: dict[str, float] | None = None,
+                      nodesets: dict[str, float] | None = None) -> None:
     """Write the cut on geometry-specialised models, cards first and outside the subcircuit."""
     shifts = shifts or {}
     geometries = {device.name: specialiser.geometry(device.model, device.params) for device in cut.devices}
@@ -527,5 +557,6 @@ def write_specialised(cut: Cut, path: Path, supply: float, specialiser, shifts: 
             specialiser.instance(device.name, device.nodes, device.model, params, shifts.get(device.name, 0.0))
         )
     lines.extend(initial_lines(cut, supply))
+    lines.extend(nodeset_lines(cut, nodesets or {}))
     lines.append(f".ends {cut.cell}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -36,7 +36,7 @@ python3 -m thaw run [PROFILE] [--point NAME] [--ci]
 
 ## The read-path cut
 
-The default macro flattens to 143,910 devices, of which the bitcell array, its replica columns and its dummy rows hold 136,760, and a transient of the whole macro takes over an hour. thaw therefore cuts it to the read path of one selected row, row 0. The cut keeps both ports' control logic with the replica bitline and its delay chain, the address flops, the predecoders, every read column's precharge, column multiplexer and sense amplifier, every cell on the selected row and on the replica wordlines, and a load for everything else that touches a kept net. The macro's full port list is kept, so the Liberty's pins and the netlist's ports agree. The cut of the default macro holds 3,409 device instances that stand for 74,822 devices of the macro.
+The default macro flattens to 143,910 devices, of which the bitcell array, its replica columns and its dummy rows hold 136,760, and a transient of the whole macro takes over an hour. thaw therefore cuts it to the read path of one selected row, row 0. The cut keeps both ports' control logic with the replica bitline and its delay chain, the address flops, the predecoders, every read column's precharge, column multiplexer and sense amplifier, every cell on the selected row and on the replica wordlines, and a load for everything else that touches a kept net. The macro's full port list is kept, so the Liberty's pins and the netlist's ports agree. The cut of the default macro holds 3,477 device instances that stand for 74,822 devices of the macro.
 
 Every arc is characterised in the slowest legal read. Both ports read word 0 of row 0 at the same time, so every cell of the row feeds both ports' bitlines through one pull-down. Word 0 holds all ones and word 1 all zeros, and every unselected cell stores the complement of the selected row's bit in its column, which is the usual worst case for bitline leakage. Each sense amplifier starts with the input that the read discharges at the supply, as after a read of the complement, which is the slower of its two power-up states.
 
@@ -47,13 +47,13 @@ The rest of the macro is reduced in four steps, each of which keeps every load o
 | unselected cells | each cell off the selected row keeps only its bitline devices, with its nodes tied to the rails of its stored bit and its access gates to ground, and identical devices on one bitline become one instance with ngspice's multiplier `m` |
 | idle wordline drivers | the drivers of the unselected rows see the enable and an idle decode input, so they merge into one instance per port, and their row decode gates, whose inputs and outputs do not switch, are left out |
 | unread columns | the 32 columns that no port reads hold the same pattern, so they fold onto one column with their cells, precharge and bitline loads, and each bit keeps its own column multiplexer device |
-| idle write path | reads hold the write enable low, so the data flops, mask flops, mask gates and write drivers fold onto one copy of each kind, and each data and mask pin keeps its own input devices |
+| idle write path | reads hold the write enable low, so the data flops, mask flops, mask gates and write drivers fold onto one copy of each kind, and each data and mask pin keeps its own input stage, so its capacitance stays the macro's |
 
 The merged write path is exact while the pins of a bus move together, as they do in every thaw deck and in signoff's vectors. A deck must read only word 0 of the selected row, which every thaw deck and the sign-off vectors do.
 
 The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
 
-Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut, and set `.options noopiter`, which sends the operating point straight to gmin stepping and saves 7 s a read with equal results (`runs/solver_settings.md`). signoff's runs get the same options. The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
+Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
 
 `python3 -m thaw.comparison` builds and runs the whole macro and any mix of the reductions from the same deck, and `tests/slow/test_cut_against_full.py` holds the cut to the whole macro (`runs/cut_against_full.md`).
 

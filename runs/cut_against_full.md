@@ -2,7 +2,7 @@
 
 The same access deck was run on the read-path cut and on the whole macro at TT 1.8 V 25 C, in the slowest read (both ports on word 0 of row 0, unselected cells storing the complement, sense amplifiers starting on the slow side), with a 5 ps clock transition, a 6 ns low phase and output loads from 1.72 to 27.6 fF. The whole macro keeps every cell, driver and decode gate, starts from the same stored pattern and start levels, and merges only identical devices on identical nets, which are exact parallel copies.
 
-Commands, with the decks of commit f3f5f93 (the whole-macro run took 92 minutes while up to eleven other ngspice runs shared the eight cores, and the cut's run time below comes from the same load):
+Commands: the whole macro with the deck of commit f3f5f93, which the later code builds unchanged (it took 92 minutes while up to eleven other ngspice runs shared the eight cores), and the cut as it now stands (each data and mask pin with its whole input stage), run on a core of its own with the code of the commit that adds this report:
 
 ```
 python3 -m thaw.comparison run --condition slowest --variant full
@@ -10,14 +10,16 @@ python3 -m thaw.comparison run --condition slowest --variant cut
 python3 -m thaw.comparison table --condition slowest --variant cut
 ```
 
+The comparison decks carry no nodesets, so the cut's run here includes about 18 s of gmin stepping that thaw's own reads do not have.
+
 `python3 -m pytest -o addopts= tests/slow/test_cut_against_full.py` runs the same two decks side by side and fails if any delay of the 64 output bits misses 2 % or any fall transition misses 5 %.
 
 | netlist | instances | run time | peak memory |
 |---|---|---|---|
-| cut | 3,409 | 91 s | 57 MB |
+| cut | 3,477 | 60 s | 58 MB |
 | whole macro | 92,694 (143,910 devices) | 5,548 s | 527 MB |
 
-The cut ran 61 times faster.
+The cut ran 92 times faster here. Under the same load as the whole macro, the cut of commit f3f5f93 (3,409 instances) took 91 s, 61 times faster.
 
 | figure, cut against whole macro | dout0 | dout1 |
 |---|---|---|

@@ -22,7 +22,17 @@ Only the 10 ps limit keeps every delay within 0.2 % (0.135 %), with or without `
 
 ## Operating point
 
-About 20 s of each read went into the operating point, which the cut reaches only through gmin stepping after ngspice's first Newton attempt fails. `.options noopiter` goes to gmin stepping at once. On the same deck (TT 1.8 V 25 C, 5 ps, 10 ps step limit, commit f3f5f93's deck with the options line changed, each run on a core of its own) it gave every one of the 513 measures exactly equal and took 42.6 s against 50.1 s. The operating point alone took 11.5 s against 18.9 s, and raising the Newton limit to 1,000 iterations converged without stepping but took 30.9 s. thaw's decks and signoff's runs (`[spice] options`) therefore set `noopiter`.
+About 20 s of each read went into the operating point, which the cut reached only through gmin stepping after ngspice's first Newton attempt failed. Two remedies were run on the access deck of commit f3f5f93 (5 ps, 10 ps step limit), each run on a core of its own:
+
+| deck | operating point | whole read |
+|---|---|---|
+| as built, TT 25 C | 18.9 s | 50.1 s |
+| `.options noopiter`, straight to gmin stepping, TT 25 C | 11.5 s | 42.6 s, every one of the 513 measures equal |
+| Newton limit raised to 1,000 iterations, TT 25 C | 30.9 s | not run |
+| `.options noopiter`, 85 C, the cut of commit d80bd09 | | 45.3 s |
+| nodesets from a solved start state, 85 C, the cut with each data pin's input stage kept (3,477 instances) | no gmin stepping | 42.8 s, measures within 0.005 % of the `noopiter` run |
+
+thaw therefore solves the cut's start state once per corner, in a deck that holds every input at its level in the first read's precharge phase (14 s), and writes the node voltages into the netlist as `.nodeset` lines beside its `.ic` lines. Every read and signoff's own runs then start Newton from that state. The decks set no further options.
 
 ## Low phase
 
