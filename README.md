@@ -94,9 +94,9 @@ Each step reads the files of the step before it and writes its own under `build/
 
 `signoff/thaw.toml` configures the sign-off (kind `models`, kit `sky130`). signoff re-simulates the same cut netlist that thaw characterised and compares the written Liberty with ngspice and with the kit's tables. Its report is written to `build/signoff/thaw/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the run passes CI but is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test` and CI.
 
-On the default macro the run ends in `SIGNOFF OPEN`. Its logic and arcs checks pass at 1.8 V 85 C, and the only open item is the TT 1.8 V 25 C corner, which misses the kit check and is left out. The run takes about 49 minutes on 8 cores, most of it in the arcs check, which re-simulates the cut once for every distinct table point that it samples (`runs/budget.md`).
+On the default macro the run ends in `SIGNOFF OPEN`. Its logic and arcs checks pass at 1.8 V 85 C, and the only open item is the TT 1.8 V 25 C corner, which misses the kit check and is left out. The run takes about 18 minutes on 8 cores, most of it in the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow (`runs/budget.md`).
 
-Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet and is only printed. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet, and a `thaw-budget:` key a time budget that a measured run misses, with the measured time. Both are only printed. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
 ## Layout
 

@@ -44,4 +44,6 @@ With the start state fixed, the first cut agrees with the whole macro within 0.0
 | columns | unread_columns | 52,270 | 5363 s | 336 MB | br high, br high | +0.000 to +0.000 % | +0.000 to +0.000 % | +0.000 to +0.000 % | +0.000 to +0.000 % | +0.000 to +0.000 % | +0.000 to +0.000 % |
 | cut | unselected_cells, idle_drivers, unread_columns, write_path | 3,409 | 91 s | 57 MB | br high, br high | +0.002 to +0.003 % | +0.002 to +0.003 % | -0.009 to -0.003 % | -0.006 to +0.004 % | -0.001 to -0.000 % | -0.008 to +0.007 % |
 
-Every reduction, alone and together, keeps every delay and transition within 0.01 % of the whole macro. The folded unread columns change nothing that the printed digits show. The whole macro with only the idle write path folded (`--variant write`) was run but is not in the table, because it had not finished when this report was written.
+Every reduction in the table, alone and together, keeps every delay and transition within 0.01 % of the whole macro, and the folded unread columns change nothing that the printed digits show. The whole macro with only the idle write path folded (`--variant write`) ran for over three hours, against 92 minutes for the whole macro, without finishing, and was stopped, so it has no row. The folded write path is part of the `cut` row, and `tests/test_cut.py` compares it in ngspice with the unfolded one on a small array. thaw's capacitance deck at 85 C also gave every pin the same input capacitance on the cut with the write path folded and whole (4.404 fF for `din0` and `wmask0`), from a one-off script around `thaw.flow.characterise_corner` at commit 7101094 that is not committed. Before each pin kept its whole input stage, the folded cut gave `din0` 9.0 % and `wmask0` 3.6 % more.
+
+After these runs each data and mask pin kept its whole input stage (3,477 instances); `cut_against_full.md` compares that cut with the whole macro.
