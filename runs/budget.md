@@ -1,49 +1,76 @@
 # Budget
 
-These figures were measured on one machine of this workplace's kind (8 cores, 24 GiB). Each row names the command that made it and the commit it ran on. A figure that was not measured says so.
+These figures were measured on one machine of this workplace's kind (8 cores, 24 GiB). Each row names the command that made it and the commit it ran on. A figure that was not measured says so. `bash .ci/run` always ran on a clean clone with an empty `HOME` folder.
+
+## Rows of the plan
+
+Each row is a count times a measured time per run. The CI rows come from the clean-clone CI runs at commit 8a4e06f below.
+
+| item | count | measured per run | total | bound | met |
+|---|---|---|---|---|---|
+| timing cut | 3,477 instances | | | at most 3,500 | yes |
+| thaw read transient of the timing cut | 12 reads in CI: 3 slews in the slowest read at each of two corners, and each port alone at 3 slews at TT | 42.8 s alone on one core (85 C, 5 ps); 38.0 to 46.2 s with all eight cores busy in CI | 181.5 s for the CI sample on 8 cores, with 2 operating points (10.6 s and 13.8 s) and 2 capacitance decks (55 to 58 s) | at most 45 s a read, one core | yes, alone |
+| signoff, one corner | 30 re-simulated reads in 4 ngspice sessions on 8 cores and 2 on 2, and a logic walk | 140 to 160 s a read | about 20 minutes on 8 cores (CI), 17.7 minutes alone | at most 15 minutes on 8 cores | no, `thaw-budget:signoff-eight-cores` |
+| signoff, one corner, 2 cores | the same | | about 31 minutes (arcs 1,886 s, holding the logic walk of 105 s) | at most 35 minutes | yes |
+| statistical cut, one read | 100 samples x 3 slews + 200 x 1 slew = 500 | not built | | at most 10 s | |
+| sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
+| installs and pytest | 232 tests | | pytest 142 s on 8 cores, 150 s on 2 | 4 minutes | yes |
+| thaw's CI sample on 2 cores | the same 12 reads, 2 operating points and 2 capacitance decks | | 333.5 s | | |
+| CI total | | | 25.6 minutes on 8 cores, 39.7 minutes on 2 | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
 ## Cut and simulation
 
 | item | figure | command | commit |
 |---|---|---|---|
-| macro, flat | 143,910 kit FETs | `python3 -m thaw run --ci` (line `thaw: cut`) | 4cca8d5 |
-| cut | 6,662 kit FET instances (2,418 PMOS, 4,244 NMOS, no other devices), standing for 75,366 devices of the macro through their multipliers | same | 4cca8d5 |
-| cut by origin | 3,622 periphery, 2,376 on the selected and replica wordlines, 664 merged | same | 4cca8d5 |
-| model load | 0.37 s for an inverter deck with the section's includes, 5.4 s with the `.lib` line | `python3 -m pytest tests/test_models.py -s` | 81aa75e |
-| device evaluation | 3.2 us per device per Newton iteration (67.6 s of matrix load over 3,156 iterations of the 6,662-device cut) | the 85 C access deck at 5 ps with `.options acct` | 384e478 |
-| one read transient of the cut, with set-up | 86 s and 82 MB peak at TT 25 C, 5 ps clock transition, 10 ps step limit | `python3 -m pytest -s -o addopts= tests/slow/test_cut_against_full.py` | 1d4bd19 |
-| four decks of one corner, 4 workers | 127 s (tt_025C_1v80), 127 s (tt_085C_1v80) | `bash .ci/run` on a clean clone | 4cca8d5 |
-| thaw's CI sample, 8 workers | 261 s | same | 4cca8d5 |
-| pytest | 185 passed, 3 expected failures, 57 s | same | 4cca8d5 |
+| macro, flat | 143,910 kit FETs | `python3 -m thaw run --ci` (line `thaw: cut`) | 8a4e06f |
+| cut | 3,477 kit FET instances (2,344 periphery, 911 on the selected and replica wordlines, 222 merged), standing for 74,822 devices of the macro through their multipliers | same | 8a4e06f |
+| cut by reduction | 5,719 instances with the unselected cells and idle wordline drivers reduced, 4,541 with the unread columns folded too, 3,409 with the whole idle write path folded, 3,477 with each data and mask pin keeping its input stage | `cut_macro` with those reductions | 7101094 |
+| first cut, for comparison | 6,662 instances, 86 s and 82 MB a read at TT 25 C | | 1d4bd19 |
+| one read transient of the cut | 42.8 s and 57.5 MB at 85 C, 5 ps clock transition, on a core of its own, with the nodesets from the solved start state; 43.2 s at 25 C before the nodesets, with `noopiter` | the access deck of `thaw.flow.read_deck`; `python3 -m thaw.comparison run --condition slowest --variant cut` | 7101094, d80bd09 |
+| operating point of the cut | 10.6 s (25 C) and 13.8 s (85 C), once per corner | `bash .ci/run` | 8a4e06f |
+| step limit and solver options | 10 ps, delays within 0.135 % of a 1 ps limit; nothing longer stays within 0.2 % | `runs/solver_settings.md` | f3f5f93 |
+| low phase | 6 ns; doubling it moves the return to zero by at most 0.12 % | `runs/solver_settings.md`, `tests/test_low_phase.py` | f3f5f93 |
+| thaw's CI sample, 8 workers | 181.5 s | `bash .ci/run` | 8a4e06f |
+| pytest, 8 cores | 232 passed, 3 expected failures, 142 s | same | 8a4e06f |
 
-An earlier cut of 11,506 instances, before the idle wordline drivers and the identical devices were merged, took 231 s for a 14 ns read transient and 140 MB. Trapezoidal integration with a 10 ps step limit gave delays within 0.13 % of a 1 ps limit on that cut. A 50 ps or 100 ps limit moved the delays by 2 % to 3.4 % and the transitions by up to 17 %, so the decks keep 10 ps.
+## Read condition at 85 C
+
+From `read_condition.md` (commit f3f5f93, 5 ps, loads 1.72 to 27.6 fF), the access time of each port in the first cut's read and in the slowest read:
+
+| port | first cut's read (own rows, alternate pattern) | slowest read (one row, complement pattern) | change |
+|---|---|---|---|
+| dout0 | 1.536 to 1.982 ns | 1.643 to 2.105 ns | +6.2 % to +7.0 % |
+| dout1 | 1.796 to 2.264 ns | 1.925 to 2.395 ns | +5.8 % to +7.2 % |
 
 ## Cut against the whole macro
 
-See `cut_against_full.md`: the cut runs 70 times faster than the whole macro (86 s and 82 MB against 6,028 s and 527 MB for one read transient) and misses the 2 % bound on the rising output by up to 2.83 %.
+From `cut_against_full.md` and `cut_reductions.md`: at TT 1.8 V 25 C and 5 ps every delay and transition of both ports agrees within 0.01 % (worst rise delay +0.003 %, worst fall delay -0.009 %, worst transition -0.008 %), and the rising outputs' level when the sense enable fires is 48.5 % to 78.9 % (dout0) and 41.9 % to 70.4 % (dout1) of the supply on both netlists. The cut ran 92 times faster (60 s against 5,548 s, the whole macro under load). The first cut's miss came from the sense amplifiers' start state, not from its reductions.
 
 ## Kit check at TT 1.8 V 25 C
 
 | item | figure | command | commit |
 |---|---|---|---|
-| access time (cell_rise) median error against the shipped tables | 447.1 % over 30 points, limit 25 %: missed, so the corner is left out | `bash .ci/run` on a clean clone | 4cca8d5 |
-| transition median error, reported only | 21,351 % over 30 points | same | 4cca8d5 |
-| pooled median (delays and transitions, as signoff's `reference` takes it) | 3,809 % | same | 4cca8d5 |
-| range of the cut's access times | 1.65 to 2.81 ns, against 0.339 to 0.484 ns shipped | same | 4cca8d5 |
+| access time (cell_rise) median error, each port reading alone | 448.5 % over 30 points, limit 25 %: missed, so the corner is left out | `bash .ci/run` | 8a4e06f |
+| the same median in the slowest read, reported only | 483.3 % | same | 8a4e06f |
+| transition median error, reported only | 21,388 % | same | 8a4e06f |
+| pooled median (delays and transitions, as signoff's `reference` takes it) | 3,860 % | same | 8a4e06f |
+| range of the cut's access times, each port alone | 1.65 to 2.86 ns, against 0.339 to 0.484 ns shipped | same | 8a4e06f |
 
 ## Sign-off
 
 | item | figure | command | commit |
 |---|---|---|---|
-| verdict | SIGNOFF OPEN: logic 64 of 64 and arcs 552 of 552 passed; liberty open on the pending row of the TT 25 C corner | `signoff run signoff/thaw.toml` in `bash .ci/run` | 4cca8d5 |
-| run time, 8 cores | about 2,920 s (49 min), from the Liberty's write time plus pytest to the report's | same | 4cca8d5 |
-| logic check (3 vectors, 64 outputs) | 238 s, 64 of 64 passed | same | 4cca8d5 |
-| arcs check, 8 cores (3 ngspice sessions of about ten trials, after the logic walk) | 2,922 s as signoff reports it, which holds the logic walk; worst delay error 1.51 %, worst slew error 2.56 %, capacitance within 7.4 % on the 40 pins it reached | same | 4cca8d5 |
-| run time, 2 cores | 4,004 s (67 min), SIGNOFF OPEN with the same items; two ngspice sessions of fifteen trials. It shared the machine with the 8-core CI run for its first 48 minutes | `signoff run signoff/thaw.toml -j 2` under `taskset -c 6,7`, on a copy of the same build | 4cca8d5 |
+| verdict | SIGNOFF OPEN: logic 64 of 64 and arcs 552 of 552 passed; liberty open on the pending row of the TT 25 C corner | `signoff run signoff/thaw.toml` in `bash .ci/run` | 8a4e06f |
+| arcs figures | worst delay error 0.88 %, worst slew error 2.68 %, capacitance within 8.7 % on the 40 pins that the vectors reach | same | 8a4e06f |
+| run time, 8 cores, in CI | about 20 minutes: arcs 1,202 s as signoff reports it (four sessions of seven or eight reads), which holds the logic walk of 129 s | same | 8a4e06f |
+| run time, 8 cores, alone | 17.7 minutes (`time`), arcs 1,060 s, logic 104 s | `signoff run signoff/thaw.toml` on the build of `python3 -m thaw run --ci` | 8a4e06f |
+| run time, 2 cores, in CI | arcs 1,886 s (two sessions of fifteen reads), holding the logic walk of 105 s | `taskset -c 0,1 bash .ci/run` | 8a4e06f |
+| run time with three sessions, before the write data and mask returned with the rising edge | arcs 1,338 s on 8 cores, 1,878 s on 2 cores | `bash .ci/run` | d80bd09 |
 
 ## CI
 
 | item | figure | command | commit |
 |---|---|---|---|
-| CI on this machine, 8 cores | 3,253 s (54 min), green | `bash .ci/run` on a clean clone with an empty HOME | 4cca8d5 |
-| CI on 2 cores | not measured as a whole. Its parts add up to about 77 minutes: thaw's sample with two workers (eight decks of 100 to 130 s each, about 8 minutes), pytest (1 minute) and signoff on 2 cores (67 minutes). That is over the 60-minute budget, and the row `thaw-budget:ci-two-cores` in `signoff/pending` holds it | | |
+| CI on 8 cores | 1,537 s (25.6 minutes), green | `bash .ci/run` | 8a4e06f |
+| CI on 2 cores | 2,382 s (39.7 minutes), green; signoff about 31 minutes of it | `taskset -c 0,1 bash .ci/run` (`nproc` reports 2) | 8a4e06f |
+| CI on 2 cores, earlier | 2,336 s (38.9 minutes), green | same | d80bd09 |
