@@ -158,8 +158,61 @@ duty nears 1 (the formula gives 0.84 V at 0.98 and 1.8 V at 0.999 for ``pfet_01v
 :math:`K_v t^{0.25} + \delta_v`. A square wave cannot age a device more than unbroken stress of the same
 length, so thaw takes the smaller of the two. A duty of 1 is that unbroken phase, and a duty of 0 is a
 device never stressed, whose shift is 0. With the bound, the shift never falls as the duty grows from 0
-to 1. Every shift on the bound is marked in the report and in ``shifts.csv``. On the example profile every
+to 1. Every shift on the bound is marked in the report and in ``shifts.csv``, and the report states that
+such a point takes the derate of unbroken stress. On the example profile every
 shift at duty 0.75 lies on it, and every shift at 0.50 lies below it.
+
+Fast term
+---------
+
+The map carries the shift without :math:`\delta_v` and adds :math:`\delta_v` only where the end of a stress
+phase is read. This gives exactly the shift of Table I, because every period starts from the fresh device or
+after a recovery, and the recovery equation removes :math:`\delta_v` before it relaxes the rest. Added in
+every stress phase and removed in every recovery, a :math:`\delta_v` of 5 mV would be rounded as much as the
+real change per period near period :math:`10^{16}`, and the ODE would stop at its evaluation limit. Carried
+this way, the exact map, the ODE and their cross-check do not see :math:`\delta_v` at all, and a mission's
+shift is the shift at :math:`\delta_v = 0` plus :math:`\delta_v`. The bound keeps :math:`\delta_v` because it is
+one stress phase from zero, and a device with duty 0 keeps a shift of exactly 0.
+
+Shifts per device duty
+----------------------
+
+The stress step records a duty for every PMOS of the cut, so the flow needs shifts for many pairs of model
+and duty. ``ageing.age_duties(mission, thresholds, requests)`` takes the profile, the measured thresholds of
+each corner and, per corner name, a set of (model, duty) pairs. It returns one ``DutyShift`` per pair, keyed
+by (corner, model, duty). :math:`K_v` comes from the corner's temperature and supply and the model's
+measured :math:`V_{TH}`, as for the profile's own duties, and ``age_profile`` calls the same function with
+the pairs of ``duty_zero``.
+
+.. list-table:: DutyShift
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Field
+     - Contents
+   * - ``corner``
+     - operating corner name
+   * - ``model``
+     - geometry-specialised model name, as in the threshold file
+   * - ``duty``
+     - share of the mission the gate is low, 0 to 1
+   * - ``years``
+     - the profile's mission lengths
+   * - ``shifts_v``
+     - shift magnitude in V at each mission length, after the bound
+   * - ``on_dc_bound``
+     - whether each shift lies on the bound of unbroken stress
+
+Every pair of every corner is one column of a single pass of the exact map and of the ODE, with its own
+duty. The ODE is given a diagonal Jacobian pattern, because a column's slope depends on its own shift
+alone, so its Jacobian costs one evaluation of the slope for any number of columns. The cross-check of
+the ODE against the exact map is made column by column. A duty of 0 gives 0 and a duty of 1 the bound.
+An unknown corner, a model without a measured :math:`V_{TH}`, and a duty outside 0 to 1 or not finite
+are refused in one line that names the corner and the model.
+
+On one core of a machine shared with other runs, the example profile (9 models at 2 corners and 2 duties,
+36 columns) took 8 to 13 s, and 9 models at 2 corners and 60 duties (1,080 columns) took 21 to 26 s, most
+of it in the exact map.
 
 Parameter set
 -------------

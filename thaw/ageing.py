@@ -6,11 +6,16 @@ import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
+from scipy import sparse
 from scipy.integrate import solve_ivp
 
 from thaw import profile as profiles
+
+if TYPE_CHECKING:
+    from thaw.decks.threshold import Threshold
 
 BOLTZMANN_EV = 8.617333262e-5  # eV/K
 KELVIN = 273.15
@@ -76,40 +81,40 @@ def k_v(parameters: Parameters, temperature_c: float, v_gs: float, v_th: float, 
             * arrhenius(parameters.activation_ev, temperature_c))
 
 
-def stress_change(start, k_value, duration: float, parameters: Parameters):
-    """Rise of the shift over a stress phase of this duration that began at shift start."""
-    if duration == 0:
-        return np.zeros_like(start)
+def stress_rise(start, growth):
+    """Rise of the shift without delta_v over a stress phase entered at start, where growth is K_v^2 t^n
+    of the phase."""
     # sqrt(g + s^2) - s written as g / (sqrt(g + s^2) + s), which keeps its digits when g << s^2
-    growth = np.square(k_value) * duration ** parameters.time_exponent
     # the floor only matters for a device with no K_v and no shift yet, whose rise is then 0
     denominator = np.maximum(np.sqrt(growth + np.square(start)) + start, TINY)
-    return growth / denominator + parameters.fast_shift
+    return growth / denominator
 
 
-def recovery_change(start, duration: float, elapsed: float, parameters: Parameters):
-    """Change of the shift over a recovery phase that began at shift start and ends at elapsed mission time."""
-    if duration == 0:
-        return np.zeros_like(start)
-    return -(start - parameters.fast_shift) * math.sqrt(parameters.recovery_constant * duration / elapsed) \
-        - parameters.fast_shift
+@dataclass(frozen=True)
+class Wave:
+    """The terms of a square wave that stay the same in every period, one per device."""
+    growth: np.ndarray  # K_v^2 t_s^n, V^2
+    recovery_root: np.ndarray  # sqrt(eta t_r), s^0.5
+    period: float  # s
+    fast_shift: float  # V
+
+    @classmethod
+    def of(cls, k_values, duties, period: float, parameters: Parameters) -> Wave:
+        stress_time = np.asarray(duties, dtype=float) * period
+        return cls(np.square(k_values) * np.power(stress_time, parameters.time_exponent),
+                   np.sqrt(parameters.recovery_constant * (period - stress_time)), period, parameters.fast_shift)
 
 
-def stress(start, k_value, duration: float, parameters: Parameters):
-    return start + stress_change(start, k_value, duration, parameters)
-
-
-def recovery(start, duration: float, elapsed: float, parameters: Parameters):
-    return start + recovery_change(start, duration, elapsed, parameters)
-
-
-def cycle(start, k_value, duty: float, period: float, index: float, parameters: Parameters):
-    """Period number index (from 0): the shift at the end of its stress phase, and the change over the period."""
-    stress_time = duty * period
-    rise = stress_change(start, k_value, stress_time, parameters)
+def cycle(start, wave: Wave, index: float):
+    """Period number index (from 0), entered with the shift start: the shift at the end of its stress phase,
+    and the change over the period."""
+    # Carry the shift without delta_v and add it only to the end of the stress phase. This is exact,
+    # because every period starts from the fresh device or after a recovery, which removes delta_v first.
+    # Adding and removing it in every period would round away the real change near period 1e16.
+    rise = stress_rise(start, wave.growth)
     stressed = start + rise
-    fall = recovery_change(stressed, period - stress_time, (index + 1) * period, parameters)
-    return stressed, rise + fall
+    fall = -stressed * wave.recovery_root / math.sqrt((index + 1) * wave.period)
+    return stressed + wave.fast_shift, rise + fall
 
 
 def mission_cycles(mission_s: float, period: float) -> int:
@@ -117,24 +122,22 @@ def mission_cycles(mission_s: float, period: float) -> int:
     return int(math.floor(mission_s / period * (1 + 1e-12)))
 
 
-def _iterate(k_values: np.ndarray, duty: float, period: float, cycles: int, wanted: set[int],
-             parameters: Parameters, starts: set[int] = frozenset()):
+def _iterate(wave: Wave, cycles: int, wanted: set[int], starts: set[int] = frozenset()):
     """Step the cycle map exactly from the fresh device; returns the end-of-stress shifts of the wanted periods,
     the start-of-period shifts of the periods in starts, and the shift at the start of period cycles."""
-    shift = np.zeros_like(k_values)
+    shift = np.zeros_like(wave.growth)
     stressed_at, started_at = {}, {}
     for index in range(cycles):
         if index in starts:
             started_at[index] = shift
-        stressed, change = cycle(shift, k_values, duty, period, index, parameters)
+        stressed, change = cycle(shift, wave, index)
         shift = shift + change
         if index in wanted:
             stressed_at[index] = np.array(stressed, dtype=float)
     return stressed_at, started_at, shift
 
 
-def _integrate(k_values: np.ndarray, duty: float, period: float, first: int, start: np.ndarray, targets: list[int],
-               parameters: Parameters) -> dict[int, np.ndarray]:
+def _integrate(wave: Wave, first: int, start: np.ndarray, targets: list[int]) -> dict[int, np.ndarray]:
     """Carry the shift at the start of period first to the start of each target period; returns those shifts."""
     evaluations = 0
 
@@ -146,33 +149,58 @@ def _integrate(k_values: np.ndarray, duty: float, period: float, first: int, sta
         if evaluations > ODE_EVALUATIONS:
             raise AgeingError(f"the cycle ODE needed more than {ODE_EVALUATIONS} evaluations")
         index = math.exp(log_index)
-        return index * cycle(shift, k_values, duty, period, index, parameters)[1]
+        return index * cycle(shift, wave, index)[1]
 
+    # Each column's slope depends on its own shift alone, so a diagonal pattern gets the whole
+    # Jacobian from one evaluation.
     ordered = sorted(targets)
-    solution = solve_ivp(slope, (math.log(first), math.log(ordered[-1])), np.asarray(start, dtype=float),
-                         method="BDF", t_eval=[math.log(target) for target in ordered], rtol=ODE_RTOL,
-                         atol=FLOOR_V * 1e-3)
+    start = np.asarray(start, dtype=float)
+    solution = solve_ivp(slope, (math.log(first), math.log(ordered[-1])), start, method="BDF",
+                         t_eval=[math.log(target) for target in ordered], rtol=ODE_RTOL, atol=FLOOR_V * 1e-3,
+                         jac_sparsity=sparse.identity(start.size, format="csc"))
     if not solution.success:
         raise AgeingError(f"the cycle ODE failed: {solution.message}")
     return {target: solution.y[:, column] for column, target in enumerate(ordered)}
 
 
-def square_wave(k_values, duty: float, period: float, missions_s: list[float], parameters: Parameters,
-                exact_cycles: int = EXACT_CYCLES) -> np.ndarray:
+def _duties(duty, count: int) -> np.ndarray:
+    """One duty per device, each checked to lie in 0 to 1."""
+    duties = np.asarray(duty, dtype=float)
+    if duties.ndim == 0:
+        duties = np.full(count, float(duties))
+    if duties.shape != (count,):
+        raise AgeingError(f"{duties.size} duties given for {count} devices")
+    for value in duties:
+        if not 0 <= value <= 1:
+            raise AgeingError(f"duty {value:g} is not a number from 0 to 1")
+    return duties
+
+
+def square_wave(k_values, duty, period: float, missions_s: list[float], parameters: Parameters,
+                exact_cycles: int = EXACT_CYCLES, names: list[str] | None = None) -> np.ndarray:
     """Shift at the end of the last stress phase of each mission, before the bound of unbroken stress;
-    one row per mission and a column per K_v."""
+    one row per mission and a column per K_v. duty is one number or one per column."""
     k_values = np.atleast_1d(np.asarray(k_values, dtype=float))
-    if not 0 <= duty <= 1:
-        raise AgeingError(f"duty {duty} is outside 0 to 1")
+    duties = _duties(duty, k_values.size)
     if not period > 0:
         raise AgeingError(f"clock period {period} s is not positive")
-    rows = []
+    names = names or [f"duty {value:g}" for value in duties]
+    table = np.zeros((len(missions_s), k_values.size))
 
     # never stressed, or stressed without a break
-    if duty == 0:
-        return np.zeros((len(missions_s), len(k_values)))
-    if duty == 1:
-        return dc_bound(k_values, missions_s, parameters)
+    steady = np.flatnonzero(duties == 1)
+    if steady.size:
+        table[:, steady] = dc_bound(k_values[steady], missions_s, parameters)
+    pulsed = np.flatnonzero((duties > 0) & (duties < 1))
+    if pulsed.size and len(missions_s):
+        table[:, pulsed] = _pulsed_wave(k_values[pulsed], duties[pulsed], period, missions_s, parameters,
+                                        exact_cycles, [names[column] for column in pulsed])
+    return table
+
+
+def _pulsed_wave(k_values: np.ndarray, duties: np.ndarray, period: float, missions_s: list[float],
+                 parameters: Parameters, exact_cycles: int, names: list[str]) -> np.ndarray:
+    rows = []
 
     # iterate exactly as far as the count limit, then integrate
     cycles = {mission: mission_cycles(mission, period) for mission in missions_s}
@@ -180,27 +208,25 @@ def square_wave(k_values, duty: float, period: float, missions_s: list[float], p
     beyond = sorted({count - 1 for count in cycles.values() if count > exact_cycles})
     reach = min(max(cycles.values()), exact_cycles)
     check_from = CHECK_FROM if reach > CHECK_FROM else None
-    stressed_at, started_at, shift = _iterate(k_values, duty, period, reach, exact, parameters,
-                                              {check_from} if check_from else set())
+    wave = Wave.of(k_values, duties, period, parameters)
+    stressed_at, started_at, shift = _iterate(wave, reach, exact, {check_from} if check_from else set())
     if beyond:
         # integrate over the exact span too, and hold the two methods to each other where both ran
         if check_from:
-            integrated = _integrate(k_values, duty, period, check_from, started_at[check_from], [reach],
-                                    parameters)[reach]
+            integrated = _integrate(wave, check_from, started_at[check_from], [reach])[reach]
             bad = disagreeing(shift, integrated, ODE_AGREEMENT, FLOOR_V)
             if bad:
-                raise AgeingError(f"the cycle ODE and the exact map disagree at period {reach} for duty {duty}: "
-                                  + ", ".join(f"{shift[i]:.6g} V against {integrated[i]:.6g} V" for i in bad))
-        starts = _integrate(k_values, duty, period, reach, shift, beyond, parameters)
-        for index, start in starts.items():
-            stressed_at[index] = np.asarray(stress(start, k_values, duty * period, parameters), dtype=float)
+                raise AgeingError(f"the cycle ODE and the exact map disagree at period {reach}: " + ", ".join(
+                    f"{names[i]} {shift[i]:.6g} V against {integrated[i]:.6g} V" for i in bad))
+        for index, start in _integrate(wave, reach, shift, beyond).items():
+            stressed_at[index] = start + stress_rise(start, wave.growth) + wave.fast_shift
     for mission in missions_s:
         count = cycles[mission]
         rows.append(stressed_at[count - 1] if count > 0 else np.zeros_like(k_values))
     return np.array(rows)
 
 
-def envelope(k_values, duty: float, period: float, missions_s: list[float], parameters: Parameters,
+def envelope(k_values, duty, period: float, missions_s: list[float], parameters: Parameters,
              exact_cycles: int = EXACT_CYCLES) -> np.ndarray:
     """The reported shift: the square wave, bounded by one stress phase over the whole mission."""
     # Each stress phase restarts the time of Table I's stress equation, so near a duty of 1 the wave
@@ -212,8 +238,10 @@ def envelope(k_values, duty: float, period: float, missions_s: list[float], para
 def dc_bound(k_values, missions_s: list[float], parameters: Parameters) -> np.ndarray:
     """Shift after unbroken stress over each whole mission, one row per mission."""
     k_values = np.atleast_1d(np.asarray(k_values, dtype=float))
-    return np.array([stress(np.zeros_like(k_values), k_values, mission, parameters) if mission > 0
-                     else np.zeros_like(k_values) for mission in missions_s])
+    fresh = np.zeros_like(k_values)
+    return np.array([stress_rise(fresh, np.square(k_values) * mission ** parameters.time_exponent)
+                     + parameters.fast_shift if mission > 0 else fresh
+                     for mission in missions_s]).reshape(len(missions_s), k_values.size)
 
 
 def disagreeing(first, second, relative: float, floor: float) -> list[int]:
@@ -246,41 +274,101 @@ class Shift:
     on_dc_bound: bool = False
 
 
-def age_profile(mission: profiles.Profile, thresholds: dict[str, list], progress=print) -> list[Shift]:
+@dataclass(frozen=True)
+class DutyShift:
+    corner: str
+    model: str  # geometry-specialised model name, as Threshold.model
+    duty: float
+    years: tuple[float, ...]  # mission.mission_years
+    shifts_v: tuple[float, ...]  # V, envelope shift magnitude at each mission length
+    on_dc_bound: tuple[bool, ...]
+
+
+def _device_k_v(parameters: Parameters, corner: profiles.Corner, threshold: Threshold) -> float:
+    try:
+        return k_v(parameters, corner.temperature, corner.supply, threshold.vth_v)
+    except AgeingError as error:
+        raise AgeingError(f"{corner.name} {threshold.model}: {error}") from None
+
+
+def _request_order(request):
+    model, duty = request
+    try:
+        return str(model), float(duty)
+    except (TypeError, ValueError):
+        return str(model), math.inf
+
+
+def age_duties(mission: profiles.Profile, thresholds: dict[str, list[Threshold]],
+               requests: dict[str, set[tuple[str, float]]],
+               progress=print, *, exact_cycles: int = EXACT_CYCLES) -> dict[tuple[str, str, float], DutyShift]:
+    """Shift of each requested (model, duty) pair of each corner at every mission length, all in one pass of
+    the cycle map; keyed by (corner, model, duty)."""
+    parameters = Parameters.from_profile(mission.rd)
+    corners = {corner.name: corner for corner in mission.operating}
+
+    # check every request and find its K_v
+    columns = []
+    for corner_name in sorted(requests):
+        devices = {threshold.model: threshold for threshold in thresholds.get(corner_name, [])}
+        for model, duty in sorted(requests[corner_name], key=_request_order):
+            where = f"{corner_name} {model} duty {duty}"
+            if corner_name not in corners:
+                raise AgeingError(f"{where}: {mission.path.name} has no operating corner of that name")
+            if model not in devices:
+                raise AgeingError(f"{where}: no V_TH measured for this model at this corner")
+            try:
+                value = float(duty)
+            except (TypeError, ValueError):
+                raise AgeingError(f"{where}: the duty is not a number") from None
+            if not 0 <= value <= 1:
+                raise AgeingError(f"{where}: the duty is not a number from 0 to 1")
+            k_value = _device_k_v(parameters, corners[corner_name], devices[model])
+            columns.append((corner_name, model, duty, value, k_value))
+    if not columns:
+        return {}
+
+    # age every column together
+    started = time.monotonic()
+    missions_s = [years * YEAR_S for years in mission.mission_years]
+    k_values = np.array([column[4] for column in columns])
+    duties = np.array([column[3] for column in columns])
+    names = [f"{corner} {model} duty {value:g}" for corner, model, _, value, _ in columns]
+    wave = square_wave(k_values, duties, mission.clock_period_ns * 1e-9, missions_s, parameters, exact_cycles,
+                       names)
+    bound = dc_bound(k_values, missions_s, parameters)
+    table = np.minimum(wave, bound)
+    progress(f"ageing: {len(columns)} pairs of device and duty ({len(set(duties))} distinct duties) over "
+             f"{len(missions_s)} mission lengths in {time.monotonic() - started:.1f} s")
+
+    return {(corner, model, duty): DutyShift(corner, model, value, tuple(mission.mission_years),
+                                             tuple(float(shift) for shift in table[:, column]),
+                                             tuple(bool(flag) for flag in wave[:, column] >= bound[:, column]))
+            for column, (corner, model, duty, value, _) in enumerate(columns)}
+
+
+def age_profile(mission: profiles.Profile, thresholds: dict[str, list[Threshold]], progress=print, *,
+                exact_cycles: int = EXACT_CYCLES) -> list[Shift]:
     """Shift of every PMOS model at every mission point, the models' V_TH measured per corner."""
     parameters = Parameters.from_profile(mission.rd)
-    period = mission.clock_period_ns * 1e-9
-    missions_s = [years * YEAR_S for years in mission.mission_years]
-
-    # gather K_v of every corner and model, so one pass of the cycle map serves each duty
-    columns = []
     for corner in mission.operating:
         if corner.name not in thresholds:
             raise AgeingError(f"no V_TH measured at {corner.name}")
-        for threshold in thresholds[corner.name]:
-            try:
-                value = k_v(parameters, corner.temperature, corner.supply, threshold.vth_v)
-            except AgeingError as error:
-                raise AgeingError(f"{corner.name} {threshold.model}: {error}") from None
-            columns.append((corner, threshold, value))
-    k_values = np.array([value for _, _, value in columns])
+    devices = [(corner, threshold, _device_k_v(parameters, corner, threshold))
+               for corner in mission.operating for threshold in thresholds[corner.name]]
+    requests = {corner.name: {(threshold.model, duty) for threshold in thresholds[corner.name]
+                              for duty in mission.duty_zero} for corner in mission.operating}
+    aged = age_duties(mission, thresholds, requests, progress, exact_cycles=exact_cycles)
 
-    shifts = []
-    for corner, threshold, value in columns:
-        name = profiles.point_name(corner, 0.0, None)
-        shifts.append(Shift(name, corner.name, 0.0, None, threshold.model, threshold.vth_v, value, 0.0))
+    shifts = [Shift(profiles.point_name(corner, 0.0, None), corner.name, 0.0, None, threshold.model,
+                    threshold.vth_v, value, 0.0) for corner, threshold, value in devices]
     for duty in mission.duty_zero:
-        started = time.monotonic()
-        wave = square_wave(k_values, duty, period, missions_s, parameters)
-        bound = dc_bound(k_values, missions_s, parameters)
-        table = np.minimum(wave, bound)
-        progress(f"ageing: duty {duty:g} over {len(missions_s)} mission lengths and {len(columns)} devices "
-                 f"in {time.monotonic() - started:.1f} s")
         for row, years in enumerate(mission.mission_years):
-            for column, (corner, threshold, value) in enumerate(columns):
+            for corner, threshold, value in devices:
+                found = aged[(corner.name, threshold.model, duty)]
                 shifts.append(Shift(profiles.point_name(corner, years, duty), corner.name, years, duty,
-                                    threshold.model, threshold.vth_v, value, float(table[row, column]),
-                                    bool(wave[row, column] >= bound[row, column])))
+                                    threshold.model, threshold.vth_v, value, found.shifts_v[row],
+                                    found.on_dc_bound[row]))
     return shifts
 
 
@@ -318,6 +406,7 @@ def format_report(mission: profiles.Profile, shifts: list[Shift], seconds: float
             lines.append(f"  {model:44s} {vth:9.4f} " + " ".join(
                 f"{mine[point].shift_v * 1e3:9.2f}{'*' if mine[point].on_dc_bound else ' '}" for point in points))
         if any(shift.on_dc_bound for shift in rows):
-            lines.append("  * on the bound of unbroken stress over the whole mission")
+            lines.append("  * on the bound of unbroken stress over the whole mission, so the point takes the derate "
+                         "of unbroken stress")
         lines.append("")
     return "\n".join(lines)
