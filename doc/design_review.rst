@@ -27,9 +27,9 @@ First review
      - The stress step records every device's own duty (duty_zero for the pull-up whose gate is Q,
        1 - duty_zero for its partner). The larger of the pair is taken only when the shift is chosen.
      - The fault's entry ``ageing_duty_complement`` in ``signoff/thaw.toml``, caught by the hand-worked 75%
-       square wave of ``tests/test_ageing.py`` because the ageing model reads the duty it is given. The
-       hand-worked test of both recorded duties of a bitcell at 0.75 comes with the stress step, pending row
-       ``thaw-unbuilt:stress-duty``.
+       square wave of ``tests/test_ageing.py`` because the ageing model reads the duty it is given, and the
+       entry ``stress_duty_complement``, caught by the worked duties of both devices of a bitcell pair at
+       0.75 in ``tests/test_stress.py``.
    * - R2
      - A late derate that contains the ageing factor D, applied to the aged macro Liberty, counts the
        ageing twice and gives a path far slower than the transistor-level run.
@@ -96,7 +96,9 @@ First review
      - medium
      - Where the kit has no expression, ``delvto`` is the shift alone. The run stops if any PMOS of the
        cut gets no shift term.
-     - DC threshold-shift test for each PMOS model. Not built yet, pending row ``thaw-unbuilt:aged-points``.
+     - ``tests/test_aged.py``: every PMOS geometry of the cut moves ngspice's own threshold by its shift
+       within 1 mV, and the netlist writer refuses a PMOS without a shift term. The same test on the
+       constant-current threshold misses (S7).
    * - R10
      - Compressing the clock period to fit a cycle budget is exact only if the recovery term of Table I
        scales with elapsed time.
@@ -188,7 +190,8 @@ built and the case is run.
      - high
      - The idle, read and write stress cycles run with every address bit low and again with every bit
        high, and each PMOS takes its largest gate-low share of the six.
-     - Not built yet, pending row ``thaw-unbuilt:stress-both-address-levels``.
+     - ``thaw/stress.py`` runs the idle, read and write cycles at both address levels.
+       ``tests/test_stress.py`` finds 56 decoder PMOS of the CI build that only the high level stresses.
    * - 5
      - Giving both cross-coupled PMOS of a sense amplifier the larger shift of the pair removes the offset
        that skewed data causes, so the written delay is optimistic for the read that the more aged device
@@ -468,3 +471,151 @@ key.
        changes every shift at 0.75. The stress step keeps each device's own duty (R1).
      - The fault's entry ``ageing_duty_complement``, and the bitcell duty test with
        ``thaw-unbuilt:stress-duty``.
+
+Review of the ageing model and a first run
+------------------------------------------
+
+The second review of the ageing model worked on the model as built. Table I was recomputed from the paper
+and the example profile with a separate script and the model's limits were probed, the project was run from
+a clean clone with bad inputs, and the literature was searched for the example's constants. Every case
+below was reproduced before it was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A nonzero :math:`\delta_v` stopped the run. With the example profile and :math:`\delta_v` of 5 mV the
+       cycle ODE used up its 200,000 evaluations, because :math:`\delta_v` was added in each stress phase
+       and taken off in each recovery, and near period :math:`10^{16}` the rounding of that pair is as
+       large as the real change per period.
+     - high
+     - The map carries the shift without :math:`\delta_v` and adds it once where the end of a stress phase
+       is read. The result is unchanged, because each recovery removes :math:`\delta_v` before it relaxes
+       the rest (ageing model document, section Fast term).
+     - ``tests/test_ageing.py``: 5 mV through the exact map and the ODE to 8 years at duties 0.5, 0.6 and
+       0.75 equals the shift at 0 V plus 5 mV within 1e-9, the carried form equals a phase-by-phase
+       iteration with :math:`\delta_v` in every phase over 3,000 periods, and the test profile
+       ``tests/cases/missions/delta_v_5mv.toml`` ages every mission point.
+   * - R23
+     - Each stress phase restarts the :math:`t^{0.5}` law on the squared shift, so over a long mission the
+       wave is :math:`(d/(1-d))^{0.25}(4\eta)^{-0.25}` times unbroken stress at any clock period, 0.841 at
+       duty 0.5 and 1.107 at 0.75 with :math:`\eta = 0.5`. Every duty above 2/3 reports the bound, and the
+       0.75 points carry the shift of unbroken stress.
+     - medium
+     - The bound stays, because a square wave cannot age a device more than unbroken stress of the same
+       length. Each shift on the bound is flagged in the report and in ``shifts.csv``, and the report's
+       footnote states that such a point takes the derate of unbroken stress.
+     - The bound tests of ``tests/test_ageing.py`` (no fall from duty 0.5 to 1, the worked waves below
+       the bound, 0.6 below and 0.75 above it at 2 to 8 years) and its test of the report footnote.
+   * - R24
+     - The example constants give 248 to 377 mV for ``pfet_01v8`` at 85 C over 2 to 8 years, up to 62 %
+       of V_TH. On thin-oxide devices of 65 nm and 90 nm style the same set gives 281 to 540 mV after
+       10 years, so the set or its units overshoot before sky130 comes in. No published sky130 or 130 nm
+       NBTI figure was found to fit the set to.
+     - high
+     - The set keeps its pending row, and each output that carries shifts (ageing report, Liberty header,
+       derate Tcl) names that row in one sentence. A set fitted by the client replaces it.
+     - Pending row ``thaw-profile:rd-sources``, which the header of each aged Liberty quotes
+       (``tests/test_points.py``). The derate Tcl is not built yet.
+   * - R25
+     - :math:`K_v` is taken at the fresh V_TH. At a shift of 62 % of V_TH, :math:`K_v` at V_TH plus the
+       shift gives 286 mV where thaw gives 377 mV at 85 C and 8 years.
+     - low
+     - None. Table I's :math:`K_v` takes the device threshold, and the paper applies it to shifts of tens
+       of millivolts. The gap adds to the reasons the example set stays pending.
+     - None.
+   * - R26
+     - Equation 1 as a spread :math:`\sqrt{\sigma_{PV}^2 + \Delta V^2}` around a mean already shifted by
+       :math:`\Delta V` gives a sigma of at least 377 mV with the example set, so a PMOS 3 sigma out has a
+       threshold magnitude above the 1.8 V supply and cannot read.
+     - medium
+     - The statement applies equation 1 to each PMOS with the shift as the mean, so both stay. A Monte
+       Carlo sample whose read fails stops the run with the sample and device named (A5), and the failing
+       fraction is reported.
+     - Not built yet, pending row ``thaw-unbuilt:monte-carlo-sigma``.
+   * - R27
+     - A refused input printed a Python traceback of 14 to 46 lines. ``--point`` was refused only after
+       35 to 46 s, once files under ``build/`` had been overwritten. The corner left out after the kit
+       check was written as a complete Liberty that OpenSTA loads without a warning, and two profiles run
+       one after the other mixed their outputs in one ``build/``.
+     - medium
+     - Each refused input gives one line and writes nothing, every argument is checked before the first
+       step, each profile has its own folder, and a left-out corner is marked as not delivered in its file
+       name and header.
+     - Not built yet, pending row ``thaw-unbuilt:first-run``.
+
+Changes made while building the stress step and the aged point
+--------------------------------------------------------------
+
+The stress step, the aged netlists and the first aged point (8 years at 85 C, duty 0.75) showed the
+cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A sense amplifier holds the last value read through idle and write cycles. With only a warm-up read
+       of ones before each measured cycle, the output driver PMOS and one device of the cross-coupled pair
+       were stressed through every idle cycle and recorded a duty of 1 at any ``duty_zero``.
+     - high
+     - Each idle and write cycle is measured twice, after a read of ones and after a read of zeros (word 1
+       of the selected row), and a sense device weighs the two by the stored fraction. The runs grew from
+       13 to 21 clock cycles.
+     - ``tests/test_stress.py``, worked sense duties; ``build/report/stress_<corner>.txt``.
+   * - S2
+     - With every address bit high the cut reads a row that it does not hold, so the sense amplifiers
+       resolve a bitline pair that no cell discharges.
+     - medium
+     - The read at the high level counts for the timed devices (it is what drives the address
+       complements) and is left out of the sense rule.
+     - ``tests/test_stress.py``, sense duty with a share in that cycle alone.
+   * - S3
+     - A 10 ps step limit made the six stress runs cost 93 s each on one core.
+     - low
+     - A 50 ps limit moved no share of the read run at 85 C by more than 0.0085 of the period against
+       10 ps and runs three times faster. Duties are rounded up to 0.001 before the shift.
+     - ``runs/aged_points.md``.
+   * - S4
+     - One behavioural view served every delivered corner with the fastest delays of all of them. Its
+       ``specify`` delays from the fresh tables lie below the aged tables' range, which signoff's liberty
+       check rejects.
+     - medium
+     - A view per delivered point, from that point's own tables (``build/verilog/<point>/``).
+     - signoff ``liberty`` and ``logic`` on the aged point in CI.
+   * - S5
+     - The aged outputs return to zero up to 4.7 ns after the rising edge, past the 4 ns high phase, and
+       the fixed 10 ns read cycle failed 36 fall measurements.
+     - high
+     - Each aged point sets its read cycle from a window read at the largest slew: the low phase is its
+       slowest rise (delay plus transition) plus 2 ns and the high phase its slowest fall plus 1.5 ns,
+       never shorter than the fresh 6 ns and 4 ns. signoff's ``step_ns`` follows the low phase.
+     - ``tests/test_points.py`` (the rule at its limits), ``tests/test_low_phase.py`` (doubling the aged
+       low phase).
+   * - S6
+     - Only all-low and all-high addresses are run, so a predecoder gate of a mixed pattern (``01``) never
+       drives its line high and its output PMOS records no stress, while in flight every pattern is read.
+     - low
+     - None yet. The devices of the row that the cut reads are stressed in the low-level runs and stand
+       for every row's path, and the idle patterns' gates are off that path.
+     - Open, by reasoning. Not run.
+   * - S7
+     - The constant-current threshold (100 nA times W/L at 50 mV) of an aged card moves by 92 % to 95 % of
+       its ``delvto`` shift, 13 to 29 mV short at the 8-year shifts, while ngspice's own threshold moves by
+       the shift within 0.42 mV.
+     - medium
+     - None yet. The shift is applied as ``delvto``, as planned, and the V_TH that feeds :math:`K_v` is
+       the fresh constant-current one.
+     - ``tests/test_aged.py``, a strict expected failure; pending row
+       ``thaw-miss:aged-threshold-constant-current``.

@@ -86,17 +86,6 @@ def assert_close(label: str, reference: dict[str, float], other: dict[str, float
 
 
 @pytest.fixture(scope="module")
-def specialisers():
-    made = {}
-
-    def get(section: str) -> models.Specialiser:
-        if section not in made:
-            made[section] = models.Specialiser(section)
-        return made[section]
-    return get
-
-
-@pytest.fixture(scope="module")
 def kit_results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit")
     results = {}

@@ -62,8 +62,13 @@ def geometry_params(geometry: models.Geometry, specialiser: models.Specialiser) 
 
 
 def threshold_deck(geometries: list[models.Geometry], corner, model_lines: list[str],
-                   specialiser: models.Specialiser) -> tuple[str, dict[str, models.Geometry]]:
-    """Deck that sweeps the gate of every geometry at once; returns the text and measure name -> geometry."""
+                   specialiser: models.Specialiser,
+                   shifts: dict[models.Geometry, float] | None = None) -> tuple[str, dict[str, models.Geometry]]:
+    """Deck that sweeps the gate of every geometry at once; returns the text and measure name -> geometry.
+
+    shifts gives a geometry's delvto shift in V, written as write_specialised writes an aged PMOS.
+    """
+    shifts = shifts or {}
     if not geometries:
         raise ValueError(f"threshold deck at {corner.name}: no geometry to measure")
     if len(set(geometries)) != len(geometries):
@@ -72,6 +77,9 @@ def threshold_deck(geometries: list[models.Geometry], corner, model_lines: list[
         raise ValueError(f"section {specialiser.section} scales lengths by {specialiser.scale:g}, not by 1u")
     if corner.supply <= DRAIN_V:
         raise ValueError(f"supply {corner.supply:g} V at {corner.name} is no higher than the {DRAIN_V:g} V drain bias")
+    strays = [geometry.name for geometry in shifts if geometry not in geometries]
+    if strays:
+        raise ValueError(f"threshold deck at {corner.name}: a shift for {strays[0]}, which the deck does not measure")
 
     # place each geometry on its own drain
     names = {}
@@ -86,7 +94,7 @@ def threshold_deck(geometries: list[models.Geometry], corner, model_lines: list[
         devices.append({
             "index": index,
             "measure": measure,
-            "instance": specialiser.instance(f"p{index}", nodes, geometry.model, params),
+            "instance": specialiser.instance(f"p{index}", nodes, geometry.model, params, shifts.get(geometry, 0.0)),
             "current": f"{criterion_current(geometry):.6e}",
         })
 

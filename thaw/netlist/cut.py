@@ -80,6 +80,7 @@ class Cut:
     reductions: tuple[str, ...] = REDUCTIONS
     pattern: str = "complement"
     notes: list[str] = field(default_factory=list)
+    kinds: dict[str, str] = field(default_factory=dict)  # instance path -> cell, for each device's parent
 
     def counts(self) -> dict[str, int]:
         by_origin = Counter(device.origin for device in self.devices)
@@ -142,6 +143,7 @@ def cut_macro(
     if cell not in subckts:
         raise spice.NetlistError(f"{netlist}: no subcircuit {cell}")
     devices, instances = spice.flatten(subckts, cell, record=frozenset(subckts))
+    every_instance = {path: kind for path, (kind, _) in instances.items()}
     flops = {path: ports for path, (kind, ports) in instances.items() if kind == FLOP}
     drivers = {path: ports for path, (kind, ports) in instances.items() if kind == WORDLINE_DRIVER}
     gates = {path: ports for path, (kind, ports) in instances.items() if kind in DECODE_GATES}
@@ -329,8 +331,10 @@ def cut_macro(
             combined[key] = device
     cut_devices = list(combined.values())
     ports = subckts[cell].ports
+    parents = {device.name.rsplit("/", 1)[0] for device in cut_devices if "/" in device.name}
+    kinds = {parent: every_instance[parent] for parent in parents if parent in every_instance}
     return Cut(cell, ports, cut_devices, initial, selected, rows, columns, len(devices),
-               reductions=tuple(name for name in REDUCTIONS if name in reductions), pattern=pattern)
+               reductions=tuple(name for name in REDUCTIONS if name in reductions), pattern=pattern, kinds=kinds)
 
 
 def _write_path_copies(instances: dict) -> dict[tuple[str, str], list[tuple[str, dict[str, str]]]]:

@@ -1,0 +1,126 @@
+# Aged mission points in the flow
+
+from pathlib import Path
+
+import pytest
+
+from thaw import flow, profile
+from thaw.decks.access import ReadPort
+from thaw.writers import liberty as writer
+
+ROOT = Path(__file__).resolve().parents[1]
+EXAMPLE = ROOT / "missions" / "example.toml"
+PORT = ReadPort("clk0", "addr0", 8, "dout0", 2, "csb0", "web0", (0,))
+
+
+def edges(first: tuple[float, float], second: tuple[float, float]) -> dict[str, float]:
+    """Delay plus transition of two bits, rise and fall, in seconds."""
+    measured = {}
+    for bit, (rise, fall) in enumerate((first, second)):
+        measured[f"rise_dout0_{bit}_delay"] = rise * 0.8e-9
+        measured[f"rise_dout0_{bit}_transition"] = rise * 0.2e-9
+        measured[f"fall_dout0_{bit}_delay"] = fall * 0.7e-9
+        measured[f"fall_dout0_{bit}_transition"] = fall * 0.3e-9
+    return measured
+
+
+def test_read_cycle_follows_the_slowest_edges_at_the_limits():
+    # 4 ns + 2 ns lands on the grid, 4.01 ns does not; 2.5 ns + 1.5 ns lands on the fresh high phase
+    assert flow.phases_from(edges((4.0, 2.5), (1.0, 1.0)), [PORT]) == (6.0, 4.0)
+    assert flow.phases_from(edges((4.01, 2.51), (1.0, 1.0)), [PORT]) == (6.5, 4.5)
+    print("worked: a 4.31 ns rise and a 5.36 ns fall give 6.5 ns low and 7 ns high")
+    assert flow.phases_from(edges((4.31, 1.0), (1.0, 5.36)), [PORT]) == (6.5, 7.0)
+
+
+@pytest.mark.parametrize("first, second", [((5.2, 1.0), (1.0, 6.1)), ((1.0, 6.1), (5.2, 1.0))])
+def test_read_cycle_takes_the_slowest_bit_in_either_order(first, second):
+    assert flow.phases_from(edges(first, second), [PORT]) == (7.5, 8.0)
+
+
+def test_read_cycle_never_falls_below_the_fresh_phases():
+    assert flow.phases_from(edges((0.5, 0.5), (0.5, 0.5)), [PORT]) == (flow.LOW_NS, flow.PERIOD_NS - flow.LOW_NS)
+
+
+def test_read_cycle_without_an_edge_fails():
+    with pytest.raises(ValueError, match="no output edge"):
+        flow.phases_from({}, [PORT])
+
+
+def model(corner: str, rise: list[list[float]], fall: list[list[float]]) -> writer.MacroModel:
+    index = {"index_1": [0.001, 0.005, 0.04], "index_2": [0.001, 0.002, 0.007, 0.017, 0.027]}
+    arcs = [writer.Arc("dout0", "clk0", "falling_edge", "non_unate", {"cell_rise": writer.Table(values=rise, **index)}),
+            writer.Arc("dout0", "clk0", "rising_edge", "non_unate", {"cell_fall": writer.Table(values=fall, **index)})]
+    return writer.MacroModel("cell", corner, "tt", 1.8, 85.0, arcs=arcs)
+
+
+def table(centre: float) -> list[list[float]]:
+    """A table whose every entry differs, with the given value at the centre slew and load."""
+    values = [[1.0 + 0.1 * row + 0.01 * column for column in range(5)] for row in range(3)]
+    values[1][2] = centre
+    return values
+
+
+def test_access_increase_at_the_centre_matches_the_worked_value():
+    fresh = model("fresh", table(2.0), table(1.6))
+    aged = model("aged", table(3.7), table(3.9))
+    rows = {row["table"]: row for row in flow.access_increase(fresh, aged)}
+    print("worked: cell_rise 2.0 to 3.7 ns is +85 %, cell_fall 1.6 to 3.9 ns is +143.75 %")
+    assert rows["cell_rise"]["increase_pct"] == pytest.approx(85.0)
+    assert rows["cell_fall"]["increase_pct"] == pytest.approx(143.75)
+    assert rows["cell_rise"]["slew_ns"] == 0.005 and rows["cell_rise"]["load_pf"] == 0.007
+
+    # a faster aged point gives a negative change, not an absolute one
+    assert flow.access_increase(aged, fresh)[0]["increase_pct"] == pytest.approx(100 * (2.0 - 3.7) / 3.7)
+
+
+def test_access_increase_needs_matching_arcs_and_grids():
+    fresh = model("fresh", table(2.0), table(1.6))
+    aged = model("aged", table(3.7), table(3.9))
+    fresh.arcs = fresh.arcs[:1]
+    with pytest.raises(ValueError, match="no rising_edge arc"):
+        flow.access_increase(fresh, aged)
+    fresh = model("fresh", table(2.0), table(1.6))
+    fresh.arcs[0].tables["cell_rise"].index_2 = [0.001, 0.002, 0.008, 0.017, 0.027]
+    with pytest.raises(ValueError, match="different grids"):
+        flow.access_increase(fresh, aged)
+
+
+def test_aged_liberty_header_names_the_point_profile_and_open_profile_rows():
+    mission = profile.read(EXAMPLE)
+    point = next(point for point in mission.points(mission.operating[0]) if point.name == "85c_1v80_8y_d75")
+    comments = "\n".join(flow.aged_comments("cell", point, mission, 13.5, 6.5))
+    print(comments)
+    assert "85c_1v80_8y_d75: 8 years storing '0' 75 % of the time at 85 C" in comments
+    assert "Mission profile missions/example.toml" in comments
+    rows = flow.profile_rows(mission)
+    assert rows, "signoff/pending names no thaw-profile: row for the example profile"
+    for key in rows:
+        assert f"Open item {key}:" in comments
+
+
+def test_profile_rows_apply_only_to_the_profile_they_name(tmp_path):
+    other = tmp_path / "other.toml"
+    other.write_text(EXAMPLE.read_text())
+    assert flow.profile_rows(profile.read(other)) == {}
+
+
+def test_ci_sample_takes_the_longest_mission_at_the_first_duty():
+    mission = profile.read(EXAMPLE)
+    corners = list(mission.operating)
+    assert [point.name for point in flow.selected_points(mission, corners[:1], ci=True)] == ["85c_1v80_8y_d75"]
+    every = flow.selected_points(mission, corners, ci=False)
+    assert len(every) == len(corners) * len(mission.mission_years) * len(mission.duty_zero)
+    assert all(not point.fresh for point in every)
+
+
+def test_phase_scan_refuses_an_unknown_corner(capsys):
+    from thaw import phase_scan
+    assert phase_scan.main(["85c_1v80_8y_d75", "--corner", "nokit"]) == 1
+    assert capsys.readouterr().err.strip() == "thaw: error: missions/example.toml: operating: no corner nokit"
+
+
+def test_phase_scan_needs_a_built_point(tmp_path):
+    from thaw import phase_scan
+    mission = profile.read(EXAMPLE)
+    with pytest.raises(FileNotFoundError, match="build the point first"):
+        phase_scan.scan_high("85c_1v80_8y_d75", mission.operating[0], tmp_path, [5.0], 1)

@@ -2,7 +2,7 @@
 
 thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. At present thaw characterises it fresh, at TT 1.8 V 25 C (the kit's corner) and at 1.8 V 85 C, with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so only the 85 C Liberty is delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. thaw also measures the threshold of every PMOS model of the cut and computes its NBTI shift at every mission point of the profile (see Ageing), but no aged point is characterised yet. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances, fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. CI characterises the fresh 25 C and 85 C corners and the 8-year point at 85 C with '0' stored 75 % of the time (`85c_1v80_8y_d75`), and signs off that aged point. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
 
 ## Setting up and running
 
@@ -75,7 +75,22 @@ A mission point is one corner, mission length and duty, named like `85c_1v80_8y_
 
 ## Ageing
 
-`python3 -m thaw ageing [PROFILE]` measures V_TH of every PMOS model of the cut at every corner in ngspice (constant current, 100 nA times W/L at 50 mV), integrates Table I of the iRMW paper over the stress and recovery square wave for every mission point and checks the shift invariants. `thaw run` does the same before it characterises. The model, the reading of Table I, the example's constant set and the hand-worked values that the tests repeat are in `doc/ageing_model.rst`. The step writes `build/ageing/vth_<corner>.csv`, `build/ageing/shifts.csv` and `build/report/ageing.txt`, and takes about 25 s for the example profile, most of it in the exact part of the cycle map.
+`python3 -m thaw ageing [PROFILE]` measures V_TH of every PMOS model of the cut at every corner in ngspice (constant current, 100 nA times W/L at 50 mV), integrates Table I of the iRMW paper over the stress and recovery square wave for every mission point and checks the shift invariants. `thaw run` does the same before it characterises. The model, the reading of Table I, the example's constant set and the hand-worked values that the tests repeat are in `doc/ageing_model.rst`. The step writes `build/ageing/vth_<corner>.csv`, `build/ageing/shifts.csv` and `build/report/ageing.txt`, and takes 8 to 13 s for the example profile on one core, most of it in the exact part of the cycle map. `thaw run` then shifts every PMOS of each aged point at its own recorded duty (see Stress duty and aged points).
+
+## Stress duty and aged points
+
+The shift of a PMOS depends on the share of time its gate is low. `thaw/stress.py` simulates the fresh cut at the corner over six runs at the profile's clock period, with the clock high for half of it: an idle cycle (both ports deselected), a read cycle (both ports reading) and a write cycle (port 0 writing, port 1 idle), each with every address bit low and again with every bit high. The data and mask pins follow the address level, so the write path sees both data values. Every run starts with a warm-up read of word 0 (all ones). Each idle and write cycle is measured twice, after that read of ones and again after a read of word 1 (all zeros), because a sense amplifier holds the last value read. A device counts as stressed while its gate lies more than half the supply below the higher of its channel nodes. The step limit is 50 ps (design review S3).
+
+| rule | devices | recorded duty | duty of the shift |
+|---|---|---|---|
+| bitcell | PMOS of the array cells of the selected row | `duty_zero` for the pull-up whose gate is Q (and the drain-only device on Q_bar), 1 - `duty_zero` for its partner | the larger of the two |
+| sense | sense amplifier PMOS whose gate is a data node (the cross-coupled pair and the output driver) | each cycle's shares after zeros and after ones, weighed by `duty_zero`, the largest over the cycles | the larger of the value at `duty_zero` and at its complement |
+| timed | every other PMOS | the largest share of the measured cycles | the same |
+| merged | merged idle copies (the idle wordline drivers) | the duty of the kept device they copy | the same |
+
+The step writes every PMOS under its own instance name, with its share in each measured cycle and its duty at each `duty_zero` of the profile, to `build/stress/<corner>.csv`, and a table by group to `build/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
+
+An aged point reads more slowly, so its read cycle follows its own delays. A window read at the largest slew, with every phase three times the fresh one, gives the slowest rising output (delay plus transition) and the slowest falling one. The low phase is the first plus 2 ns and the high phase the second plus 1.5 ns, on a 0.5 ns grid and never shorter than the fresh 6 ns and 4 ns. At `85c_1v80_8y_d75` this gives 6.5 ns and 7 ns. A point whose read fails (a bit at the wrong level) is left out of the written set and must stand in `signoff/pending` as `thaw:liberty:<point>/present`.
 
 ## Flow
 
@@ -86,23 +101,23 @@ Each step reads the files of the step before it and writes its own under `build/
 | profile | validated profile and mission points | yes |
 | ageing | V_TH per PMOS model and corner, threshold shift per PMOS model and mission point, `build/ageing/` | yes |
 | cut | read-path netlist with its specialised models, `build/cut/<point>/<cell>.sp` | yes |
-| stress | stress duty of every PMOS, `build/stress/<point>.csv` | no |
-| aged netlists | one netlist per mission point with shifted PMOS models | no |
+| stress | stress duty of every PMOS at each corner with aged points, `build/stress/<corner>.csv` and `build/report/stress_<corner>.txt` | yes |
+| aged netlists | one netlist per mission point with every PMOS shifted, `build/cut/<point>/<cell>.sp`, and its shifts by group, `build/report/shifts_<point>.txt` | yes |
 | decks and simulation | ngspice decks and their results, cached under `build/cache/` | yes |
 | characterise | NLDM tables and pin capacitance | yes |
 | statistics | sigma per table point, AOCV chains | no |
-| write | Liberty (parsed back after writing), AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | Liberty only |
+| write | Liberty `build/liberty/<point>/<cell>_<point>.lib` (parsed back after writing), behavioural view `build/verilog/<point>/<cell>.v`, access-time change of each aged point `build/report/increase_<point>.txt`, AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | Liberty, view and access-time change |
 | check | kit comparison, invariants, accuracy gates | kit comparison and shift invariants |
 
 ## Sign-off
 
 `signoff/thaw.toml` configures the sign-off (kind `models`, kit `sky130`). signoff re-simulates the same cut netlist that thaw characterised and compares the written Liberty with ngspice and with the kit's tables. Its report is written to `build/signoff/thaw/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the run passes CI but is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test` and CI.
 
-On the default macro the run ends in `SIGNOFF OPEN`. Its logic and arcs checks pass at 1.8 V 85 C, and the only open item is the TT 1.8 V 25 C corner, which misses the kit check and is left out. The run takes about 18 minutes on 8 cores, most of it in the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow (`runs/budget.md`).
+`signoff/thaw.toml` signs off the aged point `85c_1v80_8y_d75`, marked `unlike_kit`, on its aged cut, and keeps the TT 1.8 V 25 C corner without a Liberty, because it misses the kit check and is left out. The fresh 85 C Liberty is written but not signed off in CI. On the default macro the run ends in `SIGNOFF OPEN`, and the time of each check is in `runs/budget.md`. Most of it goes to the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow.
 
-The faults check plants three bugs of the ageing model, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test of `tests/test_ageing.py` that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave), the duty read as its complement (the hand-worked 75 % square wave) and the sign of E_a/kT flipped (K_v at 25 C and 85 C).
+The faults check plants four bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave) and in the stress step (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`), and the sign of E_a/kT flipped (K_v at 25 C and 85 C).
 
-Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, and `thaw-profile:rd-sources` the example profile's constants that were not read in the literature. Both are only printed. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, with the measured miss, and `thaw-profile:rd-sources` the example profile's constants that were not read in the literature. Rows with these keys are only printed, and the header of each aged Liberty quotes every `thaw-profile:` row that names its profile. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
 ## Layout
 

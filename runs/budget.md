@@ -20,6 +20,22 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | thaw's CI sample on 2 cores | the same 12 reads, 2 operating points and 2 capacitance decks, and the ageing step | | 344.6 s at 5ffa468 (333.5 s at 8a4e06f without the ageing step) | | |
 | CI total | | | 22.8 minutes on 8 cores (1,366 s, 72698ce), 41.8 minutes on 2 (2,506 s, 44a18e4) | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
+## The aged point, counted before it entered CI
+
+These rows were measured before the aged point was added to `.ci/run`, on the work tree of this change on top of 8f81d9d, with `python3 -m thaw run --ci --jobs 4` (three other ngspice runs shared the machine) and then `signoff run signoff/thaw.toml` on its build. The 2-core column is a count times those times, not a run.
+
+| item | count | measured per run | 8 cores | 2 cores, counted |
+|---|---|---|---|---|
+| stress step, 85 C | 6 runs of the fresh cut, 21 clock cycles of 10 ns in all, 50 ps step | 46 to 55 s on one core each (31 s for the 2-cycle run) | 87.2 s on 4 workers | 3 rounds of 2, about 160 s |
+| shifts of the recorded duties | 75 model and duty pairs, one pass of the cycle map | 13.0 s | 13.0 s | 13 s |
+| aged operating point | 1 deck | about 14 s, like the fresh one | 14 s | 14 s |
+| window read of the aged point | 1 read, 18 ns low and 12 ns high | 89.4 s | 89.4 s | 90 s |
+| aged reads and capacitance | 3 reads of 13.5 ns and 1 capacitance deck | 50 to 58 s each | 58.3 s on 4 workers | 2 rounds, about 120 s |
+| tests added | aged low phase (one doubled read of 20 ns), aged netlists, stress duties, points | 72 s for the doubled read, 15 s for the aged netlists, under 10 s for the rest | about 100 s | about 110 s |
+| signoff on the aged point in place of the fresh 85 C one | 30 re-simulated reads in 4 sessions, logic walk | about 110 s a read | 19.3 minutes (logic 114 s, arcs 1,151 s), pytest running beside it for 3 minutes | 2 sessions of 15 reads, 28 to 33 minutes |
+
+The fresh 85 C corner stays in the CI sample, because later derates need it, and only its signoff run goes. On 2 cores the CI total before was 41.8 minutes (44a18e4), of which signoff took about 35. The additions come to about 8.5 minutes beside a signoff run of the same size, so the 2-core total is counted at about 50 minutes, within 60. On 8 cores the additions come to about 6 minutes on top of 23 minutes.
+
 ## Cut and simulation
 
 | item | figure | command | commit |
