@@ -124,3 +124,17 @@ def test_phase_scan_needs_a_built_point(tmp_path):
     mission = profile.read(EXAMPLE)
     with pytest.raises(FileNotFoundError, match="build the point first"):
         phase_scan.scan_high("85c_1v80_8y_d75", mission.operating[0], tmp_path, [5.0], 1)
+
+
+def test_point_left_out_must_stand_in_the_pending_list(capsys):
+    flow.leave_out("tt_025C_1v80", "the kit check misses")
+    assert "tt_025C_1v80 is not delivered: the kit check misses" in capsys.readouterr().out
+    with pytest.raises(ValueError, match="no row thaw:liberty:nokit_8y_d75/present"):
+        flow.leave_out("nokit_8y_d75", "deck window_nokit: dout0[0] read 0.300 V in read 0, expected 1")
+
+
+def test_wrong_read_level_is_a_read_failure_naming_deck_and_level():
+    with pytest.raises(flow.ReadError, match=r"deck access_x: dout0\[1\] read 0.900 V in read 0, expected 1"):
+        flow.check_reads({"level_dout0_0_0": 1.7, "level_dout0_1_0": 0.9}, {"dout0[0]": [1], "dout0[1]": [1]},
+                         1.8, "access_x")
+    flow.check_reads({"level_dout0_0_0": 0.1}, {"dout0[0]": [0]}, 1.8, "access_x")

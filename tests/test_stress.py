@@ -91,7 +91,7 @@ def test_timed_duty_is_the_largest_share_in_either_order(first, second):
 
 
 @pytest.mark.parametrize("order", [("and0", "and2"), ("and2", "and0")])
-def test_merged_copy_takes_the_largest_duty_of_the_devices_it_copies(specialiser, order):
+def test_merged_copy_takes_the_largest_duty_of_itself_and_the_devices_it_copies(specialiser, order):
     params = {"w": "1.12", "l": "0.15"}
     model = "sky130_fd_pr__pfet_01v8"
     devices = [cutting.CutDevice(f"driver/xwl_{name}/x1001", model, (f"z_{name}", f"g_{name}", "vccd1", "vccd1"),
@@ -106,6 +106,10 @@ def test_merged_copy_takes_the_largest_duty_of_the_devices_it_copies(specialiser
     merged = next(duty for duty in duties if duty.rule == "merged")
     assert set(merged.copies) == {"driver/xwl_and0/x1001", "driver/xwl_and2/x1001"}
     assert stress.recorded_duties(duties, 0.75)[merged.instance] == (0.9, 0.9)
+
+    # a copy held in a more stressed state than the devices it copies keeps its own duty
+    merged.shares["idle_high"] = 1.0
+    assert stress.recorded_duties(duties, 0.75)[merged.instance] == (1.0, 1.0)
 
 
 def test_merged_copy_without_a_device_to_copy_fails(specialiser):

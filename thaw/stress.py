@@ -33,7 +33,6 @@ BITCELL = "sky130_fd_bd_sram__openram_dp_cell"
 SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
 SENSE_DATA_NODES = ("dint", "dint_bar")
 CELL_NODES = {"q": 0, "q_bar": 1}  # stored value that holds the node low
-RULES = ("timed", "bitcell", "sense", "merged")
 SUPPLY = "vccd1"
 GROUND = "vssd1"
 CSV_COLUMNS = ("instance", "model", "geometry", "group", "rule", "copies") + WINDOWS
@@ -404,7 +403,7 @@ def classify(cut, specialiser, shares: dict[str, dict[str, float]], by_device: d
         if device.origin == "merged":
             merged.append(duty)
 
-    # merged copies take the duty of the devices they stand for, the largest where several match
+    # merged copies take the duty of the devices they stand for where it is larger than their own
     merged_names = {duty.instance for duty in merged}
     for duty in merged:
         kept = {name: item for name, item in duties.items() if name not in merged_names
@@ -418,7 +417,9 @@ def classify(cut, specialiser, shares: dict[str, dict[str, float]], by_device: d
 
 
 def merged_duty(duty: DeviceDuty, by_name: dict[str, DeviceDuty], duty_zero: float, shift: bool) -> float:
-    sources = [by_name[name] for name in duty.copies] if duty.rule == "merged" else [duty]
+    # A merged copy's own shares count too: an idle wordline driver whose decode input is held low is
+    # stressed in every cycle, more than the selected row's driver that it copies.
+    sources = [duty] + ([by_name[name] for name in duty.copies] if duty.rule == "merged" else [])
     return max(source.shift_duty(duty_zero) if shift else source.own(duty_zero) for source in sources)
 
 
@@ -546,6 +547,6 @@ def format_report(duties: list[DeviceDuty], duty_zeros: list[float], corner: str
         lines.append("")
     lines.append("Rules: timed takes the largest share of the measured cycles; bitcell takes the stored fraction "
                  "that holds the device's node low (gate) or high (channel); sense weighs the cycles after a read "
-                 "of zeros and of ones by the stored fraction; merged takes the duty of the device it copies. "
+                 "of zeros and of ones by the stored fraction; merged takes the larger of its own and the duty of the device it copies. "
                  "The shift of a bitcell or sense device uses the larger of the stored fraction and its complement.")
     return "\n".join(lines) + "\n"

@@ -86,7 +86,7 @@ The shift of a PMOS depends on the share of time its gate is low. `thaw/stress.p
 | bitcell | PMOS of the array cells of the selected row | `duty_zero` for the pull-up whose gate is Q (and the drain-only device on Q_bar), 1 - `duty_zero` for its partner | the larger of the two |
 | sense | sense amplifier PMOS whose gate is a data node (the cross-coupled pair and the output driver) | each cycle's shares after zeros and after ones, weighed by `duty_zero`, the largest over the cycles | the larger of the value at `duty_zero` and at its complement |
 | timed | every other PMOS | the largest share of the measured cycles | the same |
-| merged | merged idle copies (the idle wordline drivers) | the duty of the kept device they copy | the same |
+| merged | merged idle copies (the idle wordline drivers) | the larger of their own and the duty of the kept device they copy | the same |
 
 The step writes every PMOS under its own instance name, with its share in each measured cycle and its duty at each `duty_zero` of the profile, to `build/stress/<corner>.csv`, and a table by group to `build/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
 

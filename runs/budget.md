@@ -36,6 +36,16 @@ These rows were measured before the aged point was added to `.ci/run`, on the wo
 
 The fresh 85 C corner stays in the CI sample, because later derates need it, and only its signoff run goes. On 2 cores the CI total before was 41.8 minutes (44a18e4), of which signoff took about 35. The additions come to about 8.5 minutes beside a signoff run of the same size, so the 2-core total is counted at about 50 minutes, within 60. On 8 cores the additions come to about 6 minutes on top of 23 minutes.
 
+## The aged point in CI
+
+| item | figure | command | commit |
+|---|---|---|---|
+| CI on 8 cores, with the stress step and the aged point signed off | 1,853 s (30.9 minutes), green | `bash .ci/run` | d035ee5 |
+| thaw's CI sample on 8 workers | 399.2 s: ageing step 11.2 s, TT 104.0 s, fresh 85 C 63.0 s, stress step 47.4 s (six runs of 25.7 to 46.6 s), shifts 10.2 s, window read 93.7 s (the read 83.1 s), aged reads and capacitance 63.7 s | same | d035ee5 |
+| pytest, 8 cores | 518 passed, 4 expected failures, 235.4 s | same | d035ee5 |
+| signoff on the aged point, 8 cores, in CI | logic 125 s, arcs 1,200 s (four sessions of seven or eight reads, holding the logic walk), faults 5 s | same | d035ee5 |
+| signoff on the aged point, 8 cores, alone but for 3 minutes of pytest | 19.3 minutes (`time`), logic 114 s, arcs 1,151 s | `signoff run signoff/thaw.toml` on the build of `python3 -m thaw run --ci --jobs 4`, read cycle of 8.5 ns and 8.5 ns | work tree before d035ee5 |
+
 ## Cut and simulation
 
 | item | figure | command | commit |
