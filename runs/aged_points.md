@@ -1,6 +1,6 @@
 # Aged points
 
-The first aged point is `85c_1v80_8y_d75`: 8 years at 85 C and 1.8 V with '0' stored 75 % of the time, on the example profile. Unless a row says otherwise, the figures come from `python3 -m thaw run --ci` at commit d035ee5, read from `build/report/stress_tt_085C_1v80.txt`, `build/report/shifts_85c_1v80_8y_d75.txt`, `build/report/increase_85c_1v80_8y_d75.txt` and `build/report/summary.json`.
+The first aged point is `85c_1v80_8y_d75`: 8 years at 85 C and 1.8 V with '0' stored 75 % of the time, on the example profile. Unless a row says otherwise, the figures come from `python3 -m thaw run --ci` at commit 6e6df79, read from `build/report/stress_tt_085C_1v80.txt`, `build/report/shifts_85c_1v80_8y_d75.txt`, `build/report/increase_85c_1v80_8y_d75.txt` and `build/report/summary.json`. The clean-clone CI run at d035ee5 gave the same tables, but for the recorded duty of the merged copies, which 6e6df79 raised to their own where that is larger, with no change of shift.
 
 ## Duty and shift by PMOS group
 
@@ -42,8 +42,8 @@ The window read at 40 ps, with 18 ns low and 12 ns high, gave a slowest rise (de
 
 | check | result | command |
 |---|---|---|
-| doubling the low phase from 6.5 ns to 13 ns at 40 ps | worst change of a return to zero 0.003 % (fall_dout1_31_delay), limit 0.5 % | `python3 -m pytest tests/test_low_phase.py -k aged -s` |
-| shortest high phase that returns to zero, 6.5 ns low, 40 ps | 5.0 ns. At 4.5 ns the fall of dout0[6] does not reach 10 % before the run ends | `python3 -m thaw.phase_scan 85c_1v80_8y_d75 --high 4.5 5.0` |
+| doubling the low phase from 6.5 ns to 13 ns at 40 ps | worst change of a return to zero 0.003 % (fall_dout1_31_delay), limit 0.5 % | `python3 -m pytest tests/test_low_phase.py -k aged -s` at d035ee5 |
+| shortest high phase that returns to zero, 6.5 ns low, 40 ps | 5.0 ns. At 4.5 ns the fall of dout0[6] does not reach 10 % before the run ends | `python3 -m thaw.phase_scan 85c_1v80_8y_d75 --high 4.5 5.0`, on the work tree of d035ee5 before it was committed |
 
 With a 12 ns low phase, a one-off script gave the same 5.0 ns for the aged point (4.5 ns fails) and 2.5 ns for the fresh 85 C cut (2.0 ns fails). Over low phases from 4.5 to 10 ns it found that the aged return to zero moved by 0.49 % when 4.5 ns was doubled and by less than 0.12 % from 5 ns up. The script was run on this change before it was committed and is not part of the repository.
 
@@ -63,3 +63,7 @@ ss was chosen for the two mechanisms because the kit gives `pfet_01v8` a `delvto
 ## Stress step settings
 
 A 50 ps step limit on the read run at the low address level moved no share by more than 0.0084 of the period (mean 0.0020) against a 10 ps limit, and took 30.6 s against 92.8 s on one core. That comparison was made with a one-off script on an earlier form of the stress runs, before this change was committed.
+
+## Sign-off
+
+`signoff run signoff/thaw.toml` in `bash .ci/run` at d035ee5 on 8 cores ended in SIGNOFF OPEN, open only on the pending row of the TT 25 C corner. On the aged point logic passed 64 of 64 items and arcs 552 of 552: the worst delay error was 1.34 % (cell_fall between grid points) and 1.11 % on the grid, the worst slew error 1.85 % (rise_transition on the grid), and the pin capacitances lay within 8.9 % on the 38 pins that the vectors reach. The faults check caught 4 of 4. The run times are in `runs/budget.md`.
