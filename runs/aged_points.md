@@ -66,4 +66,4 @@ A 50 ps step limit on the read run at the low address level moved no share by mo
 
 ## Sign-off
 
-`signoff run signoff/thaw.toml` in `bash .ci/run` at d035ee5 on 8 cores ended in SIGNOFF OPEN, open only on the pending row of the TT 25 C corner. On the aged point logic passed 64 of 64 items and arcs 552 of 552: the worst delay error was 1.34 % (cell_fall between grid points) and 1.11 % on the grid, the worst slew error 1.85 % (rise_transition on the grid), and the pin capacitances lay within 8.9 % on the 38 pins that the vectors reach. The faults check caught 4 of 4. The run times are in `runs/budget.md`.
+`signoff run signoff/thaw.toml` in `bash .ci/run` at d035ee5 on 8 cores ended in SIGNOFF OPEN, open only on the pending row of the TT 25 C corner. On the aged point logic passed 64 of 64 items and arcs 552 of 552: the worst delay error was 1.34 % (cell_fall between grid points) and 1.11 % on the grid, the worst slew error 1.85 % (rise_transition on the grid), and the pin capacitances lay within 8.9 % on the 40 pins that the vectors reach. The faults check caught 4 of 4. The run times are in `runs/budget.md`.
