@@ -491,8 +491,9 @@ def flag_extrapolations(mission: profile.Profile) -> list[str]:
     return flags
 
 
-def age_mission(mission: profile.Profile, cut: cutting.Cut, build: Path) -> dict:
-    """Measure V_TH per PMOS model and corner, shift every model at every mission point and check the shifts."""
+def age_mission(mission: profile.Profile, cut: cutting.Cut, build: Path) -> tuple[dict, dict[str, list]]:
+    """Measure V_TH per PMOS model and corner, shift every model at every mission point and check the shifts;
+    returns the step's summary and the V_TH of each corner."""
     started = time.monotonic()
     thresholds = {}
     for corner in mission.operating:

@@ -11,14 +11,14 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | timing cut | 3,477 instances | | | at most 3,500 | yes |
 | thaw read transient of the timing cut | 12 reads in CI: 3 slews in the slowest read at each of two corners, and each port alone at 3 slews at TT | 42.8 s alone on one core (85 C, 5 ps); 38.0 to 46.2 s with all eight cores busy in CI | 181.5 s for the CI sample on 8 cores, with 2 operating points (10.6 s and 13.8 s) and 2 capacitance decks (55 to 58 s) | at most 45 s a read, one core | yes, alone |
 | signoff, one corner | 30 re-simulated reads in 4 ngspice sessions on 8 cores and 2 on 2, and a logic walk | 140 to 160 s a read | about 20 minutes on 8 cores (CI), 17.7 minutes alone | at most 15 minutes on 8 cores | no, `thaw-budget:signoff-eight-cores` |
-| signoff, one corner, 2 cores | the same | | about 31 minutes (arcs 1,886 s, holding the logic walk of 105 s) | at most 35 minutes | yes |
+| signoff, one corner, 2 cores | the same | | about 31 minutes on the fresh 85 C corner (arcs 1,886 s, holding the logic walk of 105 s, 8a4e06f); 34.7 minutes on the aged point (arcs 2,082 s, holding the logic walk of 147 s, d18140e) | at most 35 minutes | yes |
 | statistical cut, one read | 100 samples x 3 slews + 200 x 1 slew = 500 | not built | | at most 10 s | |
 | sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
 | ageing step (V_TH decks, exact map and ODE, invariants) | 2 corners x 1 V_TH deck of 9 PMOS geometries; 2 duties x 1,000,000 exact periods over 18 devices; 2 ODE runs and 2 cross-checks | V_TH deck about 1 s; exact map 10.7 s and 12.7 s per duty; ODE under 0.5 s | 27.3 s on one core (`taskset -c 6 python3 -m thaw ageing`, 8bfadd9); 47.6 s in the 8-core CI beside another ageing run (72698ce) and 45.0 s and 30.4 s in the 2-core CI (5ffa468, 44a18e4) | none of its own; inside the CI total | |
-| faults check | 3 planted ageing faults, one pytest test each | under 2 s each | 3 s in the 8-core CI (72698ce), 5 s in the 2-core CI (5ffa468) | inside the CI total | |
+| faults check | 3 planted ageing faults and 1 of the stress step, one pytest test each | under 2 s each | 5 s in the 8-core CI (d035ee5), 7 s in the 2-core CI (d18140e) | inside the CI total | |
 | installs and pytest | 454 tests at 72698ce, 455 at 5ffa468 | | pytest 174.5 s on 8 cores, 183.7 s on 2 | 4 minutes | yes |
 | thaw's CI sample on 2 cores | the same 12 reads, 2 operating points and 2 capacitance decks, and the ageing step | | 344.6 s at 5ffa468 (333.5 s at 8a4e06f without the ageing step) | | |
-| CI total | | | 22.8 minutes on 8 cores (1,366 s, 72698ce), 41.8 minutes on 2 (2,506 s, 44a18e4) | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
+| CI total | | | 30.9 minutes on 8 cores (1,853 s, d035ee5), 54.4 minutes on 2 (3,263 s, d18140e), with the stress step and the aged point signed off | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
 ## The aged point, counted before it entered CI
 
@@ -34,7 +34,7 @@ These rows were measured before the aged point was added to `.ci/run`, on the wo
 | tests added | aged low phase (one doubled read of 20 ns), aged netlists, stress duties, points | 72 s for the doubled read, 15 s for the aged netlists, under 10 s for the rest | about 100 s | about 110 s |
 | signoff on the aged point in place of the fresh 85 C one | 30 re-simulated reads in 4 sessions, logic walk | about 110 s a read | 19.3 minutes (logic 114 s, arcs 1,151 s), pytest running beside it for 3 minutes | 2 sessions of 15 reads, 28 to 33 minutes |
 
-The fresh 85 C corner stays in the CI sample, because later derates need it, and only its signoff run goes. On 2 cores the CI total before was 41.8 minutes (44a18e4), of which signoff took about 35. The additions come to about 8.5 minutes beside a signoff run of the same size, so the 2-core total is counted at about 50 minutes, within 60. On 8 cores the additions come to about 6 minutes on top of 23 minutes.
+The fresh 85 C corner stays in the CI sample, because later derates need it, and only its signoff run goes. On 2 cores the CI total before was 41.8 minutes (44a18e4), of which signoff took about 35. The additions come to about 8.5 minutes beside a signoff run of the same size, so the 2-core total is counted at about 50 minutes, within 60. On 8 cores the additions come to about 6 minutes on top of 23 minutes. The runs below measured 30.9 minutes on 8 cores and 54.4 on 2: the window read took 133 s on 2 cores where it took 83 s on 8, and signoff on the aged point took 3 minutes longer than on the fresh corner.
 
 ## The aged point in CI
 
@@ -43,6 +43,10 @@ The fresh 85 C corner stays in the CI sample, because later derates need it, and
 | CI on 8 cores, with the stress step and the aged point signed off | 1,853 s (30.9 minutes), green | `bash .ci/run` | d035ee5 |
 | thaw's CI sample on 8 workers | 399.2 s: ageing step 11.2 s, TT 104.0 s, fresh 85 C 63.0 s, stress step 47.4 s (six runs of 25.7 to 46.6 s), shifts 10.2 s, window read 93.7 s (the read 83.1 s), aged reads and capacitance 63.7 s | same | d035ee5 |
 | pytest, 8 cores | 518 passed, 4 expected failures, 235.4 s | same | d035ee5 |
+| CI on 2 cores, with the stress step and the aged point signed off | 3,263 s (54.4 minutes), green | `taskset -c 0,1 bash .ci/run` (`nproc` reports 2) | d18140e |
+| thaw's CI sample on 2 workers | 887.1 s: ageing step 16.7 s, TT 269.6 s, fresh 85 C 139.3 s, stress step 157.3 s, shifts 10.6 s, window read 145.5 s (with the aged operating point), aged reads and capacitance 142.5 s | same | d18140e |
+| pytest, 2 cores | 520 passed, 4 expected failures, 272.3 s | same | d18140e |
+| signoff on the aged point, 2 cores, in CI | logic 147 s, arcs 2,082 s (two sessions of fifteen reads, holding the logic walk), faults 7 s | same | d18140e |
 | signoff on the aged point, 8 cores, in CI | logic 125 s, arcs 1,200 s (four sessions of seven or eight reads, holding the logic walk), faults 5 s | same | d035ee5 |
 | signoff on the aged point, 8 cores, alone but for 3 minutes of pytest | 19.3 minutes (`time`), logic 114 s, arcs 1,151 s | `signoff run signoff/thaw.toml` on the build of `python3 -m thaw run --ci --jobs 4`, read cycle of 8.5 ns and 8.5 ns | work tree before d035ee5 |
 
