@@ -600,9 +600,10 @@ cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
      - high
      - Each aged point sets its read cycle from a window read at the largest slew: the low phase is its
        slowest rise (delay plus transition) plus 2 ns and the high phase its slowest fall plus 1.5 ns,
-       never shorter than the fresh 6 ns and 4 ns. signoff's ``step_ns`` follows the low phase.
-     - ``tests/test_points.py`` (the rule at its limits), ``tests/test_low_phase.py`` (doubling the aged
-       low phase).
+       never shorter than the fresh 6 ns and 4 ns. signoff's ``step_ns`` is set to the signed-off point's
+       low phase.
+     - ``tests/test_points.py`` (the rule at its limits, and ``step_ns`` against the built low phase),
+       ``tests/test_low_phase.py`` (doubling the aged low phase).
    * - S6
      - Only all-low and all-high addresses are run, so a predecoder gate of a mixed pattern (``01``) never
        drives its line high and its output PMOS records no stress, while in flight every pattern is read.

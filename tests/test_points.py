@@ -138,3 +138,20 @@ def test_wrong_read_level_is_a_read_failure_naming_deck_and_level():
         flow.check_reads({"level_dout0_0_0": 1.7, "level_dout0_1_0": 0.9}, {"dout0[0]": [1], "dout0[1]": [1]},
                          1.8, "access_x")
     flow.check_reads({"level_dout0_0_0": 0.1}, {"dout0[0]": [0]}, 1.8, "access_x")
+
+
+def test_signoff_vectors_last_at_least_the_low_phase_of_the_signed_off_point():
+    import json
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "thaw.toml").read_text())
+    summary = ROOT / "build" / "report" / "summary.json"
+    if not summary.is_file():
+        pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
+    built = json.loads(summary.read_text())["corners"]
+    [cell] = config["cell"]
+    signed = [corner["name"] for corner in config["corner"] if corner.get("lib")]
+    print(f"signoff step_ns {cell['step_ns']} against the low phase of {', '.join(signed)}")
+    assert signed
+    for name in signed:
+        low = built[name]["phases_ns"]["low"] if "phases_ns" in built[name] else flow.LOW_NS
+        assert cell["step_ns"] >= low, f"{name} reads with a {low} ns low phase"
