@@ -584,7 +584,7 @@ cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
    * - S3
      - A 10 ps step limit made the six stress runs cost 93 s each on one core.
      - low
-     - A 50 ps limit moved no share of the read run at 85 C by more than 0.0085 of the period against
+     - A 50 ps limit moved no share of the read run at 85 C by more than 0.0084 of the period against
        10 ps and runs three times faster. Duties are rounded up to 0.001 before the shift.
      - ``runs/aged_points.md``.
    * - S4

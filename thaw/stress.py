@@ -10,7 +10,8 @@ from pathlib import Path
 
 from thaw import sim
 from thaw.decks import render
-from thaw.decks.access import ReadPort
+from thaw.decks.access import ReadPort, pwl
+from thaw.netlist.cut import GROUND, SENSE_AMP, SUPPLY
 
 CYCLES = ("idle", "read", "write")
 LEVELS = ("low", "high")
@@ -22,7 +23,7 @@ HELD_ZERO = "_zero"
 DATA_PAIRS = {f"{cycle}_{level}": (f"{cycle}_{level}", f"{cycle}_{level}{HELD_ZERO}")
               for cycle in ("idle", "write") for level in LEVELS} | {"read_low": ("read_low", READ_ZERO)}
 WINDOWS = tuple(window for pair in DATA_PAIRS.values() for window in pair) + ("read_high",)
-# A 50 ps step limit moved no share by more than 0.0085 of the period against 10 ps, on the read run at
+# A 50 ps step limit moved no share by more than 0.0084 of the period against 10 ps, on the read run at
 # 85 C, and runs three times faster.
 STEP_PS = 50
 DUTY_GRID = 1000
@@ -30,11 +31,8 @@ DUTY_GRID = 1000
 SHARE_SLACK = 1e-6
 LEVEL_FRACTION = 0.1
 BITCELL = "sky130_fd_bd_sram__openram_dp_cell"
-SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
 SENSE_DATA_NODES = ("dint", "dint_bar")
 CELL_NODES = {"q": 0, "q_bar": 1}  # stored value that holds the node low
-SUPPLY = "vccd1"
-GROUND = "vssd1"
 CSV_COLUMNS = ("instance", "model", "geometry", "group", "rule", "copies") + WINDOWS
 # Report groups, by instance path. The first match names the group.
 GROUPS = (
@@ -201,10 +199,6 @@ def plan_run(name: str, cycle: str, level: str, start: dict[str, int], ports: li
     return plan
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{time:.9g}n {level:.6g}" for time, level in points)
-
-
 def conditions_of(devices: list, is_pmos) -> tuple[dict[str, Condition], dict[str, str | None]]:
     """Distinct (gate, channel) pairs of the PMOS devices; returns the conditions and device -> condition name.
 
@@ -262,7 +256,7 @@ def stress_deck(*, cell: str, corner: str, ports: list[str], netlist: Path, mode
         rise = plan.rising_ns(index + 1)
         clock_points += [(fall - ramp / 2, supply), (fall + ramp / 2, 0.0)]
         clock_points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply)]
-    clock_pwl = _pwl(clock_points)
+    clock_pwl = pwl(clock_points)
 
     # inputs: each cycle's levels set halfway through the low phase before their capturing edge
     inputs = []
@@ -276,7 +270,7 @@ def stress_deck(*, cell: str, corner: str, ports: list[str], netlist: Path, mode
             change = plan.rising_ns(index) - plan.period_ns / 4
             points += [(change, supply * level), (change + ramp, supply * new)]
             level = new
-        inputs.append((pin, _pwl(points)))
+        inputs.append((pin, pwl(points)))
 
     # level measures and the saved vectors
     levels = []

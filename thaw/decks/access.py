@@ -77,7 +77,7 @@ def word_bits(address: int, data_bits: int, selected: tuple[int, ...], mux: int)
     return [stored_bit(row, bit * mux + column_select, selected) for bit in range(data_bits)]
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
+def pwl(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{time:.9g}n {level:.6g}" for time, level in points)
 
 
@@ -123,7 +123,7 @@ def access_deck(
             rise = plan.rising_ns(index + 1)
             points += [(fall - fall_ramp / 2, supply), (fall + fall_ramp / 2, 0.0)]
             points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply)]
-        clocks.append({"pin": port.clock, "pwl": _pwl(points)})
+        clocks.append({"pin": port.clock, "pwl": pwl(points)})
 
     # addresses change in the low phase before their capturing edge
     addresses = []
@@ -137,7 +137,7 @@ def access_deck(
                 new = supply * ((port.reads[index] >> bit) & 1)
                 points += [(change, level), (change + ramp, new)]
                 level = new
-            addresses.append((pin, _pwl(points)))
+            addresses.append((pin, pwl(points)))
 
     # expected levels and edges per bit
     levels = []
