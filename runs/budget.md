@@ -45,6 +45,7 @@ The fresh 85 C corner stays in the CI sample, because later derates need it, and
 | pytest, 8 cores | 518 passed, 4 expected failures, 235.4 s | same | d035ee5 |
 | CI on 2 cores, with the stress step and the aged point signed off | 3,263 s (54.4 minutes), green | `taskset -c 0,1 bash .ci/run` (`nproc` reports 2) | d18140e |
 | CI on 8 cores, confirmation on the head of this change | 1,891 s (31.5 minutes), green; thaw's sample 435.2 s, pytest 521 passed and 4 expected failures in 256.5 s, signoff logic 110 s and arcs 1,182 s | `bash .ci/run` | e7c1dc1 |
+| CI on 8 cores, after the stress deck took the shared PWL writer and names (stress decks unchanged, all cache hits locally) | 2,086 s (34.8 minutes), green; thaw's sample 464.8 s, pytest 521 passed and 4 expected failures in 269.8 s, signoff logic 102 s and arcs 1,335 s | `bash .ci/run` | 10972be |
 | thaw's CI sample on 2 workers | 887.1 s: ageing step 16.7 s, TT 269.6 s, fresh 85 C 139.3 s, stress step 157.3 s, shifts 10.6 s, window read 145.5 s (with the aged operating point), aged reads and capacitance 142.5 s | same | d18140e |
 | pytest, 2 cores | 520 passed, 4 expected failures, 272.3 s | same | d18140e |
 | signoff on the aged point, 2 cores, in CI | logic 147 s, arcs 2,082 s (two sessions of fifteen reads, holding the logic walk), faults 7 s | same | d18140e |
