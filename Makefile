@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PROFILE ?= missions/example.toml
 
-.PHONY: install run ci-build test signoff clean
+.PHONY: install run ci-build test signoff signoff-mission clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -18,6 +18,12 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/thaw.toml
+
+# every mission point of make run's build
+signoff-mission:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/mission.toml
 
 test: ci-build
 	$(PYTHON) -m pytest -q

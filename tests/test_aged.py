@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from thaw import flow, liberty, models, profile, sim
+from thaw import liberty, models, profile, sim
+from thaw.macro import cut_of, default_macro
 from thaw.decks import threshold
 from thaw.netlist import aged, spice
 from thaw.netlist.cut import Cut, CutDevice
@@ -66,8 +67,8 @@ def bias_deck(title: str, corner: profile.Corner, netlist: Path, control: list[s
 @pytest.fixture(scope="module")
 def real_cut():
     started = time.monotonic()
-    macro = flow.default_macro(MACRO)
-    cut = flow.cut_of(macro, liberty.read_shipped(macro.liberty))
+    macro = default_macro(MACRO)
+    cut = cut_of(macro, liberty.read_shipped(macro.liberty))
     print(f"\nread-path cut of {MACRO}: {len(cut.devices)} instances in {time.monotonic() - started:.1f} s")
     return cut
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from thaw import flow, liberty, models, sim
-from thaw.checks.kit import KitResult, KitRow
+from thaw import characterise, liberty, macro, models, sim
+from thaw.checks.kit import KitResult, KitRow, pooled_median_pct
 from thaw.decks.access import AccessPlan, ReadPort, Thresholds, access_deck, word_bits
 from thaw.decks.capacitance import capacitance_deck, capacitance_pf
 
@@ -409,9 +409,9 @@ def level_plan() -> AccessPlan:
 @pytest.mark.parametrize(
     "one, zero, passes",
     [
-        ((1 - flow.LEVEL_FRACTION) * SUPPLY + 1e-3, flow.LEVEL_FRACTION * SUPPLY - 1e-3, True),
-        ((1 - flow.LEVEL_FRACTION) * SUPPLY - 1e-3, 0.0, False),
-        (SUPPLY, flow.LEVEL_FRACTION * SUPPLY + 1e-3, False),
+        ((1 - characterise.LEVEL_FRACTION) * SUPPLY + 1e-3, characterise.LEVEL_FRACTION * SUPPLY - 1e-3, True),
+        ((1 - characterise.LEVEL_FRACTION) * SUPPLY - 1e-3, 0.0, False),
+        (SUPPLY, characterise.LEVEL_FRACTION * SUPPLY + 1e-3, False),
         (math.nan, 0.0, False),
         (SUPPLY, math.nan, False),
     ],
@@ -420,16 +420,16 @@ def test_check_levels_limits(one, zero, passes):
     print(f"check_levels: a 1 read at {one:.4f} V and a 0 at {zero:.4f} V {'pass' if passes else 'fail'}")
     measured = {"level_dout0_12_0": one, "level_dout0_12_1": zero}
     if passes:
-        flow.check_levels(measured, level_plan(), SUPPLY, "levels")
+        characterise.check_levels(measured, level_plan(), SUPPLY, "levels")
     else:
         with pytest.raises(sim.SimulationError, match="dout0\\[12\\]"):
-            flow.check_levels(measured, level_plan(), SUPPLY, "levels")
+            characterise.check_levels(measured, level_plan(), SUPPLY, "levels")
 
 
 def test_check_levels_missing_measure():
     print("check_levels: a missing level measure raises KeyError")
     with pytest.raises(KeyError, match="level_dout0_12_1"):
-        flow.check_levels({"level_dout0_12_0": SUPPLY}, level_plan(), SUPPLY, "levels")
+        characterise.check_levels({"level_dout0_12_0": SUPPLY}, level_plan(), SUPPLY, "levels")
 
 
 # input capacitance from charge
@@ -489,22 +489,22 @@ def test_capacitance_second_simulation(tmp_path):
 
 def test_assign_loads_two_bits_each():
     loads = [0.0017225, 0.00689, 0.02756]
-    print(f"assign_loads: {flow.BITS_PER_LOAD} or more bits per load for 6, 7 and 32 bits over {len(loads)} loads")
+    print(f"assign_loads: {macro.BITS_PER_LOAD} or more bits per load for 6, 7 and 32 bits over {len(loads)} loads")
     for data_bits in (6, 7, 32):
-        assignment = flow.assign_loads([port((0,), data_bits)], loads)
+        assignment = macro.assign_loads([port((0,), data_bits)], loads)
         assert sorted(assignment) == sorted(f"dout0[{bit}]" for bit in range(data_bits))
         counts = {load: list(assignment.values()).count(load) for load in loads}
-        assert min(counts.values()) >= flow.BITS_PER_LOAD, counts
+        assert min(counts.values()) >= macro.BITS_PER_LOAD, counts
 
 
 def test_assign_loads_too_few_bits():
     loads = [0.0017225, 0.00689, 0.02756]
     print("assign_loads: 5 bits for 3 loads fail, on either port")
     with pytest.raises(ValueError, match="5 bits for 3 loads"):
-        flow.assign_loads([port((0,), 5)], loads)
+        macro.assign_loads([port((0,), 5)], loads)
     second = ReadPort("clk1", "addr1", 8, "dout1", 5, "csb1", None, (254,))
     with pytest.raises(ValueError, match="dout1"):
-        flow.assign_loads([port((0,), 32), second], loads)
+        macro.assign_loads([port((0,), 32), second], loads)
 
 
 def shipped_library() -> liberty.ShippedLibrary:
@@ -523,7 +523,7 @@ def test_word_bits_hand_values():
 def test_read_ports_read_ones():
     print("read_ports on the shipped Liberty: every port reads an all-ones word")
     shipped = shipped_library()
-    ports = flow.read_ports(shipped, 256, MUX, SELECTED)
+    ports = macro.read_ports(shipped, 256, MUX, SELECTED)
     assert [read_port.reads for read_port in ports] == [(0,), (254,)]
     for read_port in ports:
         assert word_bits(read_port.reads[0], read_port.data_bits, SELECTED, MUX) == [1] * read_port.data_bits
@@ -536,7 +536,7 @@ def test_read_ports_read_ones():
 def test_start_levels_hand_values(selected, address_zero, address_one):
     print(f"start_levels_of on the shipped Liberty, rows {selected}: addresses of the first reads, chip selected, "
           f"read enabled, data and mask low")
-    levels = flow.start_levels_of(shipped_library(), MUX)(128, selected)
+    levels = macro.start_levels_of(shipped_library(), MUX)(128, selected)
     print(f"  {levels}")
     expected = {"csb0": 0, "csb1": 0, "web0": 1}
     expected |= {f"din0[{bit}]": 0 for bit in range(32)} | {f"wmask0[{bit}]": 0 for bit in range(4)}
@@ -550,39 +550,39 @@ def test_start_levels_hand_values(selected, address_zero, address_one):
 def test_pooled_median_order_and_count():
     print("pooled_median_pct: 5, 30, 10 % give 10 % in both orders; adding 20 % gives 15 %")
     errors = [0.05, 0.30, 0.10]
-    assert flow.pooled_median_pct(kit_result(errors)) == pytest.approx(10.0)
-    assert flow.pooled_median_pct(kit_result(errors[::-1])) == pytest.approx(10.0)
-    assert flow.pooled_median_pct(kit_result(errors + [0.20])) == pytest.approx(15.0)
-    assert flow.pooled_median_pct(kit_result([0.20] + errors[::-1])) == pytest.approx(15.0)
+    assert pooled_median_pct(kit_result(errors)) == pytest.approx(10.0)
+    assert pooled_median_pct(kit_result(errors[::-1])) == pytest.approx(10.0)
+    assert pooled_median_pct(kit_result(errors + [0.20])) == pytest.approx(15.0)
+    assert pooled_median_pct(kit_result([0.20] + errors[::-1])) == pytest.approx(15.0)
 
 
 def test_pooled_median_empty():
     print("pooled_median_pct: no compared point fails")
     with pytest.raises(ValueError, match="no point"):
-        flow.pooled_median_pct(kit_result([]))
+        pooled_median_pct(kit_result([]))
 
 
 # Slowest read, kit condition, low phase and plateau
 
 def test_read_ports_share_one_row():
     print("read_ports with one selected row: both ports read word 0, all ones")
-    ports = flow.read_ports(shipped_library(), 256, MUX, (0,))
+    ports = macro.read_ports(shipped_library(), 256, MUX, (0,))
     assert [read_port.reads for read_port in ports] == [(0,), (0,)]
-    columns = flow.read_columns_of(shipped_library(), MUX)(128, (0,))
+    columns = macro.read_columns_of(shipped_library(), MUX)(128, (0,))
     assert columns == set(range(0, 64, 2))
 
 
 def test_idle_port_holds_its_clock_high():
     print("static_levels: port 1 idle holds clk1 high, port 0 reading leaves clk0 and addr0 to the deck")
     shipped = shipped_library()
-    ports = flow.read_ports(shipped, 256, MUX, (0,))
-    levels = flow.static_levels(shipped, ports[:1], SUPPLY, ports[1:])
+    ports = macro.read_ports(shipped, 256, MUX, (0,))
+    levels = macro.static_levels(shipped, ports[:1], SUPPLY, ports[1:])
     assert "clk0" not in levels and "addr0[0]" not in levels
     assert levels["clk1"] == SUPPLY and levels["addr1[0]"] == 0.0 and levels["csb1"] == 0.0
     assert levels["web0"] == SUPPLY and levels["din0[5]"] == 0.0
 
     # both reading, nothing idle: no clock is static
-    both = flow.static_levels(shipped, ports, SUPPLY)
+    both = macro.static_levels(shipped, ports, SUPPLY)
     assert "clk0" not in both and "clk1" not in both
 
 
@@ -631,11 +631,12 @@ def test_plateau_measure_on_rising_edges_only():
     assert all("when v(xmacro.s_en0)=0.9 rise=1" in line and line.startswith(".measure tran rise_") for line in plateaus)
 
 
-def plateau_result(measured: dict[str, float]) -> flow.CornerResult:
-    return flow.CornerResult(
-        corner=flow.KIT_CORNER, model=None, liberty_path=Path(), netlist=Path(),
-        plateaus={"dout0": flow.plateau_rows(port((0,), 4), [measured], {f"dout0[{bit}]": 0.001 for bit in range(4)},
-                                             flow.Grid([0.005], [0.001]), SUPPLY)},
+def plateau_result(measured: dict[str, float]) -> characterise.PointResult:
+    return characterise.PointResult(
+        corner=macro.KIT_CORNER, model=None, netlist=Path(),
+        plateaus={"dout0": characterise.plateau_rows(port((0,), 4), [measured],
+                                                     {f"dout0[{bit}]": 0.001 for bit in range(4)},
+                                                     macro.Grid([0.005], [0.001]), SUPPLY)},
     )
 
 
@@ -649,7 +650,7 @@ def test_plateau_rows_hand_values(tmp_path):
     rows = result.plateaus["dout0"]
     assert [row["plateau_pct"] for row in rows] == pytest.approx([90.0, 80.0, 95.0, 85.0])
     assert [row["rise_transition_ns"] for row in rows] == pytest.approx([0.1, 0.2, 0.3, 0.4])
-    assert flow.write_plateaus(result, tmp_path / "plateau.txt") == [80.0, 95.0]
+    assert characterise.write_plateaus(result, tmp_path / "plateau.txt") == [80.0, 95.0]
     assert "dout0[2]" in (tmp_path / "plateau.txt").read_text()
 
 

@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from thaw import flow, profile
+from thaw import characterise, flow, profile
+from thaw.characterise import LOW_NS, PERIOD_NS, phases_from
 from thaw.decks.access import ReadPort
+from thaw.pending import left_out_rows, profile_rows
 from thaw.writers import liberty as writer
+from thaw.writers.report import access_increase
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "missions" / "example.toml"
@@ -26,24 +29,24 @@ def edges(first: tuple[float, float], second: tuple[float, float]) -> dict[str, 
 
 def test_read_cycle_follows_the_slowest_edges_at_the_limits():
     # 4 ns + 2 ns lands on the grid, 4.01 ns does not; 2.5 ns + 1.5 ns lands on the fresh high phase
-    assert flow.phases_from(edges((4.0, 2.5), (1.0, 1.0)), [PORT]) == (6.0, 4.0)
-    assert flow.phases_from(edges((4.01, 2.51), (1.0, 1.0)), [PORT]) == (6.5, 4.5)
+    assert phases_from(edges((4.0, 2.5), (1.0, 1.0)), [PORT]) == (6.0, 4.0)
+    assert phases_from(edges((4.01, 2.51), (1.0, 1.0)), [PORT]) == (6.5, 4.5)
     print("worked: a 4.31 ns rise and a 5.36 ns fall give 6.5 ns low and 7 ns high")
-    assert flow.phases_from(edges((4.31, 1.0), (1.0, 5.36)), [PORT]) == (6.5, 7.0)
+    assert phases_from(edges((4.31, 1.0), (1.0, 5.36)), [PORT]) == (6.5, 7.0)
 
 
 @pytest.mark.parametrize("first, second", [((5.2, 1.0), (1.0, 6.1)), ((1.0, 6.1), (5.2, 1.0))])
 def test_read_cycle_takes_the_slowest_bit_in_either_order(first, second):
-    assert flow.phases_from(edges(first, second), [PORT]) == (7.5, 8.0)
+    assert phases_from(edges(first, second), [PORT]) == (7.5, 8.0)
 
 
 def test_read_cycle_never_falls_below_the_fresh_phases():
-    assert flow.phases_from(edges((0.5, 0.5), (0.5, 0.5)), [PORT]) == (flow.LOW_NS, flow.PERIOD_NS - flow.LOW_NS)
+    assert phases_from(edges((0.5, 0.5), (0.5, 0.5)), [PORT]) == (LOW_NS, PERIOD_NS - LOW_NS)
 
 
 def test_read_cycle_without_an_edge_fails():
     with pytest.raises(ValueError, match="no output edge"):
-        flow.phases_from({}, [PORT])
+        phases_from({}, [PORT])
 
 
 def model(corner: str, rise: list[list[float]], fall: list[list[float]]) -> writer.MacroModel:
@@ -63,14 +66,14 @@ def table(centre: float) -> list[list[float]]:
 def test_access_increase_at_the_centre_matches_the_worked_value():
     fresh = model("fresh", table(2.0), table(1.6))
     aged = model("aged", table(3.7), table(3.9))
-    rows = {row["table"]: row for row in flow.access_increase(fresh, aged)}
+    rows = {row["table"]: row for row in access_increase(fresh, aged)}
     print("worked: cell_rise 2.0 to 3.7 ns is +85 %, cell_fall 1.6 to 3.9 ns is +143.75 %")
     assert rows["cell_rise"]["increase_pct"] == pytest.approx(85.0)
     assert rows["cell_fall"]["increase_pct"] == pytest.approx(143.75)
     assert rows["cell_rise"]["slew_ns"] == 0.005 and rows["cell_rise"]["load_pf"] == 0.007
 
     # a faster aged point gives a negative change, not an absolute one
-    assert flow.access_increase(aged, fresh)[0]["increase_pct"] == pytest.approx(100 * (2.0 - 3.7) / 3.7)
+    assert access_increase(aged, fresh)[0]["increase_pct"] == pytest.approx(100 * (2.0 - 3.7) / 3.7)
 
 
 def test_access_increase_needs_matching_arcs_and_grids():
@@ -78,21 +81,21 @@ def test_access_increase_needs_matching_arcs_and_grids():
     aged = model("aged", table(3.7), table(3.9))
     fresh.arcs = fresh.arcs[:1]
     with pytest.raises(ValueError, match="no rising_edge arc"):
-        flow.access_increase(fresh, aged)
+        access_increase(fresh, aged)
     fresh = model("fresh", table(2.0), table(1.6))
     fresh.arcs[0].tables["cell_rise"].index_2 = [0.001, 0.002, 0.008, 0.017, 0.027]
     with pytest.raises(ValueError, match="different grids"):
-        flow.access_increase(fresh, aged)
+        access_increase(fresh, aged)
 
 
 def test_aged_liberty_header_names_the_point_profile_and_open_profile_rows():
     mission = profile.read(EXAMPLE)
     point = next(point for point in mission.points(mission.operating[0]) if point.name == "85c_1v80_8y_d75")
-    comments = "\n".join(flow.aged_comments("cell", point, mission, 13.5, 6.5))
+    comments = "\n".join(characterise.aged_comments("cell", point, mission, 13.5, 6.5))
     print(comments)
     assert "85c_1v80_8y_d75: 8 years storing '0' 75 % of the time at 85 C" in comments
     assert "Mission profile missions/example.toml" in comments
-    rows = flow.profile_rows(mission)
+    rows = profile_rows(mission)
     assert rows, "signoff/pending names no thaw-profile: row for the example profile"
     for key in rows:
         assert f"Open item {key}:" in comments
@@ -101,13 +104,14 @@ def test_aged_liberty_header_names_the_point_profile_and_open_profile_rows():
 def test_profile_rows_apply_only_to_the_profile_they_name(tmp_path):
     other = tmp_path / "other.toml"
     other.write_text(EXAMPLE.read_text())
-    assert flow.profile_rows(profile.read(other)) == {}
+    assert profile_rows(profile.read(other)) == {}
 
 
-def test_ci_sample_takes_the_longest_mission_at_the_first_duty():
+def test_ci_sample_takes_the_longest_mission_at_every_duty():
     mission = profile.read(EXAMPLE)
     corners = list(mission.operating)
-    assert [point.name for point in flow.selected_points(mission, corners[:1], ci=True)] == ["85c_1v80_8y_d75"]
+    assert [point.name for point in flow.selected_points(mission, corners[:1], ci=True)] == [
+        "85c_1v80_8y_d75", "85c_1v80_8y_d50"]
     every = flow.selected_points(mission, corners, ci=False)
     assert len(every) == len(corners) * len(mission.mission_years) * len(mission.duty_zero)
     assert all(not point.fresh for point in every)
@@ -126,32 +130,61 @@ def test_phase_scan_needs_a_built_point(tmp_path):
         phase_scan.scan_high("85c_1v80_8y_d75", mission.operating[0], tmp_path, [5.0], 1)
 
 
-def test_point_left_out_must_stand_in_the_pending_list(capsys):
-    flow.leave_out("tt_025C_1v80", "the kit check misses")
-    assert "tt_025C_1v80 is not delivered: the kit check misses" in capsys.readouterr().out
-    with pytest.raises(ValueError, match="no row thaw:liberty:nokit_8y_d75/present"):
-        flow.leave_out("nokit_8y_d75", "deck window_nokit: dout0[0] read 0.300 V in read 0, expected 1")
+def test_point_left_out_must_stand_in_the_pending_list_of_each_configuration_that_holds_it():
+    print("left out: the kit corner is in both configurations, an aged point in mission.toml alone")
+    assert left_out_rows("tt_025C_1v80") == ["mission:liberty:tt_025C_1v80/present",
+                                             "thaw:liberty:tt_025C_1v80/present"]
+    assert left_out_rows("25c_1v80_2y_d50") == ["mission:liberty:25c_1v80_2y_d50/present"]
+    assert left_out_rows("nokit_8y_d75") == ["thaw:liberty:nokit_8y_d75/present"]
+    rows = {"thaw:liberty:tt_025C_1v80/present": "kit", "mission:liberty:tt_025C_1v80/present": "kit"}
+    assert flow.missing_rows({"tt_025C_1v80": "the kit check misses"}, rows) == []
+    problems = flow.missing_rows({"tt_025C_1v80": "kit", "25c_1v80_2y_d50": "deck window_x: dout0[0] read 0.3 V"},
+                                 {"thaw:liberty:tt_025C_1v80/present": "kit"})
+    assert [problem.rsplit(" ", 1)[1] for problem in problems] == [
+        "mission:liberty:tt_025C_1v80/present", "mission:liberty:25c_1v80_2y_d50/present"]
+
+
+def test_garbled_signoff_configuration_fails(tmp_path):
+    (tmp_path / "bad.toml").write_text("[[corner]\nname = \"x\"\n")
+    with pytest.raises(ValueError, match="bad.toml: cannot read the signoff configuration"):
+        left_out_rows("x", tmp_path)
 
 
 def test_wrong_read_level_is_a_read_failure_naming_deck_and_level():
-    with pytest.raises(flow.ReadError, match=r"deck access_x: dout0\[1\] read 0.900 V in read 0, expected 1"):
-        flow.check_reads({"level_dout0_0_0": 1.7, "level_dout0_1_0": 0.9}, {"dout0[0]": [1], "dout0[1]": [1]},
+    with pytest.raises(characterise.ReadError, match=r"deck access_x: dout0\[1\] read 0.900 V in read 0, expected 1"):
+        characterise.check_reads({"level_dout0_0_0": 1.7, "level_dout0_1_0": 0.9}, {"dout0[0]": [1], "dout0[1]": [1]},
                          1.8, "access_x")
-    flow.check_reads({"level_dout0_0_0": 0.1}, {"dout0[0]": [0]}, 1.8, "access_x")
+    characterise.check_reads({"level_dout0_0_0": 0.1}, {"dout0[0]": [0]}, 1.8, "access_x")
 
 
-def test_signoff_vectors_last_at_least_the_low_phase_of_the_signed_off_point():
+@pytest.mark.parametrize("configuration", ["thaw", "mission"])
+def test_signoff_vectors_last_at_least_the_low_phase_of_every_built_point(configuration):
     import json
     import tomllib
-    config = tomllib.loads((ROOT / "signoff" / "thaw.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())
     summary = ROOT / "build" / "report" / "summary.json"
     if not summary.is_file():
         pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
     built = json.loads(summary.read_text())["corners"]
     [cell] = config["cell"]
-    signed = [corner["name"] for corner in config["corner"] if corner.get("lib")]
-    print(f"signoff step_ns {cell['step_ns']} against the low phase of {', '.join(signed)}")
-    assert signed
+    signed = [corner["name"] for corner in config["corner"] if corner.get("lib") and corner["name"] in built]
+    print(f"{configuration}.toml: step_ns {cell['step_ns']} against the low phase of {', '.join(signed)}")
+    assert signed, f"no corner of {configuration}.toml with a lib is in this build"
     for name in signed:
-        low = built[name]["phases_ns"]["low"] if "phases_ns" in built[name] else flow.LOW_NS
+        low = built[name]["phases_ns"]["low"] if "phases_ns" in built[name] else LOW_NS
         assert cell["step_ns"] >= low, f"{name} reads with a {low} ns low phase"
+
+
+def test_mission_configuration_holds_every_point_of_the_example_profile():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "mission.toml").read_text())
+    mission = profile.read(EXAMPLE)
+    names = {corner["name"] for corner in config["corner"]}
+    wanted = {point.corner.name if point.fresh else point.name for point in mission.all_points()}
+    print(f"mission.toml: {len(names)} corners for the {len(wanted)} points of the example profile")
+    assert names == wanted
+    tables = {corner["name"]: corner for corner in config["corner"]}
+    for point in mission.all_points():
+        if not point.fresh:
+            assert tables[point.name]["temp"] == point.corner.temperature
+            assert tables[point.name]["vdd"] == point.corner.supply

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from test_liberty import measured_model, shipped_path
-from thaw import ageing, flow, profile
+from thaw import ageing, characterise, flow, profile
 from thaw.decks.threshold import Threshold
 from thaw.liberty import read_shipped
 from thaw.writers import liberty as writer
@@ -352,7 +352,7 @@ def test_extrapolation_flag_is_printed_and_returned(tmp_path, capsys):
 def test_extrapolation_flag_reaches_the_liberty_header(tmp_path):
     corner = at_temperature(tmp_path, 126.0).operating[0]
     shipped = read_shipped(shipped_path())
-    comments = flow.liberty_comments(shipped.cell.name, corner)
+    comments = characterise.liberty_comments(shipped.cell.name, corner)
     assert any(corner.extrapolation in line for line in comments)
 
     print(f"writing a Liberty file at {corner.name}")
@@ -366,7 +366,7 @@ def test_extrapolation_flag_reaches_the_liberty_header(tmp_path):
 
     print("checking that a corner inside the range carries no flag")
     room = profile.read(EXAMPLE).operating[1]
-    assert not any("extrapolation" in line.lower() for line in flow.liberty_comments(shipped.cell.name, room))
+    assert not any("extrapolation" in line.lower() for line in characterise.liberty_comments(shipped.cell.name, room))
 
 
 def test_ageing_runs_at_an_extrapolated_corner(tmp_path):

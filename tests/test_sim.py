@@ -242,6 +242,19 @@ def test_run_decks_raises_first_failure(tmp_path, order):
     assert len(cache_files(tmp_path / "cache")) <= 1
 
 
+@pytest.mark.parametrize("order", [("bad", "good"), ("good", "bad")])
+def test_run_decks_keeps_going_with_each_failure_in_its_place(tmp_path, order):
+    print(f"keep_going with {order[0]} then {order[1]}: every deck runs and the failure stands in its slot")
+    bad = rc_deck().replace(".end\n", ".measure tran never when v(out)=2\n.end\n")
+    texts = {"good": rc_deck(), "bad": bad}
+    decks = [(name, texts[name]) for name in order] + [("last", rc_deck(r="2k"))]
+    results = run_decks(decks, tmp_path / "work", tmp_path / "cache", jobs=2, keep_going=True)
+    failed = order.index("bad")
+    assert isinstance(results[failed], SimulationError) and "deck bad " in str(results[failed])
+    assert results[1 - failed]["tdel"] > 0 and results[2]["tdel"] > results[1 - failed]["tdel"]
+    assert len(cache_files(tmp_path / "cache")) == 2
+
+
 def test_cache_entry_records_deck(tmp_path):
     print("a cache entry names its deck and ngspice version")
     run_deck(rc_deck(), "rc", tmp_path / "work", tmp_path / "cache")

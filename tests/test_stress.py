@@ -74,6 +74,7 @@ def test_sense_duty_weighs_the_held_and_read_values_by_the_stored_fraction():
     duty = stress.DeviceDuty("sa/x1003", "pfet", "geometry", "sense amplifier", "sense",
                              shares(idle_low=0.9, idle_low_zero=0.1, read_low=0.5, read_zero=0.2))
     # idle: 0.75 x 0.1 + 0.25 x 0.9 = 0.3; read: 0.75 x 0.2 + 0.25 x 0.5 = 0.275
+    print(f"x1003 at 0.75: recorded {duty.own(0.75):.3f}, worked 0.300")
     assert duty.own(0.75) == pytest.approx(0.3)
     # idle: 0.25 x 0.1 + 0.75 x 0.9 = 0.7
     assert duty.own(0.25) == pytest.approx(0.7)
@@ -149,14 +150,42 @@ def test_wrong_read_level_fails():
 
 
 def write_duties(path: Path, rows: list[list[str]]) -> Path:
-    header = ["instance", "geometry", "shift_duty_d75"]
-    path.write_text("# test duties\n" + "\n".join(",".join(row) for row in [header] + rows) + "\n")
+    """A duty file at 0.75; a row of three is a timed device with one duty in every column."""
+    header = ["instance", "geometry", "rule", "duty_d75", "complement_duty_d75", "shift_duty_d75"]
+    full = [row if len(row) == len(header) else [row[0], row[1], "timed", row[2], row[2], row[2]] for row in rows]
+    path.write_text("# test duties\n" + "\n".join(",".join(row) for row in [header] + full) + "\n")
     return path
 
 
 def test_duty_file_reads_back(tmp_path):
     path = write_duties(tmp_path / "duties.csv", [["a", "g1", "0.25"], ["b", "g2", "1"]])
     assert stress.read_csv(path, {"a", "b"}, 0.75) == {"a": ("g1", 0.25), "b": ("g2", 1.0)}
+
+
+@pytest.mark.parametrize("orientation, duties", [
+    (stress.LARGER, (0.7, 0.7, 0.7, 0.9, 0.8)),
+    (stress.STORED, (0.3, 0.7, 0.25, 0.9, 0.8)),
+    (stress.COMPLEMENT, (0.7, 0.3, 0.7, 0.9, 0.8)),
+])
+def test_sense_devices_take_their_orientation_and_every_other_device_its_shift_duty(tmp_path, orientation, duties):
+    print(f"{orientation}: sense devices x1003, x1004 and x1007 with unequal duties, a timed and a bitcell device")
+    path = write_duties(tmp_path / "duties.csv", [["sa/x1003", "g", "sense", "0.3", "0.7", "0.7"],
+                                                  ["sa/x1004", "g", "sense", "0.7", "0.3", "0.7"],
+                                                  ["sa/x1007", "g", "sense", "0.25", "0.7", "0.7"],
+                                                  ["sa/x1005", "g", "timed", "0.1", "0.2", "0.9"],
+                                                  ["cell/x8", "g", "bitcell", "0.25", "0.75", "0.8"]])
+    names = ("sa/x1003", "sa/x1004", "sa/x1007", "sa/x1005", "cell/x8")
+    found = stress.read_csv(path, set(names), 0.75, orientation)
+    assert tuple(found[name][1] for name in names) == duties
+
+
+def test_unknown_orientation_or_rule_fails(tmp_path):
+    path = write_duties(tmp_path / "duties.csv", [["a", "g1", "0.25"]])
+    with pytest.raises(stress.StressError, match="no sense amplifier orientation 'nokit'"):
+        stress.read_csv(path, {"a"}, 0.75, "nokit")
+    path = write_duties(tmp_path / "rule.csv", [["a", "g1", "pair", "0.2", "0.8", "0.8"]])
+    with pytest.raises(stress.StressError, match="rule: 'pair' is no stress rule"):
+        stress.read_csv(path, {"a"}, 0.75, stress.STORED)
 
 
 @pytest.mark.parametrize("rows, instances, message", [
@@ -241,3 +270,14 @@ def test_pmos_whose_gate_never_goes_low_gets_no_duty():
     for row in never:
         assert max(float(row[window]) for window in stress.WINDOWS) == 0
         assert float(row["shift_duty_d75"]) == 0 and float(row["shift_duty_d50"]) == 0
+
+
+def test_sense_devices_of_the_built_cut_are_the_pair_and_the_output_driver():
+    rows = built_rows()
+    sense = [row for row in rows if row["rule"] == "sense"]
+    print(f"{len(sense)} PMOS follow the read data in the sense amplifiers")
+    assert sense and {row["instance"].rsplit("/", 1)[1] for row in sense} == {"x1003", "x1004", "x1007"}
+
+    # the larger of the two orientations is the shift duty
+    for row in sense:
+        assert max(float(row["duty_d75"]), float(row["complement_duty_d75"])) == float(row["shift_duty_d75"])

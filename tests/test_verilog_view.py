@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from thaw.flow import pending_rows
+from thaw.pending import pending_rows
 from thaw.writers.verilog import write_verilog
 
 CASES = Path(__file__).parent / "cases" / "verilog"

@@ -6,8 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from thaw import flow
-from thaw.flow import ROOT
+from thaw import ROOT, flow
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -27,14 +26,14 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.command == "ageing":
         flow.run_ageing(Path(arguments.profile), Path(arguments.build))
         return 0
-    flow.run(
+    summary = flow.run(
         Path(arguments.profile),
         points=arguments.point,
         ci=arguments.ci,
         jobs=arguments.jobs,
         build=Path(arguments.build),
     )
-    return 0
+    return 1 if summary["problems"] else 0
 
 
 if __name__ == "__main__":

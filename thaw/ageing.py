@@ -6,16 +6,14 @@ import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
-from typing import TYPE_CHECKING
 
 import numpy as np
 from scipy import sparse
 from scipy.integrate import solve_ivp
 
 from thaw import profile as profiles
-
-if TYPE_CHECKING:
-    from thaw.decks.threshold import Threshold
+from thaw.checks import invariants
+from thaw.decks.threshold import Threshold, measure_thresholds, write_csv
 
 BOLTZMANN_EV = 8.617333262e-5  # eV/K
 KELVIN = 273.15
@@ -410,3 +408,28 @@ def format_report(mission: profiles.Profile, shifts: list[Shift], seconds: float
                          "of unbroken stress")
         lines.append("")
     return "\n".join(lines)
+
+
+def ageing_step(mission: profiles.Profile, cut, build: Path) -> tuple[dict, dict[str, list]]:
+    """Measure V_TH per PMOS model and corner, shift every model at every mission point and check the shifts;
+    returns the step's summary and the V_TH of each corner."""
+    started = time.monotonic()
+    thresholds = {}
+    for corner in mission.operating:
+        found = measure_thresholds(cut, corner, build / "runs" / corner.name, build / "cache")
+        write_csv(found, build / "ageing" / f"vth_{corner.name}.csv")
+        thresholds[corner.name] = found
+        print(f"thaw: {corner.name}: V_TH of {len(found)} PMOS models, "
+              + ", ".join(f"{item.model} {item.vth_v:.4f} V" for item in found))
+
+    shifts = age_profile(mission, thresholds, progress=lambda line: print(f"thaw: {line}"))
+    checked = invariants.check_shifts(shifts)
+    seconds = time.monotonic() - started
+    write_shifts(shifts, build / "ageing" / "shifts.csv")
+    report = format_report(mission, shifts, seconds)
+    (build / "report").mkdir(parents=True, exist_ok=True)
+    (build / "report" / "ageing.txt").write_text(report)
+    print(report)
+    print(f"thaw: shift invariants hold over {checked} shifts; ageing step {seconds:.1f} s")
+    summary = {"seconds": round(seconds, 1), "points": len({shift.point for shift in shifts}), "shifts": checked}
+    return summary, thresholds

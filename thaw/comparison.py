@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from thaw import flow, liberty, models, profile, sim
+from thaw import characterise, liberty, macro as macros, models, profile, sim
 from thaw.netlist import cut as cutting
 
 # Read conditions: the first cut read rows 0 and 127 on separate ports over an alternating
@@ -41,22 +41,23 @@ MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 
 def build(folder: Path, condition: str, variant: str, slew_ns: float, step_ps: float,
-          solver_options: str, period_ns: float, corner=flow.KIT_CORNER, low_ns: float | None = None) -> dict:
+          solver_options: str, period_ns: float, corner=macros.KIT_CORNER, low_ns: float | None = None) -> dict:
     """Write the netlist and access deck of one variant into folder."""
-    macro = flow.default_macro(MACRO)
+    macro = macros.default_macro(MACRO)
     shipped = liberty.read_shipped(macro.liberty)
     folder.mkdir(parents=True, exist_ok=True)
-    cut = flow.cut_of(macro, shipped, reductions=VARIANTS[variant], **CONDITIONS[condition])
+    cut = macros.cut_of(macro, shipped, reductions=VARIANTS[variant], **CONDITIONS[condition])
     netlist = folder / f"{macro.name}.sp"
     cutting.write_specialised(cut, netlist, corner.supply, models.Specialiser(corner.process))
-    ports = flow.read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)
-    grid = flow.grid_of(shipped, [])
+    timing = macros.TimingCut(macro, shipped, cut)
+    ports = timing.ports
+    grid = macros.grid_of(shipped, [])
     probes = [
         (f"start_{port.output}_{bit}_{side}", SENSE_INPUTS.format(port=number, side=side, bit=bit), 0.5)
         for number, port in enumerate(ports) for bit in range(port.data_bits) for side in ("bl", "br")
     ]
-    text, plan = flow.read_deck(
-        macro, shipped, cut, corner, netlist, slew_ns, ports, [], flow.assign_loads(ports, grid.loads_pf),
+    text, plan = characterise.read_deck(
+        timing, corner, netlist, slew_ns, ports, [], macros.assign_loads(ports, grid.loads_pf),
         period_ns=period_ns, low_ns=low_ns, step_ps=step_ps, solver_options=solver_options, probes=probes,
     )
     (folder / "access.sp").write_text(text)
@@ -96,7 +97,7 @@ def simulate(folder: Path) -> dict:
     details = json.loads((folder / "plan.json").read_text())
     print(f"comparison: simulating {folder} ({details['instances']} instances)", flush=True)
     measured, seconds, peak = run_timed(folder / "access.sp")
-    flow.check_reads(measured, details["expected"], details["supply"], str(folder / "access.sp"))
+    characterise.check_reads(measured, details["expected"], details["supply"], str(folder / "access.sp"))
     result = details | {"seconds": round(seconds, 1), "peak_mb": round(peak, 1), "measured": measured}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"comparison: {folder.name}: {seconds:.0f} s, {peak:.0f} MB", flush=True)
@@ -260,11 +261,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--variant", choices=sorted(VARIANTS), action="append")
     parser.add_argument("--out", default="build/comparison")
     parser.add_argument("--slew-ns", type=float, default=0.005)
-    parser.add_argument("--step-ps", type=float, default=flow.STEP_PS)
-    parser.add_argument("--options", default=flow.SOLVER_OPTIONS)
-    parser.add_argument("--period-ns", type=float, default=flow.PERIOD_NS)
-    parser.add_argument("--low-ns", type=float, default=flow.LOW_NS)
-    parser.add_argument("--temperature", type=float, default=flow.KIT_CORNER.temperature)
+    parser.add_argument("--step-ps", type=float, default=characterise.STEP_PS)
+    parser.add_argument("--options", default=characterise.SOLVER_OPTIONS)
+    parser.add_argument("--period-ns", type=float, default=characterise.PERIOD_NS)
+    parser.add_argument("--low-ns", type=float, default=characterise.LOW_NS)
+    parser.add_argument("--temperature", type=float, default=macros.KIT_CORNER.temperature)
     arguments = parser.parse_args(argv)
     if arguments.command == "against":
         if not arguments.reference or not arguments.runs:

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import ast
+import functools
 import math
 import os
 import re
@@ -510,3 +511,9 @@ def _format(value: float) -> str:
 
 def _tag(value: float) -> str:
     return _format(value).replace("-", "m").replace(".", "p").replace("+", "")
+
+
+@functools.cache
+def specialiser(section: str) -> Specialiser:
+    """One specialiser per kit section, made on first use."""
+    return Specialiser(section)

@@ -7,16 +7,17 @@ import json
 import sys
 from pathlib import Path
 
-from thaw import flow, liberty, profile, sim
+from thaw import ROOT, characterise, liberty, profile, sim
+from thaw.macro import EXTRA_LOADS_PF, TimingCut, assign_loads, cut_of, default_macro, grid_of
 
 CELL = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 
 def scan_high(point: str, corner: profile.Corner, build: Path, highs: list[float], jobs: int) -> list[dict]:
     """Read the built point at its low phase and the largest slew with each high phase; whether it returns to zero."""
-    macro = flow.default_macro(CELL)
+    macro = default_macro(CELL)
     shipped = liberty.read_shipped(macro.liberty)
-    cut = flow.cut_of(macro, shipped)
+    timing = TimingCut(macro, shipped, cut_of(macro, shipped))
     netlist = build / "cut" / point / f"{CELL}.sp"
     summary = build / "report" / "summary.json"
     if not netlist.is_file() or not summary.is_file():
@@ -25,15 +26,15 @@ def scan_high(point: str, corner: profile.Corner, build: Path, highs: list[float
     if entry is None or "phases_ns" not in entry:
         raise ValueError(f"{summary} gives no read cycle for {point}")
     low = entry["phases_ns"]["low"]
-    ports = flow.read_ports(shipped, cut.rows, macro.mux, cut.selected_rows)
-    loads = flow.assign_loads(ports, flow.grid_of(shipped, flow.EXTRA_LOADS_PF).loads_pf)
-    slew = max(flow.grid_of(shipped, []).transitions_ns)
+    ports = timing.ports
+    loads = assign_loads(ports, grid_of(shipped, EXTRA_LOADS_PF).loads_pf)
+    slew = max(grid_of(shipped, []).transitions_ns)
     named = profile.Corner(point, corner.process, corner.temperature, corner.supply)
 
     # read once per high phase; a fall that ends past the window fails its measure
     decks, plans = [], []
     for high in highs:
-        text, plan = flow.read_deck(macro, shipped, cut, named, netlist, slew, ports, [], loads,
+        text, plan = characterise.read_deck(timing, named, netlist, slew, ports, [], loads,
                                     period_ns=low + high, low_ns=low)
         decks.append((f"high_phase_{point}_{high:g}ns", text))
         plans.append(plan)
@@ -41,7 +42,7 @@ def scan_high(point: str, corner: profile.Corner, build: Path, highs: list[float
     for high, (name, text), plan in zip(highs, decks, plans):
         try:
             measured = sim.run_decks([(name, text)], build / "runs" / point, build / "cache", jobs)[0]
-            flow.check_levels(measured, plan, corner.supply, name)
+            characterise.check_levels(measured, plan, corner.supply, name)
             falls = [value for key, value in measured.items() if key.startswith("fall_") and key.endswith("_delay")]
             rows.append({"high_ns": high, "returns": True, "slowest_fall_ns": max(falls) * 1e9})
         except sim.SimulationError as error:
@@ -58,11 +59,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", default="tt_085C_1v80", help="the point's corner name in the example profile")
     parser.add_argument("--high", type=float, nargs="+", default=[4.0, 4.5, 5.0, 5.5, 6.0],
                         help="high phases to read, ns")
-    parser.add_argument("--build", default=str(flow.ROOT / "build"), help="build folder of the point")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder of the point")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")
     arguments = parser.parse_args(argv)
 
-    mission = profile.read(flow.ROOT / "missions" / "example.toml")
+    mission = profile.read(ROOT / "missions" / "example.toml")
     corner = next((item for item in mission.operating if item.name == arguments.corner), None)
     if corner is None:
         print(f"thaw: error: missions/example.toml: operating: no corner {arguments.corner}", file=sys.stderr)

@@ -272,7 +272,9 @@ def attempt(text: str, name: str, workdir: Path, cache_dir: Path | None, progres
 
 
 def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | None,
-              jobs: int) -> list[dict[str, float]]:
+              jobs: int, keep_going: bool = False) -> list:
+    """Measures of each deck, in order. The first failure stops the batch, or with keep_going every deck runs
+    and a failed one gives its SimulationError in its place."""
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, got {jobs}")
     if not decks:
@@ -281,11 +283,15 @@ def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | Non
     print(f"sim: {len(decks)} decks on {workers} workers", flush=True)
 
     # Take outcomes in input order, so the first failure named is the first deck that failed
-    results, hits = [], 0
+    results, hits, failures = [], 0, 0
     progress = {"lock": threading.Lock(), "done": 0, "total": len(decks)}
     outcomes = Parallel(n_jobs=workers, prefer="threads", return_as="generator")(
         delayed(attempt)(text, name, workdir, cache_dir, progress) for name, text in decks)
     for outcome in outcomes:
+        if isinstance(outcome, SimulationError) and keep_going:
+            results.append(outcome)
+            failures += 1
+            continue
         if isinstance(outcome, SimulationError):
             print(f"sim: stopped after {len(results)} of {len(decks)} decks", flush=True)
 
@@ -297,7 +303,8 @@ def run_decks(decks: list[tuple[str, str]], workdir: Path, cache_dir: Path | Non
         results.append(outcome[0])
         hits += outcome[1]
 
-    print(f"sim: {len(decks)} decks done, {hits} from cache", flush=True)
+    print(f"sim: {len(decks)} decks done, {hits} from cache" + (f", {failures} failed" if failures else ""),
+          flush=True)
     return results
 
 

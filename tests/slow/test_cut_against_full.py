@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from thaw import comparison, flow
+from thaw import characterise, comparison
+from thaw.macro import KIT_CORNER
 
 ROOT = Path(__file__).resolve().parents[2]
 DELAY_LIMIT_PCT = 2.0
@@ -28,8 +29,8 @@ def test_cut_against_full_macro():
     for variant in ("full", "cut"):
         print(f"building the {variant} netlist in the slowest read")
         runs[variant] = folder / f"slowest_{variant}"
-        comparison.build(runs[variant], "slowest", variant, SLEW_NS, flow.STEP_PS, flow.SOLVER_OPTIONS,
-                         flow.PERIOD_NS, flow.KIT_CORNER, flow.LOW_NS)
+        comparison.build(runs[variant], "slowest", variant, SLEW_NS, characterise.STEP_PS, characterise.SOLVER_OPTIONS,
+                         characterise.PERIOD_NS, KIT_CORNER, characterise.LOW_NS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(runs, pool.map(comparison.simulate, runs.values())))
 
@@ -42,7 +43,7 @@ def test_cut_against_full_macro():
         transition = error_pct(row["transition"])
         plateau = ""
         if "plateau" in row:
-            full, cut = (100.0 * level / flow.KIT_CORNER.supply for level in row["plateau"])
+            full, cut = (100.0 * level / KIT_CORNER.supply for level in row["plateau"])
             plateau = f"{full:>15.2f} {cut:>14.2f}"
         print(f"{row['pin']:<10} {row['edge']:<5} {delay:>+8.3f} {transition:>+13.3f} {plateau}")
         if abs(delay) > DELAY_LIMIT_PCT:

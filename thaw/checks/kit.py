@@ -164,3 +164,35 @@ def format_report(result: KitResult, slowest: KitResult | None = None) -> str:
             f"{row.measured:>12.5g} {row.kit:>9.5g} {100 * row.error:>8.2f}"
         )
     return "\n".join(lines) + "\n"
+
+
+def pooled_median_pct(result: KitResult) -> float:
+    """Median over delays and transitions together, as signoff's reference check takes it."""
+    errors = sorted(100.0 * row.error for row in result.rows)
+    if not errors:
+        raise ValueError("kit check compared no point")
+    middle = len(errors) // 2
+    return errors[middle] if len(errors) % 2 else (errors[middle - 1] + errors[middle]) / 2
+
+
+def corner_check(alone: MacroModel, slowest: MacroModel, shipped: ShippedLibrary) -> tuple[bool, str, dict]:
+    """Judge the kit's corner with each port reading alone; whether it may be delivered, the report and figures.
+
+    signoff pools delays and transitions, so a corner whose pooled median misses is kept out too."""
+    check = kit_check(alone, shipped)
+    slowest_check = kit_check(slowest, shipped)
+    pooled = pooled_median_pct(check)
+    figures = {
+        "delay_median_pct": round(check.delay_median_pct, 2),
+        "transition_median_pct": round(check.transition_median_pct, 2),
+        "pooled_median_pct": round(pooled, 2),
+        "slowest_delay_median_pct": round(slowest_check.delay_median_pct, 2),
+        "passed": check.passed,
+        "not_compared": check.not_compared,
+    }
+    deliver = check.passed and pooled <= MEDIAN_LIMIT_PCT
+    if not deliver:
+        figures["reason"] = (f"the kit check gives a delay median error of {check.delay_median_pct:.1f} % with each "
+                             f"port alone, {slowest_check.delay_median_pct:.1f} % in the slowest read, pooled "
+                             f"{pooled:.1f} %, limit {MEDIAN_LIMIT_PCT} %")
+    return deliver, format_report(check, slowest_check), figures

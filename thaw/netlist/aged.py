@@ -2,13 +2,15 @@
 
 from __future__ import annotations
 
+import csv
 import dataclasses
 import math
 import numbers
 import re
+import time
 from pathlib import Path
 
-from thaw import models
+from thaw import ageing, models, profile, stress
 from thaw.netlist.cut import Cut, write_kit_form, write_specialised
 
 # Instance names that ngspice's control language addresses as written. Other names are aliased in the
@@ -127,6 +129,87 @@ def kit_mosfet(specialiser: models.Specialiser, model: str) -> tuple[str, bool]:
         raise AgedError(f"kit subcircuit {model} in {found[0][0]} holds {len(mosfets)} MOSFETs, not one")
     keys = {key.lower() for key, _ in models.ASSIGNMENT.findall(mosfets[0])}
     return mosfets[0].split()[0].lower(), "delvto" in keys
+
+
+# Shifts of the aged points
+
+def point_shifts(mission: profile.Profile, cut: Cut, points: list[profile.Point], duty_files: dict[str, Path],
+                 thresholds: dict[str, list], build: Path) -> dict[str, dict[str, dict[str, float]]]:
+    """The delvto shift of every PMOS of each aged point's netlists, from its recorded duty and its model's V_TH.
+
+    Every point has the netlist with each sense device at the larger of its two duties. Where the stored
+    fraction and its complement age the sense devices differently, the point also has one netlist for each."""
+    pmos = {}
+    for point in points:
+        specialiser = models.specialiser(point.corner.process)
+        pmos[point.corner.name] = {device.name for device in cut.devices if specialiser.is_pmos(device.model)}
+
+    # read each netlist's duties and shift every distinct model and duty of a corner in one pass
+    duties = {(point.name, variant): stress.read_csv(duty_files[point.corner.name], pmos[point.corner.name],
+                                                     point.duty_zero, variant)
+              for point in points for variant in (stress.LARGER,) + stress.ORIENTATIONS}
+    requests: dict[str, set[tuple[str, float]]] = {}
+    for point in points:
+        for variant in (stress.LARGER,) + stress.ORIENTATIONS:
+            requests.setdefault(point.corner.name, set()).update(
+                (geometry, stress.round_up(duty)) for geometry, duty in duties[(point.name, variant)].values())
+    started = time.monotonic()
+    table = ageing.age_duties(mission, thresholds, requests, progress=lambda line: print(f"thaw: {line}"))
+    print(f"thaw: shifts of {sum(len(found) for found in requests.values())} model and duty pairs in "
+          f"{time.monotonic() - started:.1f} s")
+
+    found = {}
+    for point in points:
+        column = mission.mission_years.index(point.years)
+        variants = {
+            variant: {name: -table[(point.corner.name, geometry, stress.round_up(duty))].shifts_v[column]
+                      for name, (geometry, duty) in duties[(point.name, variant)].items()}
+            for variant in (stress.LARGER,) + stress.ORIENTATIONS
+        }
+        if all(variants[variant] == variants[stress.LARGER] for variant in stress.ORIENTATIONS):
+            variants = {stress.LARGER: variants[stress.LARGER]}
+        found[point.name] = variants
+        write_point_report(point, duty_files[point.corner.name], variants, build)
+    return found
+
+
+def write_point_report(point: profile.Point, duty_file: Path, variants: dict[str, dict[str, float]],
+                       build: Path) -> Path:
+    """Duty and shift of each PMOS group at one aged point, and of the sense devices in each netlist."""
+    lines = [line for line in duty_file.read_text().splitlines() if line and not line.startswith("#")]
+    columns = stress.duty_columns(point.duty_zero)
+    rows: dict[tuple[str, str], dict] = {}
+    senses: dict[tuple[str, str], dict] = {}
+    for row in csv.DictReader(lines):
+        entry = rows.setdefault((row["group"], row["rule"]), {"count": 0, "duty": [], "shift": []})
+        entry["count"] += 1
+        entry["duty"].append(float(row[columns[stress.LARGER]]))
+        entry["shift"].append(-variants[stress.LARGER][row["instance"]] * 1e3)
+        if row["rule"] == "sense":
+            for variant, shifts in variants.items():
+                sense = senses.setdefault((variant, row["group"]), {"count": 0, "duty": [], "shift": []})
+                sense["count"] += 1
+                sense["duty"].append(float(row[columns[variant]]))
+                sense["shift"].append(-shifts[row["instance"]] * 1e3)
+
+    def line(label: str, rule: str, entry: dict) -> str:
+        return (f"{label:18s} {rule:8s} {entry['count']:5d} {min(entry['duty']):8.3f}-{max(entry['duty']):<9.3f}"
+                f" {min(entry['shift']):7.1f}-{max(entry['shift']):<7.1f}")
+
+    text = [f"PMOS shifts at {point.name}: {point.years:g} years storing '0' {point.duty_zero * 100:g} % of the "
+            f"time at {point.corner.name}", "",
+            f"{'group':18s} {'rule':8s} {'PMOS':>5s} {'duty of the shift':>18s} {'shift (mV)':>16s}"]
+    text += [line(group, rule, entry) for (group, rule), entry in rows.items()]
+    text += ["", f"{'sense devices':18s} {'netlist':8s}"]
+    text += [line(group, variant, entry) for (variant, group), entry in senses.items()]
+    if len(variants) == 1:
+        text.append(f"The sense devices age alike at '0' stored {point.duty_zero * 100:g} % of the time and at its "
+                    "complement, so the point has one netlist.")
+    path = build / "report" / f"shifts_{point.name}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    return path
 
 
 # Reference on the kit's subcircuits

@@ -332,3 +332,15 @@ def read_back(path: str | Path, model: MacroModel, shipped: ShippedLibrary) -> N
         limit = _largest_load([arc for arc in model.arcs if arc.pin == pin.name])
         if pin.direction == "output" and limit is not None:
             _compare(f"{where} {pin.name} max_capacitance", pin.max_capacitance, limit)
+
+
+def write_point(model: MacroModel, shipped: ShippedLibrary, build: Path, deliver: bool) -> dict:
+    """Write the Liberty of one point, named by its cell and point, and read it back."""
+    folder = Path(build) / ("liberty" if deliver else "kit") / model.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    path = write_liberty(model, shipped, folder / f"{model.library}.lib")
+    read_back(path, model, shipped)
+    print(f"thaw: {model.corner}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
+    top = Path(build).parent
+    shown = str(path.relative_to(top)) if path.is_relative_to(top) else str(path)
+    return {"liberty": shown, "delivered": deliver}

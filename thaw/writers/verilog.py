@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -67,3 +68,31 @@ def write_verilog(
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def write_view(models: list, shipped, timing, path: Path) -> Path:
+    """Behavioural Verilog of the cut with the fastest read and return delays of each port over the models' tables.
+
+    models are writer.MacroModel; timing is the macro's TimingCut."""
+    delays: dict[int, list[float]] = {}
+    for model in models:
+        for arc in model.arcs:
+            number = int(arc.related_pin.removeprefix("clk"))
+            found = delays.setdefault(number, [math.inf, math.inf])
+            for slot, name in enumerate(("cell_rise", "cell_fall")):
+                if name in arc.tables:
+                    found[slot] = min(found[slot], min(min(row) for row in arc.tables[name].values))
+    names = ", ".join(model.corner for model in models) or "no model"
+    if not delays or not all(math.isfinite(value) for found in delays.values() for value in found):
+        raise ValueError(f"{names}: the tables give no delay for the behavioural view")
+    return write_verilog(
+        path,
+        timing.macro.name,
+        width=len(shipped.pin_bits(shipped.cell.pin("dout0"))),
+        address_bits=len(shipped.pin_bits(shipped.cell.pin("addr0"))),
+        masks=len(shipped.pin_bits(shipped.cell.pin("wmask0"))),
+        selected_rows=timing.cut.selected_rows,
+        mux=timing.macro.mux,
+        delays_ns={number: (found[0], found[1]) for number, found in delays.items()},
+        start_levels=timing.start,
+    )

@@ -1,0 +1,132 @@
+# Orientation of the sense amplifier's data devices
+
+import json
+from pathlib import Path
+
+import pytest
+
+from thaw import characterise, profile
+from thaw.stress import COMPLEMENT, LARGER, STORED
+from thaw.writers import liberty as writer
+from thaw.writers.report import format_sense
+
+ROOT = Path(__file__).resolve().parents[1]
+INDEX = {"index_1": [0.001, 0.005, 0.04], "index_2": [0.001, 0.007, 0.027]}
+
+
+def arcs(rise: float, fall: float) -> list[writer.Arc]:
+    """Both arcs of both ports, every entry distinct, around a rise and a fall delay in ns."""
+    def table(centre):
+        return writer.Table(values=[[centre + 0.1 * row + 0.01 * column for column in range(3)] for row in range(3)],
+                            **INDEX)
+    found = []
+    for number in (0, 1):
+        found.append(writer.Arc(f"dout{number}", f"clk{number}", "falling_edge", "non_unate",
+                                {"cell_rise": table(rise + number), "rise_transition": table(0.1)}))
+        found.append(writer.Arc(f"dout{number}", f"clk{number}", "rising_edge", "non_unate",
+                                {"cell_fall": table(fall + number), "fall_transition": table(0.5)}))
+    return found
+
+
+@pytest.mark.parametrize("stored, complement, rise, fall", [
+    ((3.46, 3.95), (3.47, 3.81), COMPLEMENT, STORED),
+    ((3.47, 3.81), (3.46, 3.95), STORED, COMPLEMENT),
+])
+def test_slower_orientation_per_edge_in_either_order(stored, complement, rise, fall):
+    print(f"stored rise {stored[0]} fall {stored[1]}, complement rise {complement[0]} fall {complement[1]}")
+    chosen, netlist = characterise.slower_orientation(arcs(*stored), arcs(*complement))
+    assert chosen == {"falling_edge": rise, "rising_edge": fall}
+
+    # the netlist follows the edge on which the orientations differ most, here the fall
+    assert netlist == fall
+
+
+def test_equal_orientations_give_the_stored_one_and_a_missing_table_fails():
+    chosen, netlist = characterise.slower_orientation(arcs(3.5, 3.8), arcs(3.5, 3.8))
+    assert set(chosen.values()) == {STORED} and netlist == STORED
+    bare = [arc for arc in arcs(3.5, 3.8) if arc.timing_type == "falling_edge"]
+    with pytest.raises(ValueError, match="no cell_fall table"):
+        characterise.slower_orientation(bare, arcs(3.5, 3.8))
+
+
+@pytest.mark.parametrize("order", [(STORED, COMPLEMENT), (COMPLEMENT, STORED)])
+def test_every_written_entry_is_the_slower_orientation_in_either_order(order):
+    print(f"{order[0]} slower on the rise by 0.01 ns, {order[1]} slower on the fall by 0.13 ns, one rise entry tied")
+    tables = {order[0]: arcs(3.47, 3.81), order[1]: arcs(3.46, 3.94)}
+    tied = tables[order[1]][0].tables["cell_rise"].values
+    tied[2][2] = tables[order[0]][0].tables["cell_rise"].values[2][2]
+    written, entries = characterise.slower_entries(tables[STORED], tables[COMPLEMENT])
+    rise = written[0].tables["cell_rise"].values
+    fall = written[1].tables["cell_fall"].values
+    assert rise[0][0] == pytest.approx(3.47) and rise[2][2] == pytest.approx(3.47 + 0.22)
+    assert fall[0][0] == pytest.approx(3.94) and fall[1][2] == pytest.approx(3.94 + 0.12)
+    assert entries["cell_fall"][order[1]] == 18 and entries["cell_fall"][order[0]] == 0
+
+    # a tie counts for the stored orientation
+    assert entries["cell_rise"][order[0]] == 18 - (order[0] == COMPLEMENT)
+
+
+def test_orientations_with_other_arcs_or_grids_fail():
+    other = arcs(3.5, 3.8)
+    with pytest.raises(ValueError, match="different arcs or tables"):
+        characterise.slower_entries(arcs(3.5, 3.8), other[:3])
+    other[0].tables["cell_rise"].index_2 = [0.001, 0.008, 0.027]
+    with pytest.raises(ValueError, match="different grids"):
+        characterise.slower_entries(arcs(3.5, 3.8), other)
+
+
+def test_excess_over_the_signoff_netlist_matches_the_worked_value():
+    written, netlist = arcs(3.50, 4.00), arcs(3.50, 4.00)
+    written[2].tables["cell_rise"].values[1][1] = 1.1 * netlist[2].tables["cell_rise"].values[1][1]
+    found = characterise.largest_excess(written, netlist)
+    print(f"worked: one dout1 cell_rise entry 10 % above its netlist, every other entry equal: {found}")
+    assert found["cell_rise"] == pytest.approx(10.0) and found["cell_fall"] == 0.0
+
+
+def test_slowdown_against_the_larger_duty_matches_the_worked_values():
+    centre = {LARGER: {"dout0 cell_rise": 3.4733, "dout0 cell_fall": 3.8089},
+              "written": {"dout0 cell_rise": 3.4734, "dout0 cell_fall": 3.9466}}
+    found = characterise.slower_than_larger(centre)
+    print(f"worked: rise (3.4734 - 3.4733) / 3.4733 = +0.0029 %, fall (3.9466 - 3.8089) / 3.8089 = +3.615 %: {found}")
+    assert found["dout0 cell_rise"] == pytest.approx(100 * 0.0001 / 3.4733)
+    assert found["dout0 cell_fall"] == pytest.approx(100 * 0.1377 / 3.8089)
+    assert characterise.table_centres(arcs(3.5, 3.8))["dout1 cell_fall"] == pytest.approx(4.8 + 0.11)
+
+
+def test_sense_report_and_liberty_sentence_name_the_orientations():
+    sense = {"orientation": {"cell_rise": COMPLEMENT, "cell_fall": STORED}, "netlist": STORED,
+             "entries": {"cell_rise": {STORED: 2, COMPLEMENT: 28}, "cell_fall": {STORED: 30, COMPLEMENT: 0}},
+             "above_netlist_pct": {"cell_rise": 0.4, "cell_fall": 0.0},
+             "centre_ns": {LARGER: {"dout0 cell_rise": 3.0, "dout0 cell_fall": 4.0},
+                           STORED: {"dout0 cell_rise": 2.9, "dout0 cell_fall": 4.2},
+                           COMPLEMENT: {"dout0 cell_rise": 3.1, "dout0 cell_fall": 4.0},
+                           "written": {"dout0 cell_rise": 3.1, "dout0 cell_fall": 4.2}},
+             "slower_than_larger_pct": {"dout0 cell_rise": 10 / 3, "dout0 cell_fall": 5.0}}
+    report = format_sense("85c_1v80_8y_d75", sense)
+    print(report)
+    assert "dout0 cell_fall" in report and "+5.00%" in report and "stored orientation" in report
+    assert "+0.40%" in report
+    point = profile.Point("85c_1v80_8y_d75", profile.Corner("tt_085C_1v80", "tt", 85.0, 1.8), 8.0, 0.75)
+    sentence = characterise.sense_sentence(point, sense)
+    assert "once as with '0' stored 75 % of the time and once as with 25 %" in sentence
+    assert "stored orientation ('0' stored 75 %)" in sentence
+    assert "for its complement" in characterise.sense_sentence(point, {})
+
+
+def test_built_points_read_both_orientations_where_the_sense_devices_differ():
+    summary = ROOT / "build" / "report" / "summary.json"
+    if not summary.is_file():
+        pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
+    corners = json.loads(summary.read_text())["corners"]
+    skewed, balanced = corners["85c_1v80_8y_d75"], corners["85c_1v80_8y_d50"]
+    print(f"85c_1v80_8y_d75: entries {skewed['sense']['entries']}, signoff reads {skewed['sense']['netlist']}")
+
+    # the written centre entry is the slower of the two orientations
+    centre = skewed["sense"]["centre_ns"]
+    for key, written in centre["written"].items():
+        assert written == pytest.approx(max(centre[STORED][key], centre[COMPLEMENT][key]), abs=5e-6)
+    assert "sense" not in balanced
+    cut = ROOT / "build" / "cut"
+    assert sorted(path.name for path in (cut / "85c_1v80_8y_d75").iterdir() if path.is_dir()) == [
+        COMPLEMENT, LARGER, STORED]
+    assert [path.name for path in (cut / "85c_1v80_8y_d50").iterdir() if path.is_dir()] == [LARGER]

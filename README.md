@@ -88,9 +88,33 @@ The shift of a PMOS depends on the share of time its gate is low. `thaw/stress.p
 | timed | every other PMOS | the largest share of the measured cycles | the same |
 | merged | merged idle copies (the idle wordline drivers) | the larger of their own and the duty of the kept device they copy | the same |
 
-The step writes every PMOS under its own instance name, with its share in each measured cycle and its duty at each `duty_zero` of the profile, to `build/stress/<corner>.csv`, and a table by group to `build/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
+The step writes every PMOS under its own instance name, with its share in each measured cycle and, at each `duty_zero` of the profile, its own duty, its own duty for the complement and its duty of the shift, to `build/stress/<corner>.csv`, and a table by group to `build/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
 
-An aged point reads more slowly, so its read cycle follows its own delays. A window read at the largest slew, with every phase three times the fresh one, gives the slowest rising output (delay plus transition) and the slowest falling one. The low phase is the first plus 2 ns and the high phase the second plus 1.5 ns, on a 0.5 ns grid and never shorter than the fresh 6 ns and 4 ns. At `85c_1v80_8y_d75` this gives 6.5 ns and 7 ns. A point whose read fails (a bit at the wrong level) is left out of the written set and must stand in `signoff/pending` as `thaw:liberty:<point>/present`.
+### Sense amplifier orientations
+
+The sense devices follow the data read, so under a skewed duty the two devices of the cross-coupled pair age unequally, and the output driver ages with one of them. Giving every sense device the larger of its two duties removes the offset that the skew causes, and it also ages the output driver more than either data value would. A more aged output driver turns off sooner when the sense amplifier resets, so that netlist returns to zero faster than the true ones. Each aged point whose sense devices age differently for `duty_zero` and for its complement therefore has three netlists.
+
+| netlist | sense devices | read at |
+|---|---|---|
+| `larger` | each at the larger of its two duties | the centre slew, and the window read and the capacitance deck |
+| `stored` | each at its own duty for `duty_zero` | every slew |
+| `complement` | each at its own duty for 1 - `duty_zero` | every slew |
+
+For each output edge the orientation whose delays are larger on average over both ports is written, with its transitions. signoff reads the netlist of the orientation chosen on the edge where the two differ most, which is copied to `build/cut/<point>/<cell>.sp`. The other edge's tables then come from the other orientation, which at `85c_1v80_8y_d75` reads 0.30 % to 0.35 % faster at the centre. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load and how much slower the written orientation reads than the `larger` netlist, and the Liberty header names the orientation of each edge. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`.
+
+| point | cell_rise written | cell_fall written | signoff reads | written against `larger`, centre |
+|---|---|---|---|---|
+| `85c_1v80_8y_d75` | `complement` | `stored` | `stored` | cell_rise +0.00 %, cell_fall +3.62 % (dout0) and +4.29 % (dout1) |
+
+The figures of every mission point are in `runs/aged_points.md`.
+
+### Read cycle
+
+An aged point reads more slowly, so its read cycle follows its own delays. A window read at the largest slew on the `larger` netlist, with every phase three times the fresh one, gives the slowest rising output (delay plus transition) and the slowest falling one. The low phase is the first plus 2 ns and the high phase the second plus 1.5 ns, on a 0.5 ns grid and never shorter than the fresh 6 ns and 4 ns. At `85c_1v80_8y_d75` this gives 6.5 ns and 7 ns. A point whose read fails (an ngspice run that fails or a bit at the wrong level) is left out of the written set, named with the failing deck in the run's last line, and must stand in `signoff/pending` as `thaw:liberty:<point>/present`.
+
+### Delay invariants
+
+After every point is written, thaw checks the delay invariants on every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` entry. At constant duty no entry may fall from the fresh point through each longer mission, and at each mission length no entry at a smaller duty may exceed the larger duty's. `make run` checks every point of every corner and CI the points it characterises (the fresh 85 C corner and both 8-year points at 85 C). A point that was left out is skipped and named, and the series compares across it. A broken invariant fails the run unless `signoff/pending` holds its row, `thaw-miss:invariant:<mission or duty>:<table>`, with the measured miss. After a run of every point a row under which nothing fails also fails the run. The result is written to `build/report/invariants.txt`.
 
 ## Flow
 
