@@ -49,38 +49,17 @@ def test_equal_orientations_give_the_stored_one_and_a_missing_table_fails():
         characterise.slower_orientation(bare, arcs(3.5, 3.8))
 
 
-@pytest.mark.parametrize("order", [(STORED, COMPLEMENT), (COMPLEMENT, STORED)])
-def test_every_written_entry_is_the_slower_orientation_in_either_order(order):
-    print(f"{order[0]} slower on the rise by 0.01 ns, {order[1]} slower on the fall by 0.13 ns, one rise entry tied")
-    tables = {order[0]: arcs(3.47, 3.81), order[1]: arcs(3.46, 3.94)}
-    tied = tables[order[1]][0].tables["cell_rise"].values
-    tied[2][2] = tables[order[0]][0].tables["cell_rise"].values[2][2]
-    written, entries = characterise.slower_entries(tables[STORED], tables[COMPLEMENT])
-    rise = written[0].tables["cell_rise"].values
-    fall = written[1].tables["cell_fall"].values
-    assert rise[0][0] == pytest.approx(3.47) and rise[2][2] == pytest.approx(3.47 + 0.22)
-    assert fall[0][0] == pytest.approx(3.94) and fall[1][2] == pytest.approx(3.94 + 0.12)
-    assert entries["cell_fall"][order[1]] == 18 and entries["cell_fall"][order[0]] == 0
-
-    # a tie counts for the stored orientation
-    assert entries["cell_rise"][order[0]] == 18 - (order[0] == COMPLEMENT)
-
-
-def test_orientations_with_other_arcs_or_grids_fail():
-    other = arcs(3.5, 3.8)
-    with pytest.raises(ValueError, match="different arcs or tables"):
-        characterise.slower_entries(arcs(3.5, 3.8), other[:3])
-    other[0].tables["cell_rise"].index_2 = [0.001, 0.008, 0.027]
-    with pytest.raises(ValueError, match="different grids"):
-        characterise.slower_entries(arcs(3.5, 3.8), other)
-
-
-def test_excess_over_the_signoff_netlist_matches_the_worked_value():
-    written, netlist = arcs(3.50, 4.00), arcs(3.50, 4.00)
-    written[2].tables["cell_rise"].values[1][1] = 1.1 * netlist[2].tables["cell_rise"].values[1][1]
-    found = characterise.largest_excess(written, netlist)
-    print(f"worked: one dout1 cell_rise entry 10 % above its netlist, every other entry equal: {found}")
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_excess_of_the_other_orientation_matches_the_worked_value(order):
+    print("worked: one dout1 cell_rise entry 10 % above, one cell_fall entry 4 % below, every other entry equal")
+    first, second = arcs(3.50, 4.00), arcs(3.50, 4.00)
+    first[2].tables["cell_rise"].values[1][1] *= 1.1
+    first[3].tables["cell_fall"].values[order[0]][order[1]] *= 0.96
+    found = characterise.largest_excess(first, second)
     assert found["cell_rise"] == pytest.approx(10.0) and found["cell_fall"] == 0.0
+    assert characterise.largest_excess(second, first)["cell_fall"] == pytest.approx(100 * (1 / 0.96 - 1))
+    with pytest.raises(ValueError, match="different arcs or tables"):
+        characterise.largest_excess(first, second[:3])
 
 
 def test_slowdown_against_the_larger_duty_matches_the_worked_values():
@@ -93,23 +72,23 @@ def test_slowdown_against_the_larger_duty_matches_the_worked_values():
     assert characterise.table_centres(arcs(3.5, 3.8))["dout1 cell_fall"] == pytest.approx(4.8 + 0.11)
 
 
-def test_sense_report_and_liberty_sentence_name_the_orientations():
+def test_sense_report_and_liberty_sentence_name_the_orientation():
     sense = {"orientation": {"cell_rise": COMPLEMENT, "cell_fall": STORED}, "netlist": STORED,
-             "entries": {"cell_rise": {STORED: 2, COMPLEMENT: 28}, "cell_fall": {STORED: 30, COMPLEMENT: 0}},
-             "above_netlist_pct": {"cell_rise": 0.4, "cell_fall": 0.0},
+             "other_above_written_pct": {"cell_rise": 1.1, "rise_transition": 21.3, "cell_fall": -2.5,
+                                         "fall_transition": -2.5},
              "centre_ns": {LARGER: {"dout0 cell_rise": 3.0, "dout0 cell_fall": 4.0},
                            STORED: {"dout0 cell_rise": 2.9, "dout0 cell_fall": 4.2},
                            COMPLEMENT: {"dout0 cell_rise": 3.1, "dout0 cell_fall": 4.0},
-                           "written": {"dout0 cell_rise": 3.1, "dout0 cell_fall": 4.2}},
-             "slower_than_larger_pct": {"dout0 cell_rise": 10 / 3, "dout0 cell_fall": 5.0}}
+                           "written": {"dout0 cell_rise": 2.9, "dout0 cell_fall": 4.2}},
+             "slower_than_larger_pct": {"dout0 cell_rise": -10 / 3, "dout0 cell_fall": 5.0}}
     report = format_sense("85c_1v80_8y_d75", sense)
     print(report)
-    assert "dout0 cell_fall" in report and "+5.00%" in report and "stored orientation" in report
-    assert "+0.40%" in report
+    assert "dout0 cell_fall" in report and "+5.00%" in report and "-3.33%" in report
+    assert "complement above written" in report and "+21.30%" in report and "from the stored orientation" in report
     point = profile.Point("85c_1v80_8y_d75", profile.Corner("tt_085C_1v80", "tt", 85.0, 1.8), 8.0, 0.75)
     sentence = characterise.sense_sentence(point, sense)
-    assert "once as with '0' stored 75 % of the time and once as with 25 %" in sentence
-    assert "stored orientation ('0' stored 75 %)" in sentence
+    assert "the tables are those of 75 %" in sentence
+    assert "The other orientation reads up to 21.30 % slower in rise_transition" in sentence
     assert "for its complement" in characterise.sense_sentence(point, {})
 
 
@@ -119,14 +98,18 @@ def test_built_points_read_both_orientations_where_the_sense_devices_differ():
         pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
     corners = json.loads(summary.read_text())["corners"]
     skewed, balanced = corners["85c_1v80_8y_d75"], corners["85c_1v80_8y_d50"]
-    print(f"85c_1v80_8y_d75: entries {skewed['sense']['entries']}, signoff reads {skewed['sense']['netlist']}")
+    sense = skewed["sense"]
+    print(f"85c_1v80_8y_d75: written and read by signoff {sense['netlist']}, "
+          f"the other above it {sense['other_above_written_pct']}")
 
-    # the written centre entry is the slower of the two orientations
-    centre = skewed["sense"]["centre_ns"]
+    # the written centre entries are those of the netlist that signoff reads
+    centre = sense["centre_ns"]
     for key, written in centre["written"].items():
-        assert written == pytest.approx(max(centre[STORED][key], centre[COMPLEMENT][key]), abs=5e-6)
+        assert written == pytest.approx(centre[sense["netlist"]][key], abs=5e-6)
     assert "sense" not in balanced
     cut = ROOT / "build" / "cut"
     assert sorted(path.name for path in (cut / "85c_1v80_8y_d75").iterdir() if path.is_dir()) == [
         COMPLEMENT, LARGER, STORED]
     assert [path.name for path in (cut / "85c_1v80_8y_d50").iterdir() if path.is_dir()] == [LARGER]
+    chosen = (cut / "85c_1v80_8y_d75" / sense["netlist"] / "sky130_sram_1kbyte_1rw1r_32x256_8.sp").read_bytes()
+    assert (cut / "85c_1v80_8y_d75" / "sky130_sram_1kbyte_1rw1r_32x256_8.sp").read_bytes() == chosen

@@ -310,21 +310,23 @@ def take_reads(timing: TimingCut, job: PointJob, results: list[dict[str, float]]
     for port in ports if job.kit_condition else []:
         kit_arcs += port_arcs(port, reads[(next(iter(job.variants)), f"_{port.clock}_alone")], loads, job.grid)
 
-    # write the slower orientation of the sense devices at every table entry
+    # write the orientation of the sense devices that is slower on the edge where the two differ most
+    # signoff validates one netlist per corner, and the other orientation's transitions differ from it by more
+    # than signoff allows, so every table comes from the netlist that signoff reads.
     sense = {}
     if all(variant in arcs for variant in ORIENTATIONS):
-        written, entries = slower_entries(arcs[STORED], arcs[COMPLEMENT])
         chosen, netlist_variant = slower_orientation(arcs[STORED], arcs[COMPLEMENT])
+        written = arcs[netlist_variant]
+        other = COMPLEMENT if netlist_variant == STORED else STORED
         centre = centre_delays(reads, ports, loads, job.grid) | {"written": table_centres(written)}
-        sense = {"orientation": {EDGES[edge][0]: name for edge, name in chosen.items()}, "entries": entries,
+        sense = {"orientation": {EDGES[edge][0]: name for edge, name in chosen.items()},
                  "netlist": netlist_variant, "centre_ns": centre,
                  "slower_than_larger_pct": slower_than_larger(centre),
-                 "above_netlist_pct": largest_excess(written, arcs[netlist_variant])}
+                 "other_above_written_pct": largest_excess(arcs[other], written)}
     else:
         netlist_variant = next(iter(arcs))
         written = arcs[netlist_variant]
-    rise_variant = sense["orientation"]["cell_rise"] if sense else netlist_variant
-    plateaus = {port.output: plateau_rows(port, reads[(rise_variant, "")], loads, job.grid, job.corner.supply)
+    plateaus = {port.output: plateau_rows(port, reads[(netlist_variant, "")], loads, job.grid, job.corner.supply)
                 for port in ports}
 
     # give signoff the netlist whose tables were written
@@ -350,30 +352,6 @@ def same_arc(first: writer.Arc, second: writer.Arc) -> bool:
     return (first.pin, first.related_pin, first.timing_type) == (second.pin, second.related_pin, second.timing_type)
 
 
-def slower_entries(stored: list[writer.Arc], complement: list[writer.Arc]) -> tuple[list[writer.Arc], dict]:
-    """Arcs whose every delay and transition entry is the larger of the two orientations' (stored on a tie),
-    and how many entries of each table each orientation gives."""
-    written, entries = [], {}
-    for first in stored:
-        second = next((arc for arc in complement if same_arc(arc, first)), None)
-        if second is None or set(second.tables) != set(first.tables):
-            raise ValueError(f"{first.pin} {first.timing_type}: the orientations hold different arcs or tables")
-        tables = {}
-        for name, table in first.tables.items():
-            other = second.tables[name]
-            if (table.index_1, table.index_2) != (other.index_1, other.index_2):
-                raise ValueError(f"{first.pin} {name}: the orientations' tables have different grids")
-            count = entries.setdefault(name, {STORED: 0, COMPLEMENT: 0})
-            values = []
-            for row, other_row in zip(table.values, other.values):
-                values.append([max(value, other_value) for value, other_value in zip(row, other_row)])
-                for value, other_value in zip(row, other_row):
-                    count[COMPLEMENT if other_value > value else STORED] += 1
-            tables[name] = replace(table, values=values)
-        written.append(replace(first, tables=tables))
-    return written, entries
-
-
 def slower_orientation(stored: list[writer.Arc], complement: list[writer.Arc]) -> tuple[dict[str, str], str]:
     """The orientation whose delays are larger on average over both ports, for each output edge; and the
     one whose netlist signoff gets, the slower on the edge where the orientations differ most."""
@@ -392,11 +370,13 @@ def slower_orientation(stored: list[writer.Arc], complement: list[writer.Arc]) -
     return chosen, netlist
 
 
-def largest_excess(written: list[writer.Arc], netlist: list[writer.Arc]) -> dict[str, float]:
-    """Largest amount by which each written table exceeds the netlist that signoff reads, in percent."""
+def largest_excess(first: list[writer.Arc], second: list[writer.Arc]) -> dict[str, float]:
+    """Largest amount by which each table of the first arcs exceeds the second's, in percent."""
     found = {}
-    for arc in written:
-        other = next(item for item in netlist if same_arc(item, arc))
+    for arc in first:
+        other = next((item for item in second if same_arc(item, arc)), None)
+        if other is None or set(other.tables) != set(arc.tables):
+            raise ValueError(f"{arc.pin} {arc.timing_type}: the two sets hold different arcs or tables")
         for name, table in arc.tables.items():
             excess = max(100.0 * (value - base) / base for row, base_row in zip(table.values, other.tables[name].values)
                          for value, base in zip(row, base_row))
@@ -434,7 +414,7 @@ def centre_delays(reads: dict[tuple, list[dict[str, float]]], ports: list[ReadPo
 
 
 def slower_than_larger(centre: dict[str, dict[str, float]]) -> dict[str, float]:
-    """How much slower the written tables read than the sense devices at their larger duty, in percent."""
+    """How much slower the written orientation reads than the sense devices at their larger duty, in percent."""
     return {key: 100.0 * (centre["written"][key] - larger) / larger for key, larger in centre[LARGER].items()}
 
 
@@ -552,7 +532,10 @@ def sense_sentence(point: profile.Point, sense: dict | None) -> str:
                 f"duty, which is the same for '0' stored {point.duty_zero * 100:g} % of the time and for its "
                 f"complement.")
     shares = {STORED: point.duty_zero, COMPLEMENT: 1.0 - point.duty_zero}
+    other = COMPLEMENT if sense["netlist"] == STORED else STORED
+    excess = sense["other_above_written_pct"]
+    worst = max(excess, key=excess.get)
     return (f"Each data device of the sense amplifiers (cross-coupled pair and output driver) ages at its own "
-            f"duty, once as with '0' stored {shares[STORED] * 100:g} % of the time and once as with "
-            f"{shares[COMPLEMENT] * 100:g} %, and every table entry is the slower of the two. signoff reads the "
-            f"netlist of the {sense['netlist']} orientation ('0' stored {shares[sense['netlist']] * 100:g} %).")
+            f"duty. Of the two orientations, '0' stored {shares[STORED] * 100:g} % and {shares[COMPLEMENT] * 100:g} % "
+            f"of the time, the tables are those of {shares[sense['netlist']] * 100:g} %, the slower on the edge "
+            f"where they differ most. The other orientation reads up to {excess[worst]:.2f} % slower in {worst}.")

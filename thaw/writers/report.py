@@ -39,7 +39,8 @@ def format_increase(point: str, corner: str, rows: list[dict]) -> str:
 
 
 def format_sense(point: str, sense: dict) -> str:
-    """Delay of each netlist of the point at the centre slew and load, and where the written entries come from."""
+    """Delay of each netlist of the point at the centre slew and load, and how far the other orientation exceeds the
+    written one."""
     centre = sense["centre_ns"]
     variants = [variant for variant in centre if variant != "written"]
     lines = [f"Sense amplifier data devices at {point}: delay at the centre slew and load of each netlist, in ns", "",
@@ -48,10 +49,10 @@ def format_sense(point: str, sense: dict) -> str:
     for key in centre["written"]:
         lines.append(f"{key:18s} " + " ".join(f"{centre[variant][key]:11.4f}" for variant in variants)
                      + f" {centre['written'][key]:11.4f} {sense['slower_than_larger_pct'][key]:+9.2f}%")
-    lines += ["", f"{'table':16s} {'entries from stored':>20s} {'from complement':>16s} {'above signoff netlist':>22s}"]
-    for table, counts in sense["entries"].items():
-        lines.append(f"{table:16s} {counts['stored']:20d} {counts['complement']:16d} "
-                     f"{sense['above_netlist_pct'][table]:+21.2f}%")
-    lines += ["", f"Every written entry is the slower of the two orientations. signoff reads the netlist of the "
-                  f"{sense['netlist']} orientation, the slower on average on the edge where they differ most."]
+    other = "complement" if sense["netlist"] == "stored" else "stored"
+    lines += ["", f"{'table':16s} {other + ' above written':>24s}"]
+    for table, excess in sense["other_above_written_pct"].items():
+        lines.append(f"{table:16s} {excess:+23.2f}%")
+    lines += ["", f"Every table is written from the {sense['netlist']} orientation, the slower on average on the edge "
+                  f"where the two differ most, and signoff reads its netlist."]
     return "\n".join(lines) + "\n"

@@ -92,21 +92,15 @@ The step writes every PMOS under its own instance name, with its share in each m
 
 ### Sense amplifier orientations
 
-The sense devices follow the data read, so under a skewed duty the two devices of the cross-coupled pair age unequally, and the output driver ages with one of them. Giving every sense device the larger of its two duties removes the offset that the skew causes, and it also ages the output driver more than either data value would. A more aged output driver turns off sooner when the sense amplifier resets, so that netlist returns to zero faster than the true ones. Each aged point whose sense devices age differently for `duty_zero` and for its complement therefore has three netlists.
+The sense devices follow the data read, so under a skewed duty the two devices of the cross-coupled pair age unequally, and the output driver ages with one of them. Giving every sense device the larger of its two duties removes the offset that the skew causes, and it also ages the output driver more than either data value would. A more aged output driver turns off sooner when the sense amplifier resets, so that netlist returns to zero faster than either real one (at `85c_1v80_8y_d75` by 3.6 % to 4.3 % at the centre). Each aged point whose sense devices age differently for `duty_zero` and for its complement therefore has three netlists.
 
 | netlist | sense devices | read at |
 |---|---|---|
-| `larger` | each at the larger of its two duties | the centre slew, and the window read and the capacitance deck |
+| `larger` | each at the larger of its two duties | the centre slew, the window read and the capacitance deck |
 | `stored` | each at its own duty for `duty_zero` | every slew |
 | `complement` | each at its own duty for 1 - `duty_zero` | every slew |
 
-For each output edge the orientation whose delays are larger on average over both ports is written, with its transitions. signoff reads the netlist of the orientation chosen on the edge where the two differ most, which is copied to `build/cut/<point>/<cell>.sp`. The other edge's tables then come from the other orientation, which at `85c_1v80_8y_d75` reads 0.30 % to 0.35 % faster at the centre. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load and how much slower the written orientation reads than the `larger` netlist, and the Liberty header names the orientation of each edge. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`.
-
-| point | cell_rise written | cell_fall written | signoff reads | written against `larger`, centre |
-|---|---|---|---|---|
-| `85c_1v80_8y_d75` | `complement` | `stored` | `stored` | cell_rise +0.00 %, cell_fall +3.62 % (dout0) and +4.29 % (dout1) |
-
-The figures of every mission point are in `runs/aged_points.md`.
+The orientation whose delays are larger on average over both ports on the edge where the two orientations differ most is written, with every table, and its netlist is copied to `build/cut/<point>/<cell>.sp` for signoff. signoff validates one netlist per corner, and the other orientation's rise transitions differ from the written ones by up to 21 %, so a table taken from the other orientation could not pass. At every skewed point of the example profile the `stored` orientation is written, because its return to zero is the slower by 0.4 % to 5.5 %. The `complement` reads `cell_rise` up to 1.26 % slower, so the written rising edge is not the slower of the two, which `signoff/pending` lists as `thaw-miss:sense-orientation-per-edge`. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load, how much slower the written orientation reads than `larger`, and the largest excess of the other orientation in each table. The Liberty header names the orientation. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`. The figures of every point are in `runs/aged_points.md`.
 
 ### Read cycle
 
