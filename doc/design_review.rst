@@ -620,3 +620,112 @@ cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
        the fresh constant-current one.
      - ``tests/test_aged.py``, a strict expected failure; pending row
        ``thaw-miss:aged-threshold-constant-current``.
+
+Changes made while ageing every mission point
+---------------------------------------------
+
+Characterising every point of the example profile and checking the delay invariants over them showed the cases
+M1 to M5. The changed plan was then reviewed with only the statement of work, the plan and a description of the
+change as input. That review's cases are V1 to V8, each worked through the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With every sense device at the larger of its two duties, the output driver is more aged than either
+       data value makes it, so it turns off sooner when the sense amplifier resets. At ``85c_1v80_8y_d75`` the
+       return to zero read 1.36 % to 1.58 % faster than at duty 0.50, which breaks the duty invariant, and the
+       true orientations return 0.6 % to 4.3 % later than that netlist.
+     - high
+     - Every sense device (the cross-coupled pair and the output driver) is also read at its own duty for the
+       stored fraction and for its complement.
+     - ``tests/test_orientation.py``, ``tests/test_stress.py`` (both orientations read from the duty file),
+       the delay invariants in CI and in ``make run``.
+   * - M2
+     - Writing the slower orientation per edge or per entry gives tables that no single netlist reproduces.
+       At ``85c_1v80_8y_d75`` the complement's rise transitions lie up to 21.3 % above the stored netlist,
+       and the stored return to zero up to 5.5 % above the complement's, so signoff on either netlist would
+       fail a slew it cannot list.
+     - high
+     - Every table of a point comes from one orientation, the slower on average on the edge where the two
+       differ most, and signoff reads that netlist. The other orientation's largest excess per table is
+       reported.
+     - ``build/report/sense_<point>.txt``, pending row ``thaw-miss:sense-orientation-per-edge`` (the complement
+       reads ``cell_rise`` up to 1.26 % slower).
+   * - M3
+     - ``rise_transition`` falls as the read slows, at every mission step, by up to 94 %, while ``cell_rise``
+       grows. How far the output has risen when the sense enable fires, which sets the 10 % to 90 % time,
+       falls from 89 % to 97 % of the supply fresh to 1 % to 3 % at 8 years at 85 C.
+     - medium
+     - None in the model. Each miss is listed under a key that names the kind, the table and the earlier point,
+       so a drop anywhere else fails the run.
+     - ``thaw-miss:invariant:mission:rise_transition:<point>`` rows, ``build/report/invariants.txt``.
+   * - M4
+     - In the stored orientation the devices that pull the output up for a read of ones age less than at duty
+       0.50, so ``cell_rise`` at duty 0.75 lies up to 0.78 % below duty 0.50, at every length and corner.
+     - low
+     - None. The orientation is chosen for its return to zero, which is 0.6 % to 4.3 % slower.
+     - ``thaw-miss:invariant:duty:cell_rise:<point>`` rows.
+   * - M5
+     - Batched over every point, one failing deck stopped the batch and so every point.
+     - medium
+     - ``sim.run_decks`` can run every deck and return each failure in its place. A point whose deck fails is
+       left out with that deck named, and the run's last line lists it.
+     - ``tests/test_sim.py`` (a failure in either order keeps its place).
+   * - V1
+     - A pending row keyed only by the kind and table of a miss (``mission:rise_transition``) also hides a
+       drop at another corner, duty or mission length, and it can never be cleared.
+     - high
+     - Rows are keyed by kind, table and the earlier or smaller-duty point. The transition invariant stays,
+       because the delay invariants are specified for transitions as well as delays.
+     - ``tests/test_invariants.py`` (an unlisted point fails, a stale row fails after a run of every point).
+   * - V2
+     - The plan does not say from which orientation the statistical cut and the sensitivities of an aged point
+       derive, so sigma could describe a netlist whose tables were not delivered.
+     - medium
+     - They must derive from the netlist that signoff reads.
+     - Pending row ``thaw-unbuilt:monte-carlo-sigma``.
+   * - V3
+     - With the rising edge written from one orientation and the return to zero from the other, signoff checks
+       one edge against a netlist that it was not measured on, and nothing checks that edge between grid points.
+     - medium
+     - As M2.
+     - As M2.
+   * - V4
+     - In CI each mission series holds the fresh point and one 8-year point. A fresh point left out with its
+       row leaves the mission invariant nothing to compare, and it passed.
+     - medium
+     - A kind of invariant that had pairs to compare and keeps none fails. A series or duty group that loses
+       its second point is named in the report.
+     - ``tests/test_invariants.py``.
+   * - V5
+     - If the orientation chosen flipped between mission lengths, an entry could fall along the series although
+       each orientation grows.
+     - low
+     - None. Every skewed point of the example profile takes the stored orientation, and the mission invariant
+       would fail on such a fall.
+     - Delay invariants in ``make run``.
+   * - V6
+     - A point left out needs ``thaw:liberty:<point>/present``, but eleven of the aged points stand only in
+       ``signoff/mission.toml``, whose rows are keyed ``mission:``.
+     - medium
+     - A left-out point needs a row under every configuration that holds it as a corner, and thaw's own row
+       where none does.
+     - ``tests/test_points.py``.
+   * - V7
+     - A planted fault that reads the stored fraction as its complement in the sense rule exchanges the two
+       orientations, and since the written one is chosen by its delays no table changes.
+     - medium
+     - A fault entry plants it and the worked sense duties at 0.75 must catch it.
+     - Fault ``stress_sense_duty_complement`` in ``signoff/thaw.toml``.
+   * - V8
+     - The rule for the other edge's orientation read as if it were always the other one.
+     - low
+     - Superseded by M2.
+     - None needed.

@@ -95,7 +95,7 @@ class PointResult:
     sense: dict = field(default_factory=dict)
 
 
-def new_job(timing: TimingCut, corner: profile.Corner, grid: Grid, build: Path, point: profile.Point | None = None,
+def new_job(corner: profile.Corner, grid: Grid, build: Path, point: profile.Point | None = None,
             variants: dict[str, dict[str, float]] | None = None, kit_condition: bool = False) -> PointJob:
     """A fresh corner, or an aged point named by its point with its netlist variants."""
     named = replace(corner, name=point.name) if point is not None else corner
@@ -532,7 +532,6 @@ def sense_sentence(point: profile.Point, sense: dict | None) -> str:
                 f"duty, which is the same for '0' stored {point.duty_zero * 100:g} % of the time and for its "
                 f"complement.")
     shares = {STORED: point.duty_zero, COMPLEMENT: 1.0 - point.duty_zero}
-    other = COMPLEMENT if sense["netlist"] == STORED else STORED
     excess = sense["other_above_written_pct"]
     worst = max(excess, key=excess.get)
     return (f"Each data device of the sense amplifiers (cross-coupled pair and output driver) ages at its own "

@@ -92,7 +92,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
     summary["extrapolated"] = flag_extrapolations(mission)
 
     # choose the work: the kit's corner for the kit check, the fresh point of each mission corner, and the
-    # aged points (in CI the first corner alone, aged at its longest mission)
+    # aged points (in CI the first corner alone, aged at its longest mission at every duty)
     corners = list(mission.operating[:1] if ci else mission.operating)
     aged_points = selected_points(mission, corners, ci)
     fresh = [KIT_CORNER] + [corner for corner in corners if corner.name != KIT_CORNER.name]
@@ -135,12 +135,12 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         return taken
 
     # solve the start state of each fresh corner, and of each corner whose aged points need its stress duties
-    fresh_jobs = [characterise.new_job(timing, corner, grid, build, kit_condition=corner.name == KIT_CORNER.name)
+    fresh_jobs = [characterise.new_job(corner, grid, build, kit_condition=corner.name == KIT_CORNER.name)
                   for corner in fresh]
     stressed = list(dict.fromkeys(point.corner for point in aged_points))
     seeds = {job.name: job for job in fresh_jobs}
     for corner in stressed:
-        seeds.setdefault(corner.name, characterise.new_job(timing, corner, grid, build))
+        seeds.setdefault(corner.name, characterise.new_job(corner, grid, build))
     stage("fresh operating points", list(seeds.values()), characterise.operating_point_decks,
           characterise.take_operating_points)
     failed = [corner.name for corner in stressed if corner.name in left_out]
@@ -161,7 +161,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         step_started = time.monotonic()
         shifts = aged.point_shifts(mission, timing.cut, aged_points, duty_files, thresholds, build)
         summary["shift_seconds"] = round(time.monotonic() - step_started, 1)
-        aged_jobs = [characterise.new_job(timing, point.corner, grid, build, point, shifts[point.name])
+        aged_jobs = [characterise.new_job(point.corner, grid, build, point, shifts[point.name])
                      for point in aged_points]
         stage("aged operating points", aged_jobs, characterise.operating_point_decks,
               characterise.take_operating_points)

@@ -2,7 +2,7 @@
 
 thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances, fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. CI characterises the fresh 25 C and 85 C corners and the 8-year point at 85 C with '0' stored 75 % of the time (`85c_1v80_8y_d75`), and signs off that aged point. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances, fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, and `make signoff-mission` signs them off. CI characterises the fresh 25 C and 85 C corners and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`, in FIGURE_RUN on 8 cores. It prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. After `make run`, `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off). The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 To run thaw on a profile of your own, or on one mission point:
 
@@ -51,7 +51,7 @@ The rest of the macro is reduced in four steps, each of which keeps every load o
 
 The merged write path is exact while the pins of a bus move together, as they do in every thaw deck and in signoff's vectors. A deck must read only word 0 of the selected row, which every thaw deck and the sign-off vectors do.
 
-The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut, `build/verilog/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of the tables. signoff compares the cut with that view.
+The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut for each delivered point, `build/verilog/<point>/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of that point's tables, and one whose delays are the fastest of every delivered point, `build/verilog/every_point/<cell>.v`. signoff compares the cut with that view.
 
 Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
 
@@ -100,7 +100,7 @@ The sense devices follow the data read, so under a skewed duty the two devices o
 | `stored` | each at its own duty for `duty_zero` | every slew |
 | `complement` | each at its own duty for 1 - `duty_zero` | every slew |
 
-The orientation whose delays are larger on average over both ports on the edge where the two orientations differ most is written, with every table, and its netlist is copied to `build/cut/<point>/<cell>.sp` for signoff. signoff validates one netlist per corner, and the other orientation's rise transitions differ from the written ones by up to 21 %, so a table taken from the other orientation could not pass. At every skewed point of the example profile the `stored` orientation is written, because its return to zero is the slower by 0.4 % to 5.5 %. The `complement` reads `cell_rise` up to 1.26 % slower, so the written rising edge is not the slower of the two, which `signoff/pending` lists as `thaw-miss:sense-orientation-per-edge`. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load, how much slower the written orientation reads than `larger`, and the largest excess of the other orientation in each table. The Liberty header names the orientation. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`. The figures of every point are in `runs/aged_points.md`.
+The orientation whose delays are larger on average over both ports on the edge where the two orientations differ most is written, with every table, and its netlist is copied to `build/cut/<point>/<cell>.sp` for signoff. signoff validates one netlist per corner, and the other orientation's rise transitions differ from the written ones by up to 21 %, so a table taken from the other orientation could not pass. At every skewed point of the example profile the `stored` orientation is written, because its return to zero is the slower, by up to 0.97 % to 5.54 % of an entry depending on the point. The `complement` reads `cell_rise` up to 1.26 % slower, so the written rising edge is not the slower of the two, which `signoff/pending` lists as `thaw-miss:sense-orientation-per-edge`. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load, how much slower the written orientation reads than `larger`, and the largest excess of the other orientation in each table. The Liberty header names the orientation. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`. The figures of every point are in `runs/aged_points.md`.
 
 ### Read cycle
 
@@ -120,32 +120,38 @@ Each step reads the files of the step before it and writes its own under `build/
 | ageing | V_TH per PMOS model and corner, threshold shift per PMOS model and mission point, `build/ageing/` | yes |
 | cut | read-path netlist with its specialised models, `build/cut/<point>/<cell>.sp` | yes |
 | stress | stress duty of every PMOS at each corner with aged points, `build/stress/<corner>.csv` and `build/report/stress_<corner>.txt` | yes |
-| aged netlists | one netlist per mission point with every PMOS shifted, `build/cut/<point>/<cell>.sp`, and its shifts by group, `build/report/shifts_<point>.txt` | yes |
+| aged netlists | each mission point's netlists with every PMOS shifted, `build/cut/<point>/<netlist>/<cell>.sp` (`larger`, and `stored` and `complement` at a skewed duty), and the shifts by group, `build/report/shifts_<point>.txt` | yes |
 | decks and simulation | ngspice decks and their results, cached under `build/cache/` | yes |
-| characterise | NLDM tables and pin capacitance | yes |
+| characterise | NLDM tables and pin capacitance of every point, read in three batches over all points (operating points, then the capacitance and window reads, then the reads), the orientation of the sense devices, and the netlist that signoff reads, `build/cut/<point>/<cell>.sp` | yes |
 | statistics | sigma per table point, AOCV chains | no |
-| write | Liberty `build/liberty/<point>/<cell>_<point>.lib` (parsed back after writing), behavioural view `build/verilog/<point>/<cell>.v`, access-time change of each aged point `build/report/increase_<point>.txt`, AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | Liberty, view and access-time change |
-| check | kit comparison, invariants, accuracy gates | kit comparison and shift invariants |
+| write | Liberty `build/liberty/<point>/<cell>_<point>.lib` (parsed back after writing), behavioural view `build/verilog/<point>/<cell>.v` and one for every point, `build/verilog/every_point/<cell>.v`, access-time change of each aged point `build/report/increase_<point>.txt`, sense orientations `build/report/sense_<point>.txt`, AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | all but the AOCV Tcl and the report |
+| check | kit comparison, invariants (`build/report/invariants.txt`), accuracy gates | kit comparison, shift and delay invariants |
 
 ## Sign-off
 
 `signoff/thaw.toml` configures the sign-off (kind `models`, kit `sky130`). signoff re-simulates the same cut netlist that thaw characterised and compares the written Liberty with ngspice and with the kit's tables. Its report is written to `build/signoff/thaw/report.json`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the run passes CI but is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make test` and CI.
 
-`signoff/thaw.toml` signs off the aged point `85c_1v80_8y_d75`, marked `unlike_kit`, on its aged cut, and keeps the TT 1.8 V 25 C corner without a Liberty, because it misses the kit check and is left out. The fresh 85 C Liberty is written but not signed off in CI. On the default macro the run ends in `SIGNOFF OPEN`, and the time of each check is in `runs/budget.md`. Most of it goes to the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow.
+`signoff/thaw.toml` signs off the aged point `85c_1v80_8y_d75`, marked `unlike_kit`, on its aged cut, and keeps the TT 1.8 V 25 C corner without a Liberty, because it misses the kit check and is left out. The fresh 85 C and the `85c_1v80_8y_d50` Liberty files are written but not signed off in CI. On the default macro the run ends in `SIGNOFF OPEN`, and the time of each check is in `runs/budget.md`. Most of it goes to the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow.
 
-The faults check plants four bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave) and in the stress step (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`), and the sign of E_a/kT flipped (K_v at 25 C and 85 C).
+`signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took FIGURE_MISSION on 8 cores and ended in FIGURE_VERDICT (`runs/budget.md`).
 
-Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` covers a signoff item that misses, and its reason gives the measured error. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, with the measured miss, and `thaw-profile:rd-sources` the example profile's constants that were not read in the literature. Rows with these keys are only printed, and the header of each aged Liberty quotes every `thaw-profile:` row that names its profile. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+The faults check of `thaw.toml` plants five bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), and the sign of E_a/kT flipped (K_v at 25 C and 85 C). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
+
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and `thaw-profile:rd-sources` the example profile's constants that were not read in the literature. Rows with these keys are only printed, and the header of each aged Liberty quotes every `thaw-profile:` row that names its profile. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `thaw/` | the Python package |
+| `thaw/flow.py` | the sequence of steps of `thaw run` |
+| `thaw/macro.py` | the macro's own knowledge: read ports, static and start levels, read columns, thresholds, loads and grid |
+| `thaw/characterise.py` | characterisation of one point: its netlists' start state, capacitance, window read, reads, tables and orientation |
+| `thaw/stress.py`, `thaw/netlist/aged.py` | the stress step, and the shifts and aged netlists of each point |
+| `thaw/ageing.py`, `thaw/checks/`, `thaw/writers/` | the ageing model and step, the kit check and invariants, and the Liberty, Verilog and report writers |
 | `templates/decks/`, `templates/liberty/`, `templates/tcl/` | Jinja2 templates |
 | `missions/` | mission profiles |
 | `designs/` | the small design that uses the macro, with its SDC, Yosys and OpenSTA scripts (not written yet) |
-| `signoff/` | `thaw.toml` and `pending` |
+| `signoff/` | `thaw.toml` (the CI sample), `mission.toml` (every point) and `pending` |
 | `doc/` | the design review table, `design_review.rst`, and the ageing model, `ageing_model.rst` |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) and `slow/` |
 | `runs/` | short committed results |

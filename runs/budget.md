@@ -20,6 +20,26 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | thaw's CI sample on 2 cores | the same 12 reads, 2 operating points and 2 capacitance decks, and the ageing step | | 344.6 s at 5ffa468 (333.5 s at 8a4e06f without the ageing step) | | |
 | CI total | | | 30.9 minutes on 8 cores (1,853 s, d035ee5), 54.4 minutes on 2 (3,263 s, d18140e), with the stress step and the aged point signed off | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
+## Every mission point and the sense orientations, counted before CI took them
+
+These rows were measured before the CI sample grew, on the work tree of this change on top of 2c785ac: `make run` from an empty `build/` on 8 cores (work tree that became d26bc24, whose decks are those of 5c78752), and `python3 -m thaw run --ci --jobs 6` with three other runs on the machine. The 2-core column is a count times those times, not a run.
+
+| item | count in CI | measured per run | 8 cores | 2 cores, counted |
+|---|---|---|---|---|
+| sense orientations at `85c_1v80_8y_d75` | 2 more operating points, 7 reads (3 slews of `stored` and `complement`, the centre slew of `larger`) in place of 3 | operating point 14 s, read 50 to 58 s | in the same rounds as the other reads | 2 rounds of 14 s and 2 more rounds of reads, about 140 s |
+| `85c_1v80_8y_d50` | 1 operating point, 1 window read, 3 reads | 14 s, 89 to 95 s, 50 to 58 s | the window beside the other window read, the reads in the same rounds | about 200 s |
+| capacitance decks | moved beside the window reads | 55 to 60 s | no cost beside a window read | no cost beside a window read |
+| stages | every point's decks in one batch per stage | | 4 batches in place of one per point | |
+| tests added | 32 tests, all under 2 s, the built ones reading the CI build | | under 10 s | under 10 s |
+| faults | 1 more planted fault | under 2 s | 2 s | 2 s |
+
+On 8 cores the sample's reads come to 22 decks in 3 rounds, so the CI sample is counted at about 6 minutes, against 7.3 to 7.7 minutes before, and CI at the 31 to 35 minutes of the last runs. On 2 cores the reads come to 11 rounds of about 60 s and the stage of window reads and capacitance to about 250 s. The sample is counted at about 19 minutes, 4.2 minutes more than the 14.8 minutes at d18140e, and CI at about 59 minutes against the goal of 60. The runs under The CI sample with every duty measured the totals.
+
+| item | figure | command | commit |
+|---|---|---|---|
+| `make run`, every point of the example profile, from an empty `build/` | 16 min 5 s on 8 cores (957 s in thaw; ageing 10.3 s, stress 41.9 s and 42.4 s, fresh operating points 13.9 s, 24 aged operating points 55.9 s, 26 capacitance and window decks 287.8 s, 72 reads 488.4 s) | `time make run` | work tree that became d26bc24 |
+| `make run` again on that build | 63.4 s, every deck from the cache | `python3 -m thaw run` | 5c78752 |
+
 ## The aged point, counted before it entered CI
 
 These rows were measured before the aged point was added to `.ci/run`, on the work tree of this change on top of 8f81d9d, with `python3 -m thaw run --ci --jobs 4` (three other ngspice runs shared the machine) and then `signoff run signoff/thaw.toml` on its build. The 2-core column is a count times those times, not a run.
