@@ -5,10 +5,9 @@ from __future__ import annotations
 import csv
 import math
 import re
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import time
 
 from thaw import models, profile, sim
 from thaw.decks import render
@@ -573,7 +572,8 @@ def format_report(duties: list[DeviceDuty], duty_zeros: list[float], corner: str
                  "of zeros and of ones by the stored fraction; merged takes the larger of its own and the duty of the device it copies. "
                  "The shift of a bitcell or sense device uses the larger of the stored fraction and its complement. "
                  "Aged points are also read with every sense device at its own duty for the stored fraction and "
-                 "again for its complement, and the slower is written per output edge.")
+                 "again for its complement, and the orientation that is slower on the edge where the two differ most "
+                 "is written.")
     return "\n".join(lines) + "\n"
 
 
