@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`, in FIGURE_RUN on 8 cores. It prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. After `make run`, `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off). The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`, in about 16 minutes on 8 cores from an empty `build/`. It prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. After `make run`, `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off). The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 To run thaw on a profile of your own, or on one mission point:
 
@@ -133,7 +133,7 @@ Each step reads the files of the step before it and writes its own under `build/
 
 `signoff/thaw.toml` signs off the aged point `85c_1v80_8y_d75`, marked `unlike_kit`, on its aged cut, and keeps the TT 1.8 V 25 C corner without a Liberty, because it misses the kit check and is left out. The fresh 85 C and the `85c_1v80_8y_d50` Liberty files are written but not signed off in CI. On the default macro the run ends in `SIGNOFF OPEN`, and the time of each check is in `runs/budget.md`. Most of it goes to the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow.
 
-`signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took FIGURE_MISSION on 8 cores and ended in FIGURE_VERDICT (`runs/budget.md`).
+`signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took 105 minutes on 8 cores and ended in `SIGNOFF OPEN`, open only on the TT 25 C corner that is left out (`runs/budget.md`).
 
 The faults check of `thaw.toml` plants five bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), and the sign of E_a/kT flipped (K_v at 25 C and 85 C). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
 

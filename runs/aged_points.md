@@ -69,6 +69,10 @@ Over every point the check compared 2,160 entries in 18 point pairs (12 along th
 
 The rising output follows the bitline before the sense enable fires, and how far it has risen by then, and so its 10 % to 90 % time, changes strongly with ageing. The level when the sense enable fires falls from 88.8 % to 97.4 % of the supply at the fresh 85 C point to 8.3 % to 15.3 % at 2 years and 1.0 % to 2.5 % at 8 years (`duty_zero` 0.75), while cell_rise grows at every step. Why the transitions at 25 C keep falling after the level has dropped below 20 % was not traced. The duty misses come from the written orientation: with '0' stored 75 % of the time the devices that pull the output up for a read of ones age less than at 0.50, so the rising edge is up to 0.78 % earlier.
 
+## Sign-off of every point
+
+`make signoff-mission` (`signoff run signoff/mission.toml`) on the build of that run ended in `SIGNOFF OPEN`, open only on the TT 25 C corner, which is left out and listed. Over the 13 corners with a Liberty, logic passed 832 of 832 items and arcs 7,560 of 7,560. The worst delay error of any corner was 1.30 % (25c_1v80_8y_d50), the worst slew error 2.68 % (tt_085C_1v80 and 85c_1v80_2y_d50), and the pin capacitances lay within 7.48 % on the pins that the vectors reach. The run took 105 minutes 22 seconds on 8 cores (logic 2,843 s, arcs 6,308 s, signoff's own figures, which overlap), at commit 5c78752. The figures were read from `build/signoff/mission/report.json` with a one-off script that is not part of the repository.
+
 ## The first aged point
 
 The sections below describe `85c_1v80_8y_d75` as it was built and signed off first. Unless a row says otherwise, their figures come from `python3 -m thaw run --ci` at commit 6e6df79, before the sense devices were read in both orientations. The clean-clone CI run at d035ee5 gave the same tables, but for the recorded duty of the merged copies, which 6e6df79 raised to their own where that is larger, with no change of shift.

@@ -40,6 +40,14 @@ On 8 cores the sample's reads come to 22 decks in 3 rounds, so the CI sample is 
 | `make run`, every point of the example profile, from an empty `build/` | 16 min 5 s on 8 cores (957 s in thaw; ageing 10.3 s, stress 41.9 s and 42.4 s, fresh operating points 13.9 s, 24 aged operating points 55.9 s, 26 capacitance and window decks 287.8 s, 72 reads 488.4 s) | `time make run` | work tree that became d26bc24 |
 | `make run` again on that build | 63.4 s, every deck from the cache | `python3 -m thaw run` | 5c78752 |
 
+## Sign-off of every point
+
+`signoff/mission.toml` is not run in CI. It runs from `make signoff-mission` on the build of `make run`.
+
+| item | figure | command | commit |
+|---|---|---|---|
+| signoff of every point, 13 corners with a Liberty and the TT 25 C corner without | 105 min 22 s on 8 cores (`time`); logic 2,843 s, arcs 6,308 s as signoff reports them (52 ngspice sessions of seven or eight reads, four a corner), liberty 112 s; SIGNOFF OPEN, open only on the TT 25 C corner | `time make signoff-mission` | 5c78752 |
+
 ## The aged point, counted before it entered CI
 
 These rows were measured before the aged point was added to `.ci/run`, on the work tree of this change on top of 8f81d9d, with `python3 -m thaw run --ci --jobs 4` (three other ngspice runs shared the machine) and then `signoff run signoff/thaw.toml` on its build. The 2-core column is a count times those times, not a run.
