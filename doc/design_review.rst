@@ -199,7 +199,9 @@ built and the case is run.
      - medium
      - Sense amplifier pairs are also simulated with each device's own duty, in both orientations, and
        the slowest delay is written per output edge. signoff gets the matching netlist.
-     - Not built yet, pending row ``thaw-unbuilt:sense-amp-own-duties``.
+     - Built with every sense device in both orientations (M1), but every table comes from one orientation
+       so that signoff's netlist matches it (M2). The rising edge is up to 1.26 % optimistic, pending row
+       ``thaw-miss:sense-orientation-per-edge``.
 
 Changes made while building the cut
 -----------------------------------
@@ -296,8 +298,8 @@ first cut.
      - high
      - The TT corner stays in each configuration with its ``lib`` dropped, and each row is keyed by its
        configuration's name.
-     - signoff run on ``thaw.toml`` in CI. ``signoff/mission.toml`` comes with the aged points, pending row
-       ``thaw-unbuilt:aged-points``.
+     - signoff run on ``thaw.toml`` in CI and on ``signoff/mission.toml`` by ``make signoff-mission``, each with
+       the TT corner's row under its own name.
    * - R19
      - signoff times its own vectors and uses its own solver, so a shorter thaw transient does not shorten
        it, and two corners of a 5,640-instance cut cannot fit CI on 2 cores.

@@ -9,16 +9,16 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | item | count | measured per run | total | bound | met |
 |---|---|---|---|---|---|
 | timing cut | 3,477 instances | | | at most 3,500 | yes |
-| thaw read transient of the timing cut | 12 reads in CI: 3 slews in the slowest read at each of two corners, and each port alone at 3 slews at TT | 42.8 s alone on one core (85 C, 5 ps); 38.0 to 46.2 s with all eight cores busy in CI | 181.5 s for the CI sample on 8 cores, with 2 operating points (10.6 s and 13.8 s) and 2 capacitance decks (55 to 58 s) | at most 45 s a read, one core | yes, alone |
+| thaw read transient of the timing cut | 22 reads in CI: each port alone at 3 slews at TT 25 C, 3 slews at fresh 85 C, 3 slews of each sense orientation and the centre slew of the larger-duty netlist at `85c_1v80_8y_d75`, 3 slews at `85c_1v80_8y_d50` | 42.8 s alone on one core (85 C, 5 ps); 50 to 58 s with all eight cores busy | 155.7 s for the 22 reads on 8 cores in CI (62f300c), beside 6 capacitance and window decks in 95.2 s | at most 45 s a read, one core | yes, alone |
 | signoff, one corner | 30 re-simulated reads in 4 ngspice sessions on 8 cores and 2 on 2, and a logic walk | 140 to 160 s a read | about 20 minutes on 8 cores (CI), 17.7 minutes alone | at most 15 minutes on 8 cores | no, `thaw-budget:signoff-eight-cores` |
-| signoff, one corner, 2 cores | the same | | about 31 minutes on the fresh 85 C corner (arcs 1,886 s, holding the logic walk of 105 s, 8a4e06f); 34.7 minutes on the aged point (arcs 2,082 s, holding the logic walk of 147 s, d18140e) | at most 35 minutes | yes |
+| signoff, one corner, 2 cores | the same | | about 31 minutes on the fresh 85 C corner (arcs 1,886 s, holding the logic walk of 105 s, 8a4e06f); 34.7 minutes on the aged point (arcs 2,082 s, holding the logic walk of 147 s, d18140e); 35.1 minutes of arcs on the aged point in its stored orientation (2,108 s, holding the logic walk of 99 s, 62f300c) | at most 35 minutes | no, `thaw-budget:signoff-two-cores` |
 | statistical cut, one read | 100 samples x 3 slews + 200 x 1 slew = 500 | not built | | at most 10 s | |
 | sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
 | ageing step (V_TH decks, exact map and ODE, invariants) | 2 corners x 1 V_TH deck of 9 PMOS geometries; 2 duties x 1,000,000 exact periods over 18 devices; 2 ODE runs and 2 cross-checks | V_TH deck about 1 s; exact map 10.7 s and 12.7 s per duty; ODE under 0.5 s | 27.3 s on one core (`taskset -c 6 python3 -m thaw ageing`, 8bfadd9); 47.6 s in the 8-core CI beside another ageing run (72698ce) and 45.0 s and 30.4 s in the 2-core CI (5ffa468, 44a18e4) | none of its own; inside the CI total | |
-| faults check | 3 planted ageing faults and 1 of the stress step, one pytest test each | under 2 s each | 5 s in the 8-core CI (d035ee5), 7 s in the 2-core CI (d18140e) | inside the CI total | |
-| installs and pytest | 454 tests at 72698ce, 455 at 5ffa468 | | pytest 174.5 s on 8 cores, 183.7 s on 2 | 4 minutes | yes |
-| thaw's CI sample on 2 cores | the same 12 reads, 2 operating points and 2 capacitance decks, and the ageing step | | 344.6 s at 5ffa468 (333.5 s at 8a4e06f without the ageing step) | | |
-| CI total | | | 30.9 minutes on 8 cores (1,853 s, d035ee5), 54.4 minutes on 2 (3,263 s, d18140e), with the stress step and the aged point signed off | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
+| faults check | 3 planted ageing faults and 2 of the stress step, one pytest test each | under 2 s each | 7 s in the 8-core CI (62f300c) | inside the CI total | |
+| installs and pytest | 557 tests at 62f300c (455 at 5ffa468) | | pytest 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
+| thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
+| CI total | | | 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c, with both 8-year points at 85 C and the sense orientations | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
 ## Every mission point and the sense orientations, counted before CI took them
 
@@ -33,12 +33,24 @@ These rows were measured before the CI sample grew, on the work tree of this cha
 | tests added | 32 tests, all under 2 s, the built ones reading the CI build | | under 10 s | under 10 s |
 | faults | 1 more planted fault | under 2 s | 2 s | 2 s |
 
-On 8 cores the sample's reads come to 22 decks in 3 rounds, so the CI sample is counted at about 6 minutes, against 7.3 to 7.7 minutes before, and CI at the 31 to 35 minutes of the last runs. On 2 cores the reads come to 11 rounds of about 60 s and the stage of window reads and capacitance to about 250 s. The sample is counted at about 19 minutes, 4.2 minutes more than the 14.8 minutes at d18140e, and CI at about 59 minutes against the goal of 60. The runs under The CI sample with every duty measured the totals.
+On 8 cores the sample's reads come to 22 decks in 3 rounds, so the CI sample is counted at about 6 minutes, against 7.3 to 7.7 minutes before, and CI at the 31 to 35 minutes of the last runs. On 2 cores the reads come to 11 rounds of about 60 s and the stage of window reads and capacitance to about 250 s. The sample is counted at about 19 minutes, 4.2 minutes more than the 14.8 minutes at d18140e, and CI at about 59 minutes against the goal of 60. The runs under The CI sample with every duty measured 5.8 minutes for the sample on 8 cores, 17.4 minutes on 2, and CI at 32.3 and 57.7 minutes.
 
 | item | figure | command | commit |
 |---|---|---|---|
 | `make run`, every point of the example profile, from an empty `build/` | 16 min 5 s on 8 cores (957 s in thaw; ageing 10.3 s, stress 41.9 s and 42.4 s, fresh operating points 13.9 s, 24 aged operating points 55.9 s, 26 capacitance and window decks 287.8 s, 72 reads 488.4 s) | `time make run` | work tree that became d26bc24 |
 | `make run` again on that build | 63.4 s, every deck from the cache | `python3 -m thaw run` | 5c78752 |
+
+## The CI sample with every duty
+
+| item | figure | command | commit |
+|---|---|---|---|
+| CI on 8 cores, with both 8-year points at 85 C, the sense orientations and five faults | 1,940 s (32.3 minutes), green | `HOME= bash .ci/run` on a clean clone | 62f300c |
+| thaw's CI sample on 8 workers | 346.6 s: ageing step 11.3 s, fresh operating points 14.3 s, stress step 44.9 s, shifts 8.7 s, aged operating points 12.2 s, capacitance and window reads 95.2 s (6 decks), reads 155.7 s (22 decks) | same | 62f300c |
+| pytest, 8 cores | 553 passed, 4 expected failures, 268.2 s | same | 62f300c |
+| signoff on 85c_1v80_8y_d75, 8 cores, in CI | logic 139 s, arcs 1,306 s (four sessions, holding the logic walk), faults 7 s; SIGNOFF OPEN, open only on the TT 25 C corner. Worst delay error 1.25 %, worst slew error 2.59 %, capacitance within 7.48 % on the pins that the vectors reach | same | 62f300c |
+| CI on 2 cores | 3,462 s (57.7 minutes), green | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone (`nproc` reports 2) | 62f300c |
+| thaw's CI sample on 2 workers | 1,043.4 s: ageing step 12.6 s, fresh operating points 13.2 s, stress step 128.2 s, shifts 9.1 s, aged operating points 26.1 s, capacitance and window reads 265.9 s, reads 581.6 s; pytest 553 passed, 4 expected failures, 280.8 s | same | 62f300c |
+| signoff on 85c_1v80_8y_d75, 2 cores, in CI | logic 99 s, arcs 2,108 s (two sessions of fifteen reads, holding the logic walk), faults 17 s; SIGNOFF OPEN, open only on the TT 25 C corner | same | 62f300c |
 
 ## Sign-off of every point
 
