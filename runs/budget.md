@@ -48,6 +48,7 @@ On 8 cores the sample's reads come to 22 decks in 3 rounds, so the CI sample is 
 | thaw's CI sample on 8 workers | 346.6 s: ageing step 11.3 s, fresh operating points 14.3 s, stress step 44.9 s, shifts 8.7 s, aged operating points 12.2 s, capacitance and window reads 95.2 s (6 decks), reads 155.7 s (22 decks) | same | 62f300c |
 | pytest, 8 cores | 553 passed, 4 expected failures, 268.2 s | same | 62f300c |
 | signoff on 85c_1v80_8y_d75, 8 cores, in CI | logic 139 s, arcs 1,306 s (four sessions, holding the logic walk), faults 7 s; SIGNOFF OPEN, open only on the TT 25 C corner. Worst delay error 1.25 %, worst slew error 2.59 %, capacitance within 7.48 % on the pins that the vectors reach | same | 62f300c |
+| CI on 8 cores, confirmation on the head of this change (code as at 62f300c) | 1,968 s (32.8 minutes), green; pytest 553 passed and 4 expected failures in 237.7 s, signoff logic 120 s and arcs 1,283 s, faults 5 of 5 | `HOME= bash .ci/run` on a clean clone | 904eb41 |
 | CI on 2 cores | 3,462 s (57.7 minutes), green | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone (`nproc` reports 2) | 62f300c |
 | thaw's CI sample on 2 workers | 1,043.4 s: ageing step 12.6 s, fresh operating points 13.2 s, stress step 128.2 s, shifts 9.1 s, aged operating points 26.1 s, capacitance and window reads 265.9 s, reads 581.6 s; pytest 553 passed, 4 expected failures, 280.8 s | same | 62f300c |
 | signoff on 85c_1v80_8y_d75, 2 cores, in CI | logic 99 s, arcs 2,108 s (two sessions of fifteen reads, holding the logic walk), faults 17 s; SIGNOFF OPEN, open only on the TT 25 C corner | same | 62f300c |
