@@ -550,7 +550,11 @@ below was reproduced before it was recorded.
      - Each refused input gives one line and writes nothing, every argument is checked before the first
        step, each profile has its own folder, and a left-out corner is marked as not delivered in its file
        name and header.
-     - Not built yet, pending row ``thaw-unbuilt:first-run``.
+     - ``tests/test_first_run.py``, one test per case of the first run with its input under
+       ``tests/cases/first_run/``: each refused profile, kit root, simulator, ``--jobs`` and ``--point``
+       gives one line, exit status 1 and an empty build folder, a folder owned by another profile of the
+       same file name is refused, and the left-out corner's Liberty is written under ``not_delivered/``
+       with the reason in its name, library name and first header line.
 
 Changes made while building the stress step and the aged point
 --------------------------------------------------------------

@@ -63,8 +63,8 @@ def test_doubled_low_phase_moves_the_return_by_less_than_half_a_percent(tmp_path
 
 def test_doubled_low_phase_at_the_aged_point_moves_the_return_by_less_than_half_a_percent(tmp_path, timing):
     # The aged netlist that signoff reads and its read cycle come from the CI sample's build.
-    summary = ROOT / "build" / "report" / "summary.json"
-    netlist = ROOT / "build" / "cut" / AGED.name / f"{CELL}.sp"
+    summary = ROOT / "build" / "example" / "report" / "summary.json"
+    netlist = ROOT / "build" / "example" / "cut" / AGED.name / f"{CELL}.sp"
     if not summary.is_file() or not netlist.is_file():
         pytest.fail(f"{summary} or {netlist} is missing; build the CI sample first (python3 -m thaw run --ci)")
     entry = json.loads(summary.read_text())["corners"].get(AGED.name)
@@ -72,5 +72,5 @@ def test_doubled_low_phase_at_the_aged_point_moves_the_return_by_less_than_half_
         pytest.fail(f"{summary} gives no read cycle for {AGED.name}")
     low, high = entry["phases_ns"]["low"], entry["phases_ns"]["high"]
     change = worst_return_change(timing, AGED, netlist, low + high, low, tmp_path / "work",
-                                 ROOT / "build" / "cache")
+                                 ROOT / "build" / "example" / "cache")
     assert change < LIMIT_PCT

@@ -93,7 +93,7 @@ def test_sense_report_and_liberty_sentence_name_the_orientation():
 
 
 def test_built_points_read_both_orientations_where_the_sense_devices_differ():
-    summary = ROOT / "build" / "report" / "summary.json"
+    summary = ROOT / "build" / "example" / "report" / "summary.json"
     if not summary.is_file():
         pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
     corners = json.loads(summary.read_text())["corners"]
@@ -107,7 +107,7 @@ def test_built_points_read_both_orientations_where_the_sense_devices_differ():
     for key, written in centre["written"].items():
         assert written == pytest.approx(centre[sense["netlist"]][key], abs=5e-6)
     assert "sense" not in balanced
-    cut = ROOT / "build" / "cut"
+    cut = ROOT / "build" / "example" / "cut"
     assert sorted(path.name for path in (cut / "85c_1v80_8y_d75").iterdir() if path.is_dir()) == [
         COMPLEMENT, LARGER, STORED]
     assert [path.name for path in (cut / "85c_1v80_8y_d50").iterdir() if path.is_dir()] == [LARGER]

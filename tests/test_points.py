@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from thaw import characterise, flow, profile
+from thaw import characterise, flow, profile, selection
 from thaw.characterise import LOW_NS, PERIOD_NS, phases_from
 from thaw.decks.access import ReadPort
 from thaw.pending import left_out_rows, profile_rows
@@ -110,9 +110,10 @@ def test_profile_rows_apply_only_to_the_profile_they_name(tmp_path):
 def test_ci_sample_takes_the_longest_mission_at_every_duty():
     mission = profile.read(EXAMPLE)
     corners = list(mission.operating)
-    assert [point.name for point in flow.selected_points(mission, corners[:1], ci=True)] == [
-        "85c_1v80_8y_d75", "85c_1v80_8y_d50"]
-    every = flow.selected_points(mission, corners, ci=False)
+    sample = selection.select(mission, ci=True)
+    assert [point.name for point in sample.aged] == ["85c_1v80_8y_d75", "85c_1v80_8y_d50"]
+    assert [corner.name for corner in sample.fresh] == ["tt_025C_1v80", "tt_085C_1v80"]
+    every = selection.select(mission, ci=False).aged
     assert len(every) == len(corners) * len(mission.mission_years) * len(mission.duty_zero)
     assert all(not point.fresh for point in every)
 
@@ -162,7 +163,7 @@ def test_signoff_vectors_last_at_least_the_low_phase_of_every_built_point(config
     import json
     import tomllib
     config = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())
-    summary = ROOT / "build" / "report" / "summary.json"
+    summary = ROOT / "build" / "example" / "report" / "summary.json"
     if not summary.is_file():
         pytest.fail(f"{summary} is missing; build the CI sample first (python3 -m thaw run --ci)")
     built = json.loads(summary.read_text())["corners"]

@@ -22,6 +22,7 @@ from thaw.writers import liberty as writer
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "missions" / "example.toml"
+FIRST_RUN = ROOT / "tests" / "cases" / "first_run"
 CORNER_KEYS = ("process", "temperature_c", "supply_v")
 CORNER_QUANTITIES = {"temperature_c": "temperature", "supply_v": "supply"}
 LIST_KEYS = ("mission_years", "duty_zero")
@@ -59,15 +60,26 @@ def write(tmp_path: Path, data: dict, name: str = "mission.toml") -> Path:
     return path
 
 
-def refused(path: Path, *words: str) -> str:
+def refused(path: Path, *words: str, key: str | None = None) -> profile.ProfileError:
     """Read a profile that must fail; every word must appear in the message outside the file's path."""
     with pytest.raises(profile.ProfileError) as caught:
         profile.read(path)
-    message = str(caught.value).replace(str(path), "<profile>")
+    error = caught.value
+    message = str(error).replace(str(path), "<profile>")
     print(f"refused: {message}")
+
+    # Check the one-line form: file, key, problem
+    assert error.file == str(path)
+    assert error.key.strip() and error.problem.strip(), message
+    assert str(error) == f"{error.file}: {error.key}: {error.problem}"
+    assert "\n" not in str(error)
+    assert str(path) not in error.key + error.problem, message
+    if key is not None:
+        assert error.key == key, f"key {error.key!r}, expected {key!r}"
+
     for word in words:
         assert re.search(rf"(?<!\w){re.escape(word)}\b", message), f"{word!r} is not named in: {message}"
-    return message
+    return error
 
 
 def put(data: dict, name: str, value) -> None:
@@ -81,6 +93,17 @@ def put(data: dict, name: str, value) -> None:
         data[name]["value"].append(value)
     else:
         data[name]["value"] = value
+
+
+def key_of(data: dict, name: str) -> str:
+    """Key path of a quantity that put() changed in data."""
+    if name in profile.RD_KEYS:
+        return f"rd.{name}"
+    if name in CORNER_QUANTITIES:
+        return f"operating[0].{name}"
+    if name in LIST_KEYS:
+        return f"{name}[{len(data[name]['value']) - 1}]"
+    return name
 
 
 def got(mission: profile.Profile, name: str):
@@ -150,7 +173,9 @@ def test_missing_key_is_named(tmp_path, place, key):
     data = example_data()
     table = {"top": data, "corner": data["operating"][0], "rd": data["rd"]}[place]
     del table[key]
-    refused(write(tmp_path, data), key)
+    expected = {"top": key, "corner": f"operating[0].{key}", "rd": f"rd.{key}"}[place]
+    error = refused(write(tmp_path, data), key, key=expected)
+    assert error.problem == "missing"
 
 
 @pytest.mark.parametrize("key", ["E_a", "mission_years"])
@@ -167,13 +192,14 @@ def test_missing_or_empty_field_is_named(tmp_path, key, field, text):
         del entry[field]
     else:
         entry[field] = text
-    refused(write(tmp_path, data), key, field)
+    expected = f"rd.{key}" if key in profile.RD_KEYS else key
+    refused(write(tmp_path, data), key, field, key=expected)
 
 
 def test_bare_number_without_unit_or_source_fails(tmp_path):
     data = example_data()
     data["rd"]["E_a"] = 0.1225
-    refused(write(tmp_path, data), "E_a")
+    refused(write(tmp_path, data), "E_a", key="rd.E_a")
 
 
 @pytest.mark.parametrize("key, unit", [
@@ -191,7 +217,9 @@ def test_wrong_unit_is_named(tmp_path, key, unit):
         data["operating"][0][key]["unit"] = unit
     else:
         data[key]["unit"] = unit
-    refused(write(tmp_path, data), key, unit)
+    expected = {**{name: f"rd.{name}" for name in profile.RD_KEYS},
+                **{name: f"operating[0].{name}" for name in CORNER_QUANTITIES}}.get(key, key)
+    refused(write(tmp_path, data), key, unit, key=expected)
 
 
 # Ranges
@@ -202,7 +230,8 @@ def test_range_limit(tmp_path, name, value, accepted):
     put(data, name, value)
     path = write(tmp_path, data)
     if not accepted:
-        refused(path, name)
+        error = refused(path, name, key=key_of(data, name))
+        assert float(error.problem.split()[0]) == value, "the value is printed rounded onto its limit"
         return
     mission = profile.read(path)
     print(f"accepted {name} = {value!r}")
@@ -217,7 +246,7 @@ def test_range_limit(tmp_path, name, value, accepted):
 def test_value_that_is_not_a_finite_number_fails(tmp_path, name, value):
     data = example_data()
     put(data, name, value)
-    refused(write(tmp_path, data), name)
+    refused(write(tmp_path, data), name, key=key_of(data, name))
 
 
 @pytest.mark.parametrize("seed, accepted", [(0, True), (2**32 - 1, True), (-1, False), (2**32, False),
@@ -230,7 +259,7 @@ def test_seed_limit(tmp_path, seed, accepted):
         assert profile.read(path).seed == seed
         print(f"accepted seed {seed}")
     else:
-        refused(path, "seed")
+        refused(path, "seed", key="seed")
 
 
 # Garbled and inconsistent files
@@ -239,7 +268,7 @@ def test_garbled_toml_fails(tmp_path):
     print("unclosed array")
     path = tmp_path / "garbled.toml"
     path.write_text(EXAMPLE.read_text(encoding="utf-8") + "\noperating = [[\n", encoding="utf-8")
-    refused(path)
+    refused(path, "TOML", key="profile")
 
 
 def test_file_that_is_not_utf8_fails(tmp_path):
@@ -247,13 +276,13 @@ def test_file_that_is_not_utf8_fails(tmp_path):
     text = EXAMPLE.read_text(encoding="utf-8").replace("(threshold shift", "(\u00b5 threshold shift", 1)
     path = tmp_path / "latin1.toml"
     path.write_bytes(text.encode("latin-1"))
-    refused(path)
+    refused(path, "UTF-8", key="profile")
 
 
 def test_missing_file_fails(tmp_path):
     print("absent file and a folder in its place")
-    refused(tmp_path / "absent.toml")
-    refused(tmp_path)
+    refused(tmp_path / "absent.toml", "found", key="profile")
+    refused(tmp_path, "folder", key="profile")
 
 
 # A TOML file is UTF-8 whatever the locale, so a valid profile must read under the C locale too.
@@ -319,6 +348,69 @@ def test_inconsistent_profile_fails(tmp_path, change, word):
     data = example_data()
     change(data)
     refused(write(tmp_path, data), word)
+
+
+# Messages of the first-run cases
+
+def test_first_run_cases_are_one_change_from_the_example():
+    example = EXAMPLE.read_text(encoding="utf-8").splitlines()
+    for path in sorted(FIRST_RUN.glob("*.toml")):
+        lines = path.read_text(encoding="utf-8").splitlines()
+        changed = [number for number, (line, original) in enumerate(zip(lines, example)) if line != original]
+        print(f"{path.name}: {lines[0]}")
+        assert len(lines) == len(example)
+        assert lines[0].startswith("# ") and changed[0] == 0 and len(changed) == 2, changed
+
+
+@pytest.mark.parametrize("name, key, words", [
+    ("rd_ea_without_source.toml", "rd.E_a", ("source",)),
+    ("rd_ea_wrong_unit.toml", "rd.E_a", ("meV", "eV")),
+    ("garbled.toml", "profile", ("TOML",)),
+])
+def test_first_run_case_names_its_key(name, key, words):
+    refused(FIRST_RUN / name, *words, key=key)
+
+
+def test_dimensionless_range_is_printed_without_unit():
+    path = FIRST_RUN / "duty_1p5.toml"
+    error = refused(path, key="duty_zero[0]")
+    assert str(error) == f"{path}: duty_zero[0]: 1.5 is outside its range (at least 0, at most 1)"
+
+
+@pytest.mark.parametrize("name, value, problem", [
+    ("temperature_c", 401.0, "401 C is outside its range (above -273.15, at most 400 C)"),
+    ("t_ox", 60.0, "60 nm is outside its range (at least 0.5, at most 50 nm)"),
+    ("clock_period", 0.0, "0 ns is outside its range (above 0, at most 1e+09 ns)"),
+    ("eta", 1.5, "1.5 is outside its range (at least 0, at most 1)"),
+])
+def test_range_message_keeps_a_real_unit(tmp_path, name, value, problem):
+    data = example_data()
+    put(data, name, value)
+    error = refused(write(tmp_path, data), key=key_of(data, name))
+    assert error.problem == problem
+
+
+def test_corner_names():
+    cases = [(("tt", 85.0, 1.8), "tt_085C_1v80"), (("tt", -40.0, 1.8), "tt_m040C_1v80"),
+             (("tt", 130.0, 1.8), "tt_130C_1v80"), (("ss", 84.6, 1.804), "ss_085C_1v80")]
+    for values, name in cases:
+        print(f"{values}: {name}")
+        assert profile.corner_name(*values) == name
+
+
+def test_hot_corner_under_its_old_name_fails_and_reads_without_it(tmp_path):
+    path = FIRST_RUN / "hot_130c_old_name.toml"
+    error = refused(path, "tt_085C_1v80", "process", "temperature", "supply", "tt_130C_1v80",
+                    key="operating[0].name")
+    assert "left out" in error.problem
+
+    print("leaving the name out")
+    data = tomllib.loads(path.read_text(encoding="utf-8"))
+    del data["operating"][0]["name"]
+    corner = profile.read(write(tmp_path, data)).operating[0]
+    print(f"{corner.name}: {corner.extrapolation}")
+    assert corner.name == "tt_130C_1v80" and corner.temperature == 130.0
+    assert corner.extrapolated and "130 C" in corner.extrapolation
 
 
 # Extrapolation
@@ -435,9 +527,10 @@ def test_a_refused_profile_writes_nothing(tmp_path):
     del data["rd"]["eta"]
     path = write(tmp_path, data)
     build = tmp_path / "build"
-    print("ageing step on a profile without rd.eta")
+    print("planning a run and a CI run on a profile without rd.eta")
+    with pytest.raises(profile.ProfileError, match="eta") as caught:
+        flow.plan(path, build=build)
+    assert caught.value.key == "rd.eta"
     with pytest.raises(profile.ProfileError, match="eta"):
-        flow.run_ageing(path, build)
-    with pytest.raises(profile.ProfileError, match="eta"):
-        flow.run(path, points=None, ci=True, jobs=1, build=build)
+        flow.plan(path, points=None, ci=True, jobs=1, build=build)
     assert not build.exists()

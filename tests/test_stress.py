@@ -11,7 +11,7 @@ from thaw.netlist import spice
 
 CASES = Path(__file__).parent / "cases" / "stress"
 ROOT = Path(__file__).resolve().parents[1]
-BUILT_DUTIES = ROOT / "build" / "stress" / "tt_085C_1v80.csv"
+BUILT_DUTIES = ROOT / "build" / "example" / "stress" / "tt_085C_1v80.csv"
 CELL = "xbank0/xbitcell_array/xbitcell_array/xbit_r0_c0"
 LOWS = ("idle_low", "idle_low_zero", "read_low", "read_zero", "write_low", "write_low_zero")
 HIGHS = ("idle_high", "idle_high_zero", "read_high", "write_high", "write_high_zero")

@@ -71,6 +71,7 @@ class PointJob:
     point: profile.Point | None = None
     variants: dict[str, dict[str, float] | None] = field(default_factory=dict)  # netlist name -> PMOS shifts
     kit_condition: bool = False
+    notes: tuple[str, ...] = ()  # open items of the profile, quoted in each aged netlist
     period_ns: float = PERIOD_NS
     low_ns: float = LOW_NS
     capacitance: dict[str, float] = field(default_factory=dict)
@@ -96,10 +97,12 @@ class PointResult:
 
 
 def new_job(corner: profile.Corner, grid: Grid, build: Path, point: profile.Point | None = None,
-            variants: dict[str, dict[str, float]] | None = None, kit_condition: bool = False) -> PointJob:
+            variants: dict[str, dict[str, float]] | None = None, kit_condition: bool = False,
+            notes: tuple[str, ...] = ()) -> PointJob:
     """A fresh corner, or an aged point named by its point with its netlist variants."""
     named = replace(corner, name=point.name) if point is not None else corner
-    return PointJob(named, grid, build, point, dict(variants) if variants else {None: None}, kit_condition)
+    return PointJob(named, grid, build, point, dict(variants) if variants else {None: None}, kit_condition,
+                    tuple(notes))
 
 
 def netlist_path(timing: TimingCut, job: PointJob, variant: str | None) -> Path:
@@ -118,7 +121,7 @@ def write_netlist(timing: TimingCut, job: PointJob, variant: str | None,
     if shifts is None:
         cutting.write_specialised(timing.cut, path, job.corner.supply, found, nodesets=nodesets)
     else:
-        aged.write_aged(timing.cut, path, job.corner.supply, found, shifts, nodesets=nodesets)
+        aged.write_aged(timing.cut, path, job.corner.supply, found, shifts, nodesets=nodesets, notes=job.notes)
     return path
 
 
@@ -500,6 +503,13 @@ def liberty_comments(cell: str, corner: profile.Corner) -> list[str]:
     if corner.extrapolation:
         comments.append(f"Model extrapolation: {corner.extrapolation}.")
     return comments
+
+
+def withheld_comments(name: str, reason: str) -> list[str]:
+    """First header lines of a point's Liberty that the kit check leaves out of the written set."""
+    return textwrap.wrap(f"NOT DELIVERED: {name} is left out of thaw's written set, because {reason} "
+                         f"(report/kit_{name}.txt). It is kept to inspect the corner and must not time a design.",
+                         100)
 
 
 def aged_comments(cell: str, point: profile.Point, mission: profile.Profile, period_ns: float,

@@ -3,14 +3,18 @@
 from __future__ import annotations
 
 import json
+import shutil
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from thaw import ageing, characterise, liberty, profile, sim, stress
+from thaw import ageing, characterise, liberty, profile, provenance, sim, stress
 from thaw.checks import invariants, kit
-from thaw.macro import EXTRA_LOADS_PF, KIT_CORNER, TimingCut, cut_of, default_macro, grid_of
+from thaw.errors import InputError
+from thaw.macro import EXTRA_LOADS_PF, KIT_CORNER, Macro, TimingCut, cut_of, grid_of, kit_macro
 from thaw.netlist import aged
-from thaw.pending import left_out_rows, pending_rows
+from thaw.pending import caveats, left_out_rows, pending_rows
+from thaw.selection import Selection, narrow, select
 from thaw.writers import liberty as writer
 from thaw.writers.report import access_increase, format_increase, format_sense
 from thaw.writers.verilog import write_view
@@ -29,13 +33,9 @@ def flag_extrapolations(mission: profile.Profile) -> list[str]:
     return flags
 
 
-def selected_points(mission: profile.Profile, corners: list[profile.Corner], ci: bool) -> list[profile.Point]:
-    """Aged points to characterise; CI takes the first corner's longest mission at every duty."""
-    found = [point for corner in corners for point in mission.points(corner) if not point.fresh]
-    if ci and found:
-        longest = max(mission.mission_years)
-        found = [point for point in found if point.corner == corners[0] and point.years == longest]
-    return found
+def caveat_text(mission: profile.Profile) -> str:
+    """The open items of the profile, for every report that carries its shifts."""
+    return "".join(f"\n{line}\n" for line in caveats(mission))
 
 
 def missing_rows(left_out: dict[str, str], rows: dict[str, str]) -> list[str]:
@@ -70,50 +70,70 @@ def run_stage(label: str, jobs: list, decks_of, take, timing: TimingCut, build: 
     return taken
 
 
-def run_ageing(profile_path: Path, build: Path) -> dict:
-    """The profile and ageing steps alone: V_TH, shifts, invariants and the ageing report."""
+@dataclass
+class Plan:
+    mission: profile.Profile
+    macro: Macro
+    shipped: liberty.ShippedLibrary
+    ports: list[str]
+    comparison: liberty.PinComparison
+    selection: Selection
+    folder: Path
+    workers: int
+    ci: bool
+    narrowed: bool
+
+
+def plan(profile_path: Path, points: list[str] | None = None, ci: bool = False, jobs: int | None = None,
+         build: Path = Path("build")) -> Plan:
+    """Check every argument and profile key, the kit and the simulator, writing nothing."""
     mission = profile.read(profile_path)
-    macro = default_macro(mission.macro)
+    macro = kit_macro(mission.macro, mission.path)
+    if shutil.which("ngspice") is None:
+        raise InputError("PATH", "ngspice", "ngspice is not on PATH, and thaw runs every simulation in it")
+    if jobs is not None and jobs < 1:
+        raise InputError("command line", "--jobs", f"{jobs} is not a count of parallel ngspice runs (at least 1)")
+    selection = select(mission, ci)
+    if points:
+        selection = narrow(selection, mission, points, ci)
+    folder = provenance.folder_of(build, mission.path)
+    provenance.check_folder(folder, mission.path)
+
+    # compare the Liberty's pins with the netlist's ports
     shipped = liberty.read_shipped(macro.liberty)
-    build.mkdir(parents=True, exist_ok=True)
-    summary = {"extrapolated": flag_extrapolations(mission)}
-    summary["ageing"], _ = ageing.ageing_step(mission, cut_of(macro, shipped), build)
+    ports = liberty.subckt_ports(macro.netlist, macro.name)
+    comparison = liberty.compare_pins(shipped, ports)
+    dropped = comparison.dropped_arcs(shipped)
+    if dropped:
+        raise InputError(macro.liberty, "pin", f"arcs on pins that the netlist lacks are not characterised yet: "
+                                               f"{', '.join(dropped)}")
+    return Plan(mission, macro, shipped, ports, comparison, selection, folder, jobs or sim.default_jobs(), ci,
+                bool(points))
+
+
+def run_ageing(work: Plan) -> dict:
+    """The profile and ageing steps alone: V_TH, shifts, invariants and the ageing report."""
+    provenance.claim_folder(work.folder, work.mission.path)
+    summary = {"extrapolated": flag_extrapolations(work.mission)}
+    summary["ageing"], _ = ageing.ageing_step(work.mission, cut_of(work.macro, work.shipped), work.folder)
     return summary
 
 
-def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None, build: Path) -> dict:
+def run(work: Plan) -> dict:
     started = time.monotonic()
-    mission = profile.read(profile_path)
-    macro = default_macro(mission.macro)
-    shipped = liberty.read_shipped(macro.liberty)
-    workers = jobs or sim.default_jobs()
-    build.mkdir(parents=True, exist_ok=True)
-    summary: dict = {"macro": macro.name, "profile": str(profile_path), "corners": {}}
+    mission, macro, shipped, build, workers, ci = (work.mission, work.macro, work.shipped, work.folder,
+                                                   work.workers, work.ci)
+    corners, fresh, aged_points = work.selection.corners, work.selection.fresh, work.selection.aged
+    provenance.claim_folder(build, mission.path)
+    summary: dict = {"macro": macro.name, "profile": provenance.shown(mission.path),
+                     "profile_sha256": provenance.digest(mission.path), "thaw": provenance.version(),
+                     "commit": provenance.commit(), "open_items": caveats(mission), "corners": {}}
     summary["extrapolated"] = flag_extrapolations(mission)
-
-    # choose the work: the kit's corner for the kit check, the fresh point of each mission corner, and the
-    # aged points (in CI the first corner alone, aged at its longest mission at every duty)
-    corners = list(mission.operating[:1] if ci else mission.operating)
-    aged_points = selected_points(mission, corners, ci)
-    fresh = [KIT_CORNER] + [corner for corner in corners if corner.name != KIT_CORNER.name]
-    if points:
-        known = {corner.name for corner in fresh} | {point.name for point in aged_points}
-        unknown = set(points) - known
-        if unknown:
-            raise ValueError(f"no corner or mission point named {', '.join(sorted(unknown))}")
-        fresh = [corner for corner in fresh if corner.name in points]
-        aged_points = [point for point in aged_points if point.name in points]
-
-    # compare the Liberty's pins with the netlist's ports
-    ports = liberty.subckt_ports(macro.netlist, macro.name)
-    comparison = liberty.compare_pins(shipped, ports)
-    summary["pins_without_port"] = comparison.pins_without_port
-    summary["ports_without_liberty"] = comparison.ports_without_liberty
-    summary["dropped_arcs"] = comparison.dropped_arcs(shipped)
-    print(f"thaw: {macro.name}: {len(ports)} ports; Liberty pins without a port: "
-          f"{comparison.pins_without_port or 'none'}; dropped arcs: {summary['dropped_arcs'] or 'none'}")
-    if summary["dropped_arcs"]:
-        raise ValueError(f"arcs on pins that the netlist lacks are not characterised yet: {summary['dropped_arcs']}")
+    summary["pins_without_port"] = work.comparison.pins_without_port
+    summary["ports_without_liberty"] = work.comparison.ports_without_liberty
+    print(f"thaw: {macro.name}: {len(work.ports)} ports; Liberty pins without a port: "
+          f"{work.comparison.pins_without_port or 'none'}; dropped arcs: none")
+    print(f"thaw: writing under {build}")
 
     # cut the read path
     cut_started = time.monotonic()
@@ -161,7 +181,8 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         step_started = time.monotonic()
         shifts = aged.point_shifts(mission, timing.cut, aged_points, duty_files, thresholds, build)
         summary["shift_seconds"] = round(time.monotonic() - step_started, 1)
-        aged_jobs = [characterise.new_job(point.corner, grid, build, point, shifts[point.name])
+        aged_jobs = [characterise.new_job(point.corner, grid, build, point, shifts[point.name],
+                                          notes=tuple(caveats(mission)))
                      for point in aged_points]
         stage("aged operating points", aged_jobs, characterise.operating_point_decks,
               characterise.take_operating_points)
@@ -191,16 +212,20 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
                 print(f"thaw: {job.name} is not delivered: {left_out[job.name]}")
         if job.aged:
             entry["phases_ns"] = {"low": job.low_ns, "high": round(job.period_ns - job.low_ns, 6)}
-            result.model.comments = characterise.aged_comments(macro.name, job.point, mission, job.period_ns,
-                                                               job.low_ns, result.sense)
+            comments = characterise.aged_comments(macro.name, job.point, mission, job.period_ns, job.low_ns,
+                                                  result.sense)
             if result.sense:
                 entry["sense"] = result.sense
-                report = format_sense(job.name, result.sense)
+                report = format_sense(job.name, result.sense) + caveat_text(mission)
                 (build / "report" / f"sense_{job.name}.txt").write_text(report)
                 print(report)
         else:
-            result.model.comments = characterise.liberty_comments(macro.name, job.corner)
-        entry.update(writer.write_point(result.model, shipped, build, deliver))
+            comments = characterise.liberty_comments(macro.name, job.corner)
+        if not deliver:
+            comments = characterise.withheld_comments(job.name, left_out[job.name]) + comments
+        result.model.comments = comments + provenance.header_lines(mission)
+        result.model.delivered = deliver
+        entry.update(writer.write_point(result.model, shipped, build))
         characterised[job.name] = result.model
         if deliver:
             written[job.name] = result.model
@@ -211,7 +236,7 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         fresh_model = characterised.get(job.point.corner.name)
         if job.name in characterised and fresh_model is not None:
             rows = access_increase(fresh_model, characterised[job.name])
-            report = format_increase(job.name, job.point.corner.name, rows)
+            report = format_increase(job.name, job.point.corner.name, rows) + caveat_text(mission)
             (build / "report" / f"increase_{job.name}.txt").write_text(report)
             print(report)
             summary["corners"][job.name]["increase_pct"] = {
@@ -238,12 +263,14 @@ def run(profile_path: Path, points: list[str] | None, ci: bool, jobs: int | None
         summary["invariants"] = {"compared": check.compared, "pairs": check.pairs, "skipped": check.skipped,
                                  "not_compared": check.not_compared,
                                  "violations": [violation.describe() for violation in check.violations]}
-        for line in invariants.judge_delays(check, rows, complete=not ci and not points):
+        for line in invariants.judge_delays(check, rows, complete=not ci and not work.narrowed):
             print(f"thaw: {line}")
     except invariants.InvariantError as error:
         problems.append(f"delay invariants: {error}")
 
     # write a behavioural view per delivered point, and one within every delivered point's tables
+    for name in set(characterised) - set(written):
+        shutil.rmtree(build / "verilog" / name, ignore_errors=True)
     for name, model in written.items():
         print(f"thaw: wrote {write_view([model], shipped, timing, build / 'verilog' / name / f'{macro.name}.v')}")
     if written:

@@ -5,11 +5,18 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+import os
+import re
+
 from thaw import liberty, models, profile
 from thaw.decks.access import ReadPort, Thresholds
+from thaw.errors import InputError
 from thaw.netlist import cut as cutting
+from thaw.pending import pending_rows
+from thaw.selection import KIT_CORNER
 
-KIT_CORNER = profile.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+# macros whose read path thaw cuts and characterises
+SUPPORTED = ("sky130_sram_1kbyte_1rw1r_32x256_8",)
 # The read word holds ones, so every bit gives a rising and a falling edge, and each load point
 # is carried by at least two bits.
 BITS_PER_LOAD = 2
@@ -41,6 +48,28 @@ class Grid:
 def default_macro(name: str) -> Macro:
     base = models.kit_root() / "libs.ref" / "sky130_sram_macros"
     return Macro(name, base / "spice" / f"{name}.spice", base / "lib" / f"{name}_TT_1p8V_25C.lib")
+
+
+def kit_macro(name: str, mission_path: Path) -> Macro:
+    """The profile's macro, refused before any step when the kit lacks it or thaw does not characterise it."""
+    try:
+        kit = models.kit_root()
+    except models.KitError as error:
+        raise InputError(os.environ.get("PDK_ROOT") or "$PDK_ROOT", "PDK_ROOT", str(error)) from None
+    found = default_macro(name)
+    if name not in SUPPORTED:
+        if not found.netlist.is_file():
+            raise InputError(mission_path, "macro", f"unknown macro {name!r}; thaw characterises "
+                                                    f"{', '.join(SUPPORTED)}")
+        rows = [key for key, reason in pending_rows().items()
+                if key.startswith("thaw-unbuilt:macro") and re.search(rf"(?<![\w.]){re.escape(name)}(?![\w])", reason)]
+        where = f"signoff/pending row {rows[0]}" if rows else "and signoff/pending has no row for it"
+        raise InputError(mission_path, "macro", f"{name} is in the kit at {kit.parent} but thaw does not "
+                                                f"characterise it yet ({where})")
+    for path in (found.netlist, found.liberty):
+        if not path.is_file():
+            raise InputError(path, "macro", f"the kit at {kit.parent} lacks this file of {name}")
+    return found
 
 
 def thresholds_of(shipped: liberty.ShippedLibrary) -> Thresholds:

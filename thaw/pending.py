@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -22,12 +23,17 @@ def pending_rows(path: Path = PENDING) -> dict[str, str]:
     return rows
 
 
-def profile_rows(mission: profile.Profile) -> dict[str, str]:
-    """The thaw-profile: rows of signoff/pending that name this profile's file."""
-    path = mission.path.resolve()
-    name = str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-    return {key: reason for key, reason in pending_rows().items()
-            if key.startswith("thaw-profile:") and name in reason}
+def profile_rows(mission: profile.Profile, path: Path = PENDING) -> dict[str, str]:
+    """The thaw-profile: rows of signoff/pending that name this profile's file, one sentence each."""
+    found = mission.path.resolve()
+    name = str(found.relative_to(ROOT)) if found.is_relative_to(ROOT) else str(found)
+    return {key: reason for key, reason in pending_rows(path).items()
+            if key.startswith("thaw-profile:") and re.search(rf"(?<![\w./]){re.escape(name)}(?![\w/])", reason)}
+
+
+def caveats(mission: profile.Profile) -> list[str]:
+    """The line that every output carrying the profile's shifts gives for each of its open items."""
+    return [f"Open item {key}: {reason}" for key, reason in profile_rows(mission).items()]
 
 
 def left_out_rows(name: str, folder: Path = CONFIGURATIONS) -> list[str]:

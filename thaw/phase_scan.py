@@ -59,7 +59,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", default="tt_085C_1v80", help="the point's corner name in the example profile")
     parser.add_argument("--high", type=float, nargs="+", default=[4.0, 4.5, 5.0, 5.5, 6.0],
                         help="high phases to read, ns")
-    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder of the point")
+    parser.add_argument("--build", default=str(ROOT / "build" / "example"),
+                        help="the example profile's folder of the build that holds the point")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")
     arguments = parser.parse_args(argv)
 

@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from thaw.errors import InputError
+
 MODEL_RANGE_C = (-40.0, 125.0)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TOP_KEYS = ("macro", "operating", "mission_years", "duty_zero", "clock_period", "rd", "seed")
@@ -28,7 +30,7 @@ YEARS_RANGE = (0.0, 100.0)
 PERIOD_RANGE_NS = (0.0, 1e9)
 
 
-class ProfileError(ValueError):
+class ProfileError(InputError):
     pass
 
 
@@ -117,143 +119,181 @@ def point_name(corner: Corner, years: float, duty: float | None) -> str:
     return f"{stem}_{_tag(years)}y_d{_tag(round(duty * 100, 6))}"
 
 
-def _number(value, where: str) -> float:
+def _key(where: str, key: str) -> str:
+    return f"{where}.{key}" if where else key
+
+
+def _shown(value: float) -> str:
+    # Print the full value when the short form would round it onto a limit (1.0000000000000002 as 1).
+    short = f"{value:g}"
+    return short if float(short) == value else repr(value)
+
+
+def _number(value, file: str, key: str) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ProfileError(f"{where}: value {value!r} is not a number")
+        raise ProfileError(file, key, f"{value!r} is not a number")
     if not math.isfinite(value):
-        raise ProfileError(f"{where}: value {value!r} is not finite")
+        raise ProfileError(file, key, f"{value!r} is not finite")
     return float(value)
 
 
-def _entry(table: dict, key: str, unit: str, where: str) -> tuple[object, str]:
-    if not isinstance(table, dict):
-        raise ProfileError(f"{where}: expected a table holding {key}")
+def _entry(table: dict, key: str, unit: str, file: str, where: str) -> tuple[object, str]:
+    name = _key(where, key)
     if key not in table:
-        raise ProfileError(f"{where}: missing key {key}")
+        raise ProfileError(file, name, "missing")
     entry = table[key]
-    name = f"{where}.{key}"
     if not isinstance(entry, dict):
-        raise ProfileError(f"{name}: expected a table with value, unit and source")
+        raise ProfileError(file, name, "expected a table with value, unit and source")
     for field_name in ("value", "unit", "source"):
         if field_name not in entry:
-            raise ProfileError(f"{name}: missing {field_name}")
-    unknown = set(entry) - {"value", "unit", "source"}
+            raise ProfileError(file, name, f"missing {field_name}")
+    unknown = sorted(set(entry) - {"value", "unit", "source"})
     if unknown:
-        raise ProfileError(f"{name}: unknown field {', '.join(sorted(unknown))}")
+        raise ProfileError(file, _key(name, unknown[0]), "unknown field")
     if not isinstance(entry["source"], str) or not entry["source"].strip():
-        raise ProfileError(f"{name}: empty source")
+        raise ProfileError(file, name, "empty source")
     if entry["unit"] != unit:
-        raise ProfileError(f"{name}: unit {entry['unit']!r}, expected {unit!r}")
+        raise ProfileError(file, name, f"unit {entry['unit']!r}, expected {unit!r}")
     return entry["value"], entry["source"].strip()
 
 
-def _check_range(value: float, low: float, high: float, unit: str, name: str, open_low: bool = False) -> None:
+def _check_range(value: float, low: float, high: float, unit: str, file: str, key: str,
+                 open_low: bool = False) -> None:
     below = value <= low if open_low else value < low
     if below or value > high:
+        # Dimensionless quantities carry the unit 1, which reads as a number when printed.
+        suffix = "" if unit == "1" else f" {unit}"
         low_side = "above" if open_low else "at least"
-        raise ProfileError(f"{name}: {value:g} {unit} is outside its range ({low_side} {low:g}, at most {high:g} {unit})")
+        raise ProfileError(file, key, f"{_shown(value)}{suffix} is outside its range "
+                                      f"({low_side} {low:g}, at most {high:g}{suffix})")
 
 
-def _quantity(table: dict, key: str, unit: str, low: float, high: float, where: str,
+def _quantity(table: dict, key: str, unit: str, low: float, high: float, file: str, where: str,
               open_low: bool = False) -> Quantity:
-    raw, source = _entry(table, key, unit, where)
-    value = _number(raw, f"{where}.{key}")
-    _check_range(value, low, high, unit, f"{where}.{key}", open_low)
+    raw, source = _entry(table, key, unit, file, where)
+    name = _key(where, key)
+    value = _number(raw, file, name)
+    _check_range(value, low, high, unit, file, name, open_low)
     return Quantity(value, unit, source)
 
 
-def _quantity_list(table: dict, key: str, unit: str, low: float, high: float, where: str,
+def _quantity_list(table: dict, key: str, unit: str, low: float, high: float, file: str,
                    open_low: bool = False) -> tuple[tuple[float, ...], str]:
-    raw, source = _entry(table, key, unit, where)
-    name = f"{where}.{key}"
+    raw, source = _entry(table, key, unit, file, "")
     if not isinstance(raw, list) or not raw:
-        raise ProfileError(f"{name}: value must be a non-empty list")
+        raise ProfileError(file, key, "value must be a non-empty list")
     values = []
     for number, item in enumerate(raw):
-        value = _number(item, f"{name}[{number}]")
-        _check_range(value, low, high, unit, f"{name}[{number}]", open_low)
+        place = f"{key}[{number}]"
+        value = _number(item, file, place)
+        _check_range(value, low, high, unit, file, place, open_low)
+        if value in values:
+            raise ProfileError(file, place, f"{_shown(value)} repeats {key}[{values.index(value)}]")
         values.append(value)
-    if len(set(values)) != len(values):
-        raise ProfileError(f"{name}: repeated value in {values}")
     return tuple(values), source
 
 
-def _corners(data: dict, where: str) -> tuple[Corner, ...]:
-    if "operating" not in data or not data["operating"]:
-        raise ProfileError(f"{where}: missing key operating")
+def _corners(data: dict, file: str) -> tuple[Corner, ...]:
     if not isinstance(data["operating"], list):
-        raise ProfileError(f"{where}: operating must be a list of corners")
+        raise ProfileError(file, "operating", "expected a list of corners")
+    if not data["operating"]:
+        raise ProfileError(file, "operating", "no corner given")
     corners = []
     for number, entry in enumerate(data["operating"]):
-        place = f"{where}: operating[{number}]"
+        place = f"operating[{number}]"
         if not isinstance(entry, dict):
-            raise ProfileError(f"{place}: expected a table")
-        unknown = set(entry) - {"name", "process", "temperature_c", "supply_v"}
+            raise ProfileError(file, place, "expected a table")
+        unknown = sorted(set(entry) - {"name", "process", "temperature_c", "supply_v"})
         if unknown:
-            raise ProfileError(f"{place}: unknown key {', '.join(sorted(unknown))}")
-        process = entry.get("process")
+            raise ProfileError(file, _key(place, unknown[0]), "unknown key")
+        if "process" not in entry:
+            raise ProfileError(file, f"{place}.process", "missing")
+        process = entry["process"]
         if process not in PROCESSES:
-            raise ProfileError(f"{place}.process: {process!r} is not one of {', '.join(PROCESSES)}")
-        # absolute zero and the oxide's limits bound what a temperature or supply can be
-        temperature = _quantity(entry, "temperature_c", "C", -273.15, 400.0, place, open_low=True).value
-        supply = _quantity(entry, "supply_v", "V", 0.0, 5.0, place, open_low=True).value
+            raise ProfileError(file, f"{place}.process", f"{process!r} is not one of {', '.join(PROCESSES)}")
+
+        # Bound temperature and supply by absolute zero and the oxide's limits
+        temperature = _quantity(entry, "temperature_c", "C", -273.15, 400.0, file, place, open_low=True).value
+        supply = _quantity(entry, "supply_v", "V", 0.0, 5.0, file, place, open_low=True).value
+
+        # Check the name against the values
         name = corner_name(process, temperature, supply)
         if entry.get("name", name) != name:
-            raise ProfileError(f"{place}.name: {entry['name']!r} does not match its values ({name})")
+            raise ProfileError(file, f"{place}.name",
+                               f"{entry['name']!r} does not match its values; a corner is named from its process, "
+                               f"temperature and supply, here {name}, and the name may be left out")
         if name in (corner.name for corner in corners):
-            raise ProfileError(f"{place}: corner {name} is given twice (a corner name rounds the temperature "
-                               f"to 1 C and the supply to 10 mV)")
+            raise ProfileError(file, place, f"corner {name} is given twice (a corner name rounds the temperature "
+                                            f"to 1 C and the supply to 10 mV)")
         corners.append(Corner(name, process, temperature, supply))
     return tuple(corners)
 
 
+def _load(path: Path) -> dict:
+    file = str(path)
+    if path.is_dir():
+        raise ProfileError(file, "profile", "a folder, not a file")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ProfileError(file, "profile", "file not found") from None
+    except OSError as error:
+        raise ProfileError(file, "profile", f"can't be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise ProfileError(file, "profile", f"not UTF-8 (byte 0x{error.object[error.start]:02x} "
+                                            f"at offset {error.start})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        reason = str(error)
+        raise ProfileError(file, "profile", f"not a TOML file, {reason[:1].lower()}{reason[1:]}") from None
+
+
 def read(path: Path) -> Profile:
     path = Path(path)
-    if not path.is_file():
-        raise ProfileError(f"profile not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ProfileError(f"{path}: not a TOML file ({error})") from None
-    where = str(path)
+    file = str(path)
+    data = _load(path)
+
+    # Check the top-level keys
     for key in TOP_KEYS:
         if key not in data:
-            raise ProfileError(f"{where}: missing key {key}")
-    unknown = set(data) - set(TOP_KEYS)
+            raise ProfileError(file, key, "missing")
+    unknown = sorted(set(data) - set(TOP_KEYS))
     if unknown:
-        raise ProfileError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+        raise ProfileError(file, unknown[0], "unknown key")
     if not isinstance(data["macro"], str) or not data["macro"].strip():
-        raise ProfileError(f"{where}: macro must be a cell name")
+        raise ProfileError(file, "macro", f"{data['macro']!r} is not a cell name")
 
-    corners = _corners(data, where)
+    corners = _corners(data, file)
     sources = {}
 
-    # mission lengths and duties
-    years, sources["mission_years"] = _quantity_list(data, "mission_years", "year", *YEARS_RANGE, where,
+    # Read mission lengths, duties and clock
+    years, sources["mission_years"] = _quantity_list(data, "mission_years", "year", *YEARS_RANGE, file,
                                                      open_low=True)
-    duties, sources["duty_zero"] = _quantity_list(data, "duty_zero", "1", 0.0, 1.0, where)
-    period = _quantity(data, "clock_period", "ns", *PERIOD_RANGE_NS, where, open_low=True)
+    duties, sources["duty_zero"] = _quantity_list(data, "duty_zero", "1", 0.0, 1.0, file)
+    period = _quantity(data, "clock_period", "ns", *PERIOD_RANGE_NS, file, "", open_low=True)
     sources["clock_period"] = period.source
 
-    # reaction-diffusion parameters
+    # Read the reaction-diffusion parameters
     rd_table = data["rd"]
     if not isinstance(rd_table, dict):
-        raise ProfileError(f"{where}: rd must be a table")
-    unknown = set(rd_table) - set(RD_KEYS)
+        raise ProfileError(file, "rd", "expected a table")
+    unknown = sorted(set(rd_table) - set(RD_KEYS))
     if unknown:
-        raise ProfileError(f"{where}: rd: unknown key {', '.join(sorted(unknown))}")
+        raise ProfileError(file, f"rd.{unknown[0]}", "unknown key")
     rd = {}
     for key, (unit, low, high, open_low) in RD_KEYS.items():
-        rd[key] = _quantity(rd_table, key, unit, low, high, f"{where}: rd", open_low)
+        rd[key] = _quantity(rd_table, key, unit, low, high, file, "rd", open_low)
 
     seed = data["seed"]
     if isinstance(seed, bool) or not isinstance(seed, int) or not 0 <= seed < 2**32:
-        raise ProfileError(f"{where}: seed {seed!r} is not an integer from 0 to 2**32 - 1")
+        raise ProfileError(file, "seed", f"{seed!r} is not an integer from 0 to 2**32 - 1")
 
+    # Check that every mission point has its own name
     profile = Profile(path, data["macro"].strip(), corners, tuple(sorted(years)), duties, period.value, rd, seed,
                       sources)
     names = [point.name for point in profile.all_points()]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
-        raise ProfileError(f"{where}: operating: mission points {', '.join(repeated)} are named twice")
+        raise ProfileError(file, "operating", f"mission points {', '.join(repeated)} are named twice")
     return profile

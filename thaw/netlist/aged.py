@@ -12,6 +12,7 @@ from pathlib import Path
 
 from thaw import ageing, models, profile, stress
 from thaw.netlist.cut import Cut, write_kit_form, write_specialised
+from thaw.pending import caveats
 
 # Instance names that ngspice's control language addresses as written. Other names are aliased in the
 # reference netlist. In ngspice 45 alter takes '<' and '>' as redirections, and with '<' it changes
@@ -62,11 +63,11 @@ def check_shifts(cut: Cut, shifts: dict[str, float], specialiser: models.Special
 
 
 def write_aged(cut: Cut, path: Path, supply: float, specialiser: models.Specialiser, shifts: dict[str, float],
-               nodesets: dict[str, float] | None = None) -> None:
+               nodesets: dict[str, float] | None = None, notes: tuple[str, ...] = ()) -> None:
     """Write the cut on geometry-specialised models with every PMOS's delvto shifted."""
     path = Path(path)
     checked = check_shifts(cut, shifts, specialiser, path)
-    write_specialised(cut, path, supply, specialiser, shifts=checked, nodesets=nodesets)
+    write_specialised(cut, path, supply, specialiser, shifts=checked, nodesets=nodesets, notes=notes)
 
     # Remove a netlist that fails its read-back, so no deck includes it
     try:
@@ -169,12 +170,12 @@ def point_shifts(mission: profile.Profile, cut: Cut, points: list[profile.Point]
         if all(variants[variant] == variants[stress.LARGER] for variant in stress.ORIENTATIONS):
             variants = {stress.LARGER: variants[stress.LARGER]}
         found[point.name] = variants
-        write_point_report(point, duty_files[point.corner.name], variants, build)
+        write_point_report(point, duty_files[point.corner.name], variants, build, caveats(mission))
     return found
 
 
 def write_point_report(point: profile.Point, duty_file: Path, variants: dict[str, dict[str, float]],
-                       build: Path) -> Path:
+                       build: Path, notes: list[str] = ()) -> Path:
     """Duty and shift of each PMOS group at one aged point, and of the sense devices in each netlist."""
     lines = [line for line in duty_file.read_text().splitlines() if line and not line.startswith("#")]
     columns = stress.duty_columns(point.duty_zero)
@@ -205,6 +206,7 @@ def write_point_report(point: profile.Point, duty_file: Path, variants: dict[str
     if len(variants) == 1:
         text.append(f"The sense devices age alike at '0' stored {point.duty_zero * 100:g} % of the time and at its "
                     "complement, so the point has one netlist.")
+    text += ["", *notes] if notes else []
     path = build / "report" / f"shifts_{point.name}.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text) + "\n")

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
@@ -60,10 +60,12 @@ class MacroModel:
     comments: list[str] = field(default_factory=list)
     capacitance: dict[str, float] = field(default_factory=dict)  # pin or bus name, pF
     arcs: list[Arc] = field(default_factory=list)
+    delivered: bool = True
 
     @property
     def library(self) -> str:
-        return f"{self.cell}_{self.corner}"
+        """Named by cell and point, and marked when the point is left out of the written set."""
+        return f"{self.cell}_{self.corner}" + ("" if self.delivered else "_not_delivered")
 
 
 def number(value: float) -> str:
@@ -334,13 +336,14 @@ def read_back(path: str | Path, model: MacroModel, shipped: ShippedLibrary) -> N
             _compare(f"{where} {pin.name} max_capacitance", pin.max_capacitance, limit)
 
 
-def write_point(model: MacroModel, shipped: ShippedLibrary, build: Path, deliver: bool) -> dict:
-    """Write the Liberty of one point, named by its cell and point, and read it back."""
-    folder = Path(build) / ("liberty" if deliver else "kit") / model.corner
-    folder.mkdir(parents=True, exist_ok=True)
+def write_point(model: MacroModel, shipped: ShippedLibrary, build: Path) -> dict:
+    """Write the Liberty of one point and read it back; a point left out goes apart, under a name saying so."""
+    folder = Path(build) / ("liberty" if model.delivered else "not_delivered")
     path = write_liberty(model, shipped, folder / f"{model.library}.lib")
+
+    # drop the point's file of an earlier run that judged it the other way
+    other = replace(model, delivered=not model.delivered)
+    Path(build, "not_delivered" if model.delivered else "liberty", f"{other.library}.lib").unlink(missing_ok=True)
     read_back(path, model, shipped)
-    print(f"thaw: {model.corner}: wrote {path}{'' if deliver else ' (kit check only, not delivered)'}")
-    top = Path(build).parent
-    shown = str(path.relative_to(top)) if path.is_relative_to(top) else str(path)
-    return {"liberty": shown, "delivered": deliver}
+    print(f"thaw: {model.corner}: wrote {path}{'' if model.delivered else ' (not delivered)'}")
+    return {"liberty": str(path.relative_to(build)), "delivered": model.delivered}

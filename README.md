@@ -4,24 +4,57 @@ thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macr
 
 The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances, fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, and `make signoff-mission` signs them off. CI characterises the fresh 25 C and 85 C corners and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
 
-## Setting up and running
+## Running
 
-You need a Linux machine with the tools below on `PATH` and the sky130A kit under `$PDK_ROOT`. From the repository root, these two commands are the whole set-up:
+You need a Linux machine with the tools below on `PATH` and the sky130A kit under `$PDK_ROOT`. From the repository root, this command installs thaw with `python3 -m pip install -e .` and characterises every corner and mission point of the default profile, `missions/example.toml`:
 
 ```
 make run
+```
+
+| cores | time from an empty `build/` | command and commit |
+|---|---|---|
+| 8 | MAKE_RUN_8 | MAKE_RUN_8_HOW |
+| 2 | MAKE_RUN_2 | MAKE_RUN_2_HOW |
+
+The run prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. Afterwards `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off).
+
+To run thaw on a profile of your own, or on some of its points, call the `thaw` command that the install puts on `PATH` (or `python3 -m thaw`):
+
+```
+thaw points [PROFILE]
+thaw run [PROFILE] [--point NAME] [--ci] [--jobs N] [--build FOLDER]
+```
+
+`thaw points` lists the corners and mission points of a profile by the names that the run prints and that `--point` takes, without simulating. `--ci` restricts the run to the CI sample. `thaw --version` prints the version and commit, and `thaw run --help` describes every argument. thaw checks every argument and profile key, the kit and ngspice before any step runs. A refused input prints one line, `thaw: error: <file>: <key>: <problem>`, exits with status 1 and writes nothing. Add `--debug` to see the traceback.
+
+### Outputs
+
+Each profile writes under a folder of its own, `build/<profile>/`, named by the profile's file (`build/example/` for `missions/example.toml`), so runs of two profiles never mix. A folder that holds another file of the same name is refused. The folder of a run holds the following.
+
+| path under `build/<profile>/` | holds |
+|---|---|
+| `liberty/<cell>_<point>.lib` | the Liberty of each delivered corner and mission point |
+| `not_delivered/<cell>_<point>_not_delivered.lib` | the Liberty of a corner that the kit check leaves out, whose header says why with its measured error (for inspection only) |
+| `verilog/<point>/<cell>.v`, `verilog/every_point/<cell>.v` | the behavioural view of each delivered point, and one whose delays lie within every delivered point's tables |
+| `cut/<point>/<cell>.sp` | the netlist that signoff reads at each point, with `larger/`, `stored/` and `complement/` beside it at an aged point |
+| `ageing/vth_<corner>.csv`, `ageing/shifts.csv` | V_TH of every PMOS model at each corner, and its shift at each mission point |
+| `stress/<corner>.csv` | the stress duty of every PMOS |
+| `report/ageing.txt`, `report/stress_<corner>.txt`, `report/shifts_<point>.txt` | the ageing step, the duties by group and the shifts of each aged point by group |
+| `report/kit_<corner>.txt`, `report/plateau_<point>.txt` | the kit check, and each rising output's plateau beside its transition |
+| `report/sense_<point>.txt`, `report/increase_<point>.txt` | the sense orientations, and the access-time change against the fresh corner |
+| `report/invariants.txt`, `report/summary.json` | the delay invariants, and the run's summary with its time per stage |
+| `profile.txt`, `runs/`, `cache/` | the profile that owns the folder, the ngspice run folders, and cached results |
+
+Every Liberty header names thaw's version and commit, the profile and its SHA-256, the kit and the ngspice version. Every output that carries the profile's shifts (the ageing report and shift table, the aged netlists, the shift, sense and increase reports, the summary and the aged Liberty) quotes each `thaw-profile:` row of `signoff/pending` that names the profile, one sentence each. For the example profile these say that its reaction-diffusion constants are not fitted to sky130.
+
+## Testing
+
+```
 make test
 ```
 
-Both first install thaw and its Python packages with `python3 -m pip install -e .`. `make run` characterises every point of the default mission profile, `missions/example.toml`, in about 16 minutes on 8 cores from an empty `build/`. It prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. `make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. After `make run`, `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off). The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
-
-To run thaw on a profile of your own, or on one mission point:
-
-```
-python3 -m thaw run [PROFILE] [--point NAME] [--ci]
-```
-
-`--ci` restricts the run to the CI sample. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`.
+`make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. MAKE_TEST_TIME `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 
@@ -31,7 +64,7 @@ python3 -m thaw run [PROFILE] [--point NAME] [--ci]
 | ngspice 45, built with KLU | every simulation (every deck sets `.options klu`) |
 | OpenSTA (`sta`) | reading every written Liberty, timing the small design |
 | Yosys | reading every written Liberty, mapping the small design |
-| `signoff` | sign-off of the written models |
+| `signoff` | sign-off of the written models (installed on the machine, not part of thaw) |
 | sky130A under `$PDK_ROOT` | device models from `libs.tech/combined/sky130.lib.spice`, the macros from `libs.ref/sky130_sram_macros` |
 
 ## The read-path cut
@@ -51,9 +84,9 @@ The rest of the macro is reduced in four steps, each of which keeps every load o
 
 The merged write path is exact while the pins of a bus move together, as they do in every thaw deck and in signoff's vectors. A deck must read only word 0 of the selected row, which every thaw deck and the sign-off vectors do.
 
-The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut for each delivered point, `build/verilog/<point>/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of that point's tables, and one whose delays are the fastest of every delivered point, `build/verilog/every_point/<cell>.v`. signoff compares the cut with that view.
+The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut for each delivered point, `build/<profile>/verilog/<point>/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of that point's tables, and one whose delays are the fastest of every delivered point, `build/<profile>/verilog/every_point/<cell>.v`. signoff compares the cut with that view.
 
-Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
+Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/<profile>/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
 
 `python3 -m thaw.comparison` builds and runs the whole macro and any mix of the reductions from the same deck, and `tests/slow/test_cut_against_full.py` holds the cut to the whole macro (`runs/cut_against_full.md`).
 
@@ -71,11 +104,11 @@ A profile is a TOML file. Every physical parameter is a table with `value`, `uni
 | `rd` | `A`, `t_ox`, `C_ox`, `E_0`, `E_a`, `alpha`, `delta_v`, `eta` and `time_exponent` of the stress, recovery and K_v equations | see `doc/ageing_model.rst` |
 | `seed` | the Monte Carlo seed | |
 
-A mission point is one corner, mission length and duty, named like `85c_1v80_8y_d75`, and the fresh point of a corner is `85c_1v80_0y`. A temperature outside -40 to 125 C is accepted as a model extrapolation: the run prints a line that says so, and the ageing report and the Liberty header comment carry the same flag.
+A corner is named from its process, temperature and supply: the process, the temperature in whole degrees with three digits and a leading `m` below zero, and the supply with two decimals and `v` for the point, as in `tt_085C_1v80` and `tt_m040C_1v80`. Its `name` key may be left out. If you give one, it must be the name that its values make, so a corner whose temperature you change must change its name too or drop it. A mission point is one corner, mission length and duty, named like `85c_1v80_8y_d75`, with the process leading for any other process than `tt` (`ss_85c_1v80_8y_d75`). The fresh point of a corner, `85c_1v80_0y`, is the same run as the corner `tt_085C_1v80`, and `--point` takes either name. A temperature outside -40 to 125 C is accepted as a model extrapolation: the run prints a line that says so, and the ageing report and the Liberty header comment carry the same flag.
 
 ## Ageing
 
-`python3 -m thaw ageing [PROFILE]` measures V_TH of every PMOS model of the cut at every corner in ngspice (constant current, 100 nA times W/L at 50 mV), integrates Table I of the iRMW paper over the stress and recovery square wave for every mission point and checks the shift invariants. `thaw run` does the same before it characterises. The model, the reading of Table I, the example's constant set and the hand-worked values that the tests repeat are in `doc/ageing_model.rst`. The step writes `build/ageing/vth_<corner>.csv`, `build/ageing/shifts.csv` and `build/report/ageing.txt`, and takes 8 to 13 s for the example profile on one core, most of it in the exact part of the cycle map. `thaw run` then shifts every PMOS of each aged point at its own recorded duty (see Stress duty and aged points).
+`python3 -m thaw ageing [PROFILE]` measures V_TH of every PMOS model of the cut at every corner in ngspice (constant current, 100 nA times W/L at 50 mV), integrates Table I of the iRMW paper over the stress and recovery square wave for every mission point and checks the shift invariants. `thaw run` does the same before it characterises. The model, the reading of Table I, the example's constant set and the hand-worked values that the tests repeat are in `doc/ageing_model.rst`. The step writes `build/<profile>/ageing/vth_<corner>.csv`, `build/<profile>/ageing/shifts.csv` and `build/<profile>/report/ageing.txt`, and takes 8 to 13 s for the example profile on one core, most of it in the exact part of the cycle map. `thaw run` then shifts every PMOS of each aged point at its own recorded duty (see Stress duty and aged points).
 
 ## Stress duty and aged points
 
@@ -88,7 +121,7 @@ The shift of a PMOS depends on the share of time its gate is low. `thaw/stress.p
 | timed | every other PMOS | the largest share of the measured cycles | the same |
 | merged | merged idle copies (the idle wordline drivers) | the larger of their own and the duty of the kept device they copy | the same |
 
-The step writes every PMOS under its own instance name, with its share in each measured cycle and, at each `duty_zero` of the profile, its own duty, its own duty for the complement and its duty of the shift, to `build/stress/<corner>.csv`, and a table by group to `build/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
+The step writes every PMOS under its own instance name, with its share in each measured cycle and, at each `duty_zero` of the profile, its own duty, its own duty for the complement and its duty of the shift, to `build/<profile>/stress/<corner>.csv`, and a table by group to `build/<profile>/report/stress_<corner>.txt`. Duties are rounded up to 0.001 before the ageing step shifts each model at each duty. The aged netlist gives each PMOS `delvto` equal to the kit's own expression plus its shift (`sky130_fd_pr__pfet_01v8`) or the shift alone (`sky130_fd_pr__special_pfet_latch`), and the run stops if any PMOS has no shift.
 
 ### Sense amplifier orientations
 
@@ -100,7 +133,7 @@ The sense devices follow the data read, so under a skewed duty the two devices o
 | `stored` | each at its own duty for `duty_zero` | every slew |
 | `complement` | each at its own duty for 1 - `duty_zero` | every slew |
 
-The orientation whose delays are larger on average over both ports on the edge where the two orientations differ most is written, with every table, and its netlist is copied to `build/cut/<point>/<cell>.sp` for signoff. signoff validates one netlist per corner, and the other orientation's rise transitions differ from the written ones by up to 21 %, so a table taken from the other orientation could not pass. At every skewed point of the example profile the `stored` orientation is written, because its return to zero is the slower, by up to 0.97 % to 5.54 % of an entry depending on the point. The `complement` reads `cell_rise` up to 1.26 % slower, so the written rising edge is not the slower of the two, which `signoff/pending` lists as `thaw-miss:sense-orientation-per-edge`. `build/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load, how much slower the written orientation reads than `larger`, and the largest excess of the other orientation in each table. The Liberty header names the orientation. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`. The figures of every point are in `runs/aged_points.md`.
+The orientation whose delays are larger on average over both ports on the edge where the two orientations differ most is written, with every table, and its netlist is copied to `build/<profile>/cut/<point>/<cell>.sp` for signoff. signoff validates one netlist per corner, and the other orientation's rise transitions differ from the written ones by up to 21 %, so a table taken from the other orientation could not pass. At every skewed point of the example profile the `stored` orientation is written, because its return to zero is the slower, by up to 0.97 % to 5.54 % of an entry depending on the point. The `complement` reads `cell_rise` up to 1.26 % slower, so the written rising edge is not the slower of the two, which `signoff/pending` lists as `thaw-miss:sense-orientation-per-edge`. `build/<profile>/report/sense_<point>.txt` gives each netlist's delays at the centre slew and load, how much slower the written orientation reads than `larger`, and the largest excess of the other orientation in each table. The Liberty header names the orientation. Where `duty_zero` is 0.5 the orientations are the same netlist, and the point has only `larger`. The figures of every point are in `runs/aged_points.md`.
 
 ### Read cycle
 
@@ -108,24 +141,24 @@ An aged point reads more slowly, so its read cycle follows its own delays. A win
 
 ### Delay invariants
 
-After every point is written, thaw checks the delay invariants on every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` entry. At constant duty no entry may fall from the fresh point through each longer mission, and at each mission length no entry at a smaller duty may exceed the larger duty's. `make run` checks every point of every corner and CI the points it characterises (the fresh 85 C corner and both 8-year points at 85 C). A point that was left out is skipped and named, and the series compares across it. A broken invariant fails the run unless `signoff/pending` holds its row, `thaw-miss:invariant:<mission or duty>:<table>`, with the measured miss. After a run of every point a row under which nothing fails also fails the run. The result is written to `build/report/invariants.txt`.
+After every point is written, thaw checks the delay invariants on every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` entry. At constant duty no entry may fall from the fresh point through each longer mission, and at each mission length no entry at a smaller duty may exceed the larger duty's. `make run` checks every point of every corner and CI the points it characterises (the fresh 85 C corner and both 8-year points at 85 C). A point that was left out is skipped and named, and the series compares across it. A broken invariant fails the run unless `signoff/pending` holds its row, `thaw-miss:invariant:<mission or duty>:<table>`, with the measured miss. After a run of every point a row under which nothing fails also fails the run. The result is written to `build/<profile>/report/invariants.txt`.
 
 ## Flow
 
-Each step reads the files of the step before it and writes its own under `build/`, so you can rerun any step alone. Nothing under `build/` is committed.
+Each step reads the files of the step before it and writes its own under the profile's folder, `build/<profile>/`, so you can rerun any step alone. Nothing under `build/` is committed.
 
 | step | writes | built |
 |---|---|---|
 | profile | validated profile and mission points | yes |
-| ageing | V_TH per PMOS model and corner, threshold shift per PMOS model and mission point, `build/ageing/` | yes |
-| cut | read-path netlist with its specialised models, `build/cut/<point>/<cell>.sp` | yes |
-| stress | stress duty of every PMOS at each corner with aged points, `build/stress/<corner>.csv` and `build/report/stress_<corner>.txt` | yes |
-| aged netlists | each mission point's netlists with every PMOS shifted, `build/cut/<point>/<netlist>/<cell>.sp` (`larger`, and `stored` and `complement` at a skewed duty), and the shifts by group, `build/report/shifts_<point>.txt` | yes |
-| decks and simulation | ngspice decks and their results, cached under `build/cache/` | yes |
-| characterise | NLDM tables and pin capacitance of every point, read in three batches over all points (operating points, then the capacitance and window reads, then the reads), the orientation of the sense devices, and the netlist that signoff reads, `build/cut/<point>/<cell>.sp` | yes |
+| ageing | V_TH per PMOS model and corner, threshold shift per PMOS model and mission point, `build/<profile>/ageing/` | yes |
+| cut | read-path netlist with its specialised models, `build/<profile>/cut/<point>/<cell>.sp` | yes |
+| stress | stress duty of every PMOS at each corner with aged points, `build/<profile>/stress/<corner>.csv` and `build/<profile>/report/stress_<corner>.txt` | yes |
+| aged netlists | each mission point's netlists with every PMOS shifted, `build/<profile>/cut/<point>/<netlist>/<cell>.sp` (`larger`, and `stored` and `complement` at a skewed duty), and the shifts by group, `build/<profile>/report/shifts_<point>.txt` | yes |
+| decks and simulation | ngspice decks and their results, cached under `build/<profile>/cache/` | yes |
+| characterise | NLDM tables and pin capacitance of every point, read in three batches over all points (operating points, then the capacitance and window reads, then the reads), the orientation of the sense devices, and the netlist that signoff reads, `build/<profile>/cut/<point>/<cell>.sp` | yes |
 | statistics | sigma per table point, AOCV chains | no |
-| write | Liberty `build/liberty/<point>/<cell>_<point>.lib` (parsed back after writing), behavioural view `build/verilog/<point>/<cell>.v` and one for every point, `build/verilog/every_point/<cell>.v`, access-time change of each aged point `build/report/increase_<point>.txt`, sense orientations `build/report/sense_<point>.txt`, AOCV Tcl `build/aocv/<point>.tcl`, report `build/report/<point>/` | all but the AOCV Tcl and the report |
-| check | kit comparison, invariants (`build/report/invariants.txt`), accuracy gates | kit comparison, shift and delay invariants |
+| write | Liberty `build/<profile>/liberty/<cell>_<point>.lib` (parsed back after writing), or `build/<profile>/not_delivered/<cell>_<point>_not_delivered.lib` for a corner left out by the kit check, behavioural view `build/<profile>/verilog/<point>/<cell>.v` and one for every point, `build/<profile>/verilog/every_point/<cell>.v`, access-time change of each aged point `build/<profile>/report/increase_<point>.txt`, sense orientations `build/<profile>/report/sense_<point>.txt`, AOCV Tcl `build/<profile>/aocv/<point>.tcl`, report `build/<profile>/report/<point>/` | all but the AOCV Tcl and the report |
+| check | kit comparison, invariants (`build/<profile>/report/invariants.txt`), accuracy gates | kit comparison, shift and delay invariants |
 
 ## Sign-off
 
@@ -133,17 +166,18 @@ Each step reads the files of the step before it and writes its own under `build/
 
 `signoff/thaw.toml` signs off the aged point `85c_1v80_8y_d75`, marked `unlike_kit`, on its aged cut, and keeps the TT 1.8 V 25 C corner without a Liberty, because it misses the kit check and is left out. The fresh 85 C and the `85c_1v80_8y_d50` Liberty files are written but not signed off in CI. On the default macro the run ends in `SIGNOFF OPEN`, and the time of each check is in `runs/budget.md`. Most of it goes to the arcs check, which re-simulates the cut once for every distinct table point that it samples, in as many ngspice sessions as the input edges of its vectors allow.
 
-`signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took 105 minutes on 8 cores and ended in `SIGNOFF OPEN`, open only on the TT 25 C corner that is left out (`runs/budget.md`).
+`signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/<profile>/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took 105 minutes on 8 cores and ended in `SIGNOFF OPEN`, open only on the TT 25 C corner that is left out (`runs/budget.md`).
 
 The faults check of `thaw.toml` plants five bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), and the sign of E_a/kT flipped (K_v at 25 C and 85 C). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
 
-Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and `thaw-profile:rd-sources` the example profile's constants that were not read in the literature. Rows with these keys are only printed, and the header of each aged Liberty quotes every `thaw-profile:` row that names its profile. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and a `thaw-profile:` key an open item of the profile whose file its reason names, in one sentence. Rows with these keys are only printed, and every output that carries a profile's shifts quotes each `thaw-profile:` row that names it. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `thaw/flow.py` | the sequence of steps of `thaw run` |
+| `thaw/__main__.py`, `thaw/flow.py` | the command line, and the checks of every input and the sequence of steps of `thaw run` |
+| `thaw/selection.py`, `thaw/provenance.py` | the corners and points of a run, and the profile folder and header lines of every output |
 | `thaw/macro.py` | the macro's own knowledge: read ports, static and start levels, read columns, thresholds, loads and grid |
 | `thaw/characterise.py` | characterisation of one point: its netlists' start state, capacitance, window read, reads, tables and orientation |
 | `thaw/stress.py`, `thaw/netlist/aged.py` | the stress step, and the shifts and aged netlists of each point |
