@@ -125,7 +125,7 @@ drain bracket is 1 whatever :math:`\alpha` is. :math:`V_{GS}` is the corner's su
 
 :math:`V_{TH}` is measured in ngspice for every PMOS model of the cut at every corner by the constant-current
 method: the source-gate voltage at which the drain current is 100 nA times W/L, with 50 mV across the
-device (``thaw/decks/threshold.py``). The values are written to ``build/ageing/vth_<corner>.csv`` and to the
+device (``thaw/decks/threshold.py``). The values are written to ``build/<profile>/ageing/vth_<corner>.csv`` and to the
 ageing report.
 
 Long missions
@@ -364,13 +364,14 @@ Outputs
 
    * - File
      - Contents
-   * - ``build/ageing/vth_<corner>.csv``
+   * - ``build/<profile>/ageing/vth_<corner>.csv``
      - V_TH of every PMOS model of the cut
-   * - ``build/ageing/shifts.csv``
+   * - ``build/<profile>/ageing/shifts.csv``
      - V_TH, K_v and shift of every PMOS model at every mission point, the fresh points included, and
        whether the shift lies on the bound of unbroken stress
-   * - ``build/report/ageing.txt``
-     - the same as a table per corner, with the extrapolation flag of a corner outside -40 to 125 C
+   * - ``build/<profile>/report/ageing.txt``
+     - the same as a table per corner, with the extrapolation flag of a corner outside -40 to 125 C and
+       each ``thaw-profile:`` row of ``signoff/pending`` that names the profile
 
 The shift invariants (``thaw/checks/invariants.py``) run on every ageing step: at constant duty no shift
 falls as the mission grows, and a smaller duty never gives a larger shift. A broken invariant stops the

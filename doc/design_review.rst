@@ -321,7 +321,7 @@ first cut.
      - The report gives each rising output's plateau level beside its transition, and the comparison with
        the whole macro reports both. The Monte Carlo part measures the distribution of rise transitions
        before it fits sigma.
-     - ``build/report/plateau_<corner>.txt`` from every build, ``runs/cut_against_full.md``, and pending row
+     - ``build/<profile>/report/plateau_<corner>.txt`` from every build, ``runs/cut_against_full.md``, and pending row
        ``thaw-unbuilt:monte-carlo-sigma``.
 
 Changes made while building the smaller cut
@@ -579,7 +579,7 @@ cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
      - Each idle and write cycle is measured twice, after a read of ones and after a read of zeros (word 1
        of the selected row), and a sense device weighs the two by the stored fraction. The runs grew from
        13 to 21 clock cycles.
-     - ``tests/test_stress.py``, worked sense duties; ``build/report/stress_<corner>.txt``.
+     - ``tests/test_stress.py``, worked sense duties; ``build/<profile>/report/stress_<corner>.txt``.
    * - S2
      - With every address bit high the cut reads a row that it does not hold, so the sense amplifiers
        resolve a bitline pair that no cell discharges.
@@ -598,7 +598,7 @@ cases below. S1 to S5 changed the design, S6 and S7 are open weaknesses.
        ``specify`` delays from the fresh tables lie below the aged tables' range, which signoff's liberty
        check rejects.
      - medium
-     - A view per delivered point, from that point's own tables (``build/verilog/<point>/``).
+     - A view per delivered point, from that point's own tables (``build/<profile>/verilog/<point>/``).
      - signoff ``liberty`` and ``logic`` on the aged point in CI.
    * - S5
      - The aged outputs return to zero up to 4.7 ns after the rising edge, past the 4 ns high phase, and
@@ -662,7 +662,7 @@ change as input. That review's cases are V1 to V8, each worked through the chang
      - Every table of a point comes from one orientation, the slower on average on the edge where the two
        differ most, and signoff reads that netlist. The other orientation's largest excess per table is
        reported.
-     - ``build/report/sense_<point>.txt``, pending row ``thaw-miss:sense-orientation-per-edge`` (the complement
+     - ``build/<profile>/report/sense_<point>.txt``, pending row ``thaw-miss:sense-orientation-per-edge`` (the complement
        reads ``cell_rise`` up to 1.26 % slower).
    * - M3
      - ``rise_transition`` falls as the read slows, at every mission step, by up to 94 %, while ``cell_rise``
@@ -671,7 +671,7 @@ change as input. That review's cases are V1 to V8, each worked through the chang
      - medium
      - None in the model. Each miss is listed under a key that names the kind, the table and the earlier point,
        so a drop anywhere else fails the run.
-     - ``thaw-miss:invariant:mission:rise_transition:<point>`` rows, ``build/report/invariants.txt``.
+     - ``thaw-miss:invariant:mission:rise_transition:<point>`` rows, ``build/<profile>/report/invariants.txt``.
    * - M4
      - In the stored orientation the devices that pull the output up for a read of ones age less than at duty
        0.50, so ``cell_rise`` at duty 0.75 lies up to 0.78 % below duty 0.50, at every length and corner.

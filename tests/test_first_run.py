@@ -79,7 +79,7 @@ def test_hot_corner_reads_once_its_name_is_left_out(tmp_path):
     assert hot.name == "tt_130C_1v80" and hot.extrapolated
 
 
-@pytest.mark.parametrize("root, word", [("nokit", "nokit"), ("", "PDK_ROOT is not set")])
+@pytest.mark.parametrize("root, word", [("nokit", "nokit/sky130A/libs.tech"), ("", "environment: PDK_ROOT: not set")])
 def test_wrong_kit_root_is_refused(tmp_path, capsys, monkeypatch, root, word):
     if root:
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
@@ -95,9 +95,11 @@ def test_missing_simulator_is_refused(tmp_path, capsys, monkeypatch):
     assert line.startswith("PATH: ngspice: ")
 
 
-def test_zero_jobs_are_refused(tmp_path, capsys):
+def test_zero_jobs_are_refused_and_one_is_taken(tmp_path, capsys):
     line = refused_run(capsys, ["run", str(EXAMPLE), "--jobs", "0"], tmp_path / "build")
     assert line.startswith("command line: --jobs: ")
+    assert flow.plan(EXAMPLE, jobs=1, build=tmp_path / "build").workers == 1
+    assert not (tmp_path / "build").exists()
 
 
 def test_refused_input_gives_its_traceback_under_debug(tmp_path):

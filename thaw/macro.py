@@ -52,17 +52,22 @@ def default_macro(name: str) -> Macro:
 
 def kit_macro(name: str, mission_path: Path) -> Macro:
     """The profile's macro, refused before any step when the kit lacks it or thaw does not characterise it."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise InputError("environment", "PDK_ROOT", "not set; it must name the folder that holds sky130A")
     try:
         kit = models.kit_root()
-    except models.KitError as error:
-        raise InputError(os.environ.get("PDK_ROOT") or "$PDK_ROOT", "PDK_ROOT", str(error)) from None
+    except models.KitError:
+        raise InputError(Path(pdk_root, "sky130A", models.LIBRARY), "PDK_ROOT",
+                         f"missing, so {pdk_root} holds no sky130A kit") from None
     found = default_macro(name)
     if name not in SUPPORTED:
         if not found.netlist.is_file():
             raise InputError(mission_path, "macro", f"unknown macro {name!r}; thaw characterises "
                                                     f"{', '.join(SUPPORTED)}")
+        named = re.compile(rf"(?<![\w.]){re.escape(name)}(?!\w)")
         rows = [key for key, reason in pending_rows().items()
-                if key.startswith("thaw-unbuilt:macro") and re.search(rf"(?<![\w.]){re.escape(name)}(?![\w])", reason)]
+                if key.startswith("thaw-unbuilt:macro") and named.search(reason)]
         where = f"signoff/pending row {rows[0]}" if rows else "and signoff/pending has no row for it"
         raise InputError(mission_path, "macro", f"{name} is in the kit at {kit.parent} but thaw does not "
                                                 f"characterise it yet ({where})")

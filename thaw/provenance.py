@@ -68,7 +68,7 @@ def header_lines(mission: profile.Profile) -> list[str]:
         f"thaw {version()}, commit {commit()}",
         f"Profile {shown(mission.path)}, SHA-256 {digest(mission.path)}",
         f"Kit {kit()}",
-        f"Simulator {sim.ngspice_version()}",
+        f"Simulator {sim.ngspice_version().split(' : ')[0]}",
     ]
 
 

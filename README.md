@@ -30,7 +30,7 @@ thaw run [PROFILE] [--point NAME] [--ci] [--jobs N] [--build FOLDER]
 
 ### Outputs
 
-Each profile writes under a folder of its own, `build/<profile>/`, named by the profile's file (`build/example/` for `missions/example.toml`), so runs of two profiles never mix. A folder that holds another file of the same name is refused. The folder of a run holds the following.
+Each profile writes under a folder of its own, `build/<profile>/`, named by the profile's file (`build/example/` for `missions/example.toml`), so runs of two profiles never mix. A run is refused when its folder already holds the outputs of a profile of the same file name in another place, and you then rename the profile or give another `--build`. The CI sample of `make test` writes into the same folder as `make run`, so either reuses the other's cached results. The folder holds the following.
 
 | path under `build/<profile>/` | holds |
 |---|---|

@@ -20,6 +20,18 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
 | CI total | | | 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c, with both 8-year points at 85 C and the sense orientations | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
 
+## The first run, counted before CI took it
+
+The checks of every input run before any step and simulate nothing, so CI gains only their tests. The CI sample writes the same decks as before into `build/example/`, and the new netlist paths and header lines miss the cache once, which a clean clone starts without.
+
+| item | count in CI | measured per run | 8 cores | 2 cores, counted |
+|---|---|---|---|---|
+| tests of the first run | 27 tests of `tests/test_first_run.py`, each refusal a call of the command line on a file under `tests/cases/first_run/` | 3.7 s for all 27 beside the 8-core `make run` (b5184a1 work tree) | about 4 s | about 4 s |
+| profile tests | 200 in place of 189 | 4.0 s against 3.9 s for the 189 at 65b16d9 | 0.1 s more | 0.1 s more |
+| `thaw points` | not run by CI but by its test, once | 0.19 to 0.21 s with the 8-core CI running beside it | | |
+
+The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
+
 ## Every mission point and the sense orientations, counted before CI took them
 
 These rows were measured before the CI sample grew, on the work tree of this change on top of 2c785ac: `make run` from an empty `build/` on 8 cores (work tree that became d26bc24, whose decks are those of 5c78752), and `python3 -m thaw run --ci --jobs 6` with three other runs on the machine. The 2-core column is a count times those times, not a run.
