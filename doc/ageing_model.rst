@@ -371,7 +371,8 @@ Outputs
        whether the shift lies on the bound of unbroken stress
    * - ``build/<profile>/report/ageing.txt``
      - the same as a table per corner, with the extrapolation flag of a corner outside -40 to 125 C and
-       each ``thaw-profile:`` row of ``signoff/pending`` that names the profile
+       each ``thaw-profile:`` row of ``signoff/pending`` that names the profile or one with the same
+       constants
 
 The shift invariants (``thaw/checks/invariants.py``) run on every ageing step: at constant duty no shift
 falls as the mission grows, and a smaller duty never gives a larger shift. A broken invariant stops the

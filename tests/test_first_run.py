@@ -247,9 +247,9 @@ def test_profile_rows_are_one_sentence_each_and_reach_the_ageing_outputs(tmp_pat
         assert note in spice
 
 
-def test_other_profile_carries_no_open_item_of_the_example(tmp_path):
+def test_profile_of_other_constants_carries_no_open_item_of_the_example(tmp_path):
     other = tmp_path / "mine.toml"
-    other.write_text(EXAMPLE.read_text())
+    other.write_text(EXAMPLE.read_text().replace("eta = { value = 0.5,", "eta = { value = 0.4,"))
     assert pending.caveats(profile.read(other)) == []
 
 

@@ -101,10 +101,16 @@ def test_aged_liberty_header_names_the_point_profile_and_open_profile_rows():
         assert f"Open item {key}:" in comments
 
 
-def test_profile_rows_apply_only_to_the_profile_they_name(tmp_path):
-    other = tmp_path / "other.toml"
-    other.write_text(EXAMPLE.read_text())
-    assert profile_rows(profile.read(other)) == {}
+def test_profile_rows_apply_to_the_profile_they_name_and_its_constants(tmp_path):
+    rows = profile_rows(profile.read(EXAMPLE))
+    copied = tmp_path / "copied.toml"
+    copied.write_text(EXAMPLE.read_text().replace('value = [2, 4, 8]', 'value = [1, 3]'))
+    print(f"{len(rows)} rows name the example; a copy with other mission lengths keeps its constants")
+    assert rows and profile_rows(profile.read(copied)) == rows
+    changed = tmp_path / "changed.toml"
+    changed.write_text(EXAMPLE.read_text().replace("E_a = { value = 0.1225,", "E_a = { value = 0.12250001,"))
+    assert profile.read(changed).rd["E_a"].value == 0.12250001
+    assert profile_rows(profile.read(changed)) == {}
 
 
 def test_ci_sample_takes_the_longest_mission_at_every_duty():

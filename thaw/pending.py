@@ -10,6 +10,8 @@ from thaw import ROOT, profile
 
 PENDING = ROOT / "signoff" / "pending"
 CONFIGURATIONS = ROOT / "signoff"
+# a profile file named in a row's reason, relative to the project's root
+PROFILE_NAME = re.compile(r"(?<![\w./])((?:[\w.-]+/)*[\w.-]+\.toml)\b")
 
 
 def pending_rows(path: Path = PENDING) -> dict[str, str]:
@@ -24,11 +26,24 @@ def pending_rows(path: Path = PENDING) -> dict[str, str]:
 
 
 def profile_rows(mission: profile.Profile, path: Path = PENDING) -> dict[str, str]:
-    """The thaw-profile: rows of signoff/pending that name this profile's file, one sentence each."""
-    found = mission.path.resolve()
-    name = str(found.relative_to(ROOT)) if found.is_relative_to(ROOT) else str(found)
-    return {key: reason for key, reason in pending_rows(path).items()
-            if key.startswith("thaw-profile:") and re.search(rf"(?<![\w./]){re.escape(name)}(?![\w/])", reason)}
+    """The thaw-profile: rows of signoff/pending, one sentence each, whose named profile is this profile's file or
+    holds the same reaction-diffusion constants, because the rows are about those constants."""
+    found = {}
+    for key, reason in pending_rows(path).items():
+        if not key.startswith("thaw-profile:"):
+            continue
+        for name in PROFILE_NAME.findall(reason):
+            named = ROOT / name
+            if named.resolve() == mission.path.resolve() or (named.is_file() and same_constants(named, mission)):
+                found[key] = reason
+                break
+    return found
+
+
+def same_constants(named: Path, mission: profile.Profile) -> bool:
+    other = profile.read(named)
+    return {key: quantity.value for key, quantity in other.rd.items()} == \
+        {key: quantity.value for key, quantity in mission.rd.items()}
 
 
 def caveats(mission: profile.Profile) -> list[str]:

@@ -46,7 +46,7 @@ Each profile writes under a folder of its own, `build/<profile>/`, named by the 
 | `report/invariants.txt`, `report/summary.json` | the delay invariants, and the run's summary with its time per stage |
 | `profile.txt`, `runs/`, `cache/` | the profile that owns the folder, the ngspice run folders, and cached results |
 
-Every Liberty header names thaw's version and commit, the profile and its SHA-256, the kit and the ngspice version. Every output that carries the profile's shifts (the ageing report and shift table, the aged netlists, the shift, sense and increase reports, the summary and the aged Liberty) quotes each `thaw-profile:` row of `signoff/pending` that names the profile, one sentence each. For the example profile these say that its reaction-diffusion constants are not fitted to sky130.
+Every Liberty header names thaw's version and commit, the profile and its SHA-256, the kit and the ngspice version. Every output that carries the profile's shifts (the ageing report and shift table, the aged netlists, the shift, sense and increase reports, the summary and the aged Liberty) quotes, one sentence each, every `thaw-profile:` row of `signoff/pending` that names the profile's file or a profile with the same reaction-diffusion constants. For the example profile these say that its reaction-diffusion constants are not fitted to sky130.
 
 ## Testing
 
@@ -170,7 +170,7 @@ Each step reads the files of the step before it and writes its own under the pro
 
 The faults check of `thaw.toml` plants five bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), and the sign of E_a/kT flipped (K_v at 25 C and 85 C). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
 
-Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and a `thaw-profile:` key an open item of the profile whose file its reason names, in one sentence. Rows with these keys are only printed, and every output that carries a profile's shifts quotes each `thaw-profile:` row that names it. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
+Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and a `thaw-profile:` key an open item of the constants of the profile whose file its reason names, in one sentence. Rows with these keys are only printed, and every output that carries a profile's shifts quotes each `thaw-profile:` row that applies to it. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
 ## Layout
 
