@@ -14,8 +14,8 @@ make run
 
 | cores | time from an empty `build/` | command and commit |
 |---|---|---|
-| 8 | MAKE_RUN_8 | MAKE_RUN_8_HOW |
-| 2 | MAKE_RUN_2 | MAKE_RUN_2_HOW |
+| 8 | 18 min 48 s, with the machine to itself | `bash -c "time make run"` on a clean clone, 8be4fd6 |
+| 2 | 57 min 52 s, with a 2-core CI on two other cores | `taskset -c 0,1 bash -c "time make run"` on a clean clone, d5adc66 |
 
 The run prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. Afterwards `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off).
 
@@ -54,7 +54,7 @@ Every Liberty header names thaw's version and commit, the profile and its SHA-25
 make test
 ```
 
-`make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. MAKE_TEST_TIME `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+`make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,954 s on 8 cores (b5184a1) and 3,604 s on 2 (d5adc66, beside a 2-core `make run`), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 

@@ -16,9 +16,9 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
 | ageing step (V_TH decks, exact map and ODE, invariants) | 2 corners x 1 V_TH deck of 9 PMOS geometries; 2 duties x 1,000,000 exact periods over 18 devices; 2 ODE runs and 2 cross-checks | V_TH deck about 1 s; exact map 10.7 s and 12.7 s per duty; ODE under 0.5 s | 27.3 s on one core (`taskset -c 6 python3 -m thaw ageing`, 8bfadd9); 47.6 s in the 8-core CI beside another ageing run (72698ce) and 45.0 s and 30.4 s in the 2-core CI (5ffa468, 44a18e4) | none of its own; inside the CI total | |
 | faults check | 3 planted ageing faults and 2 of the stress step, one pytest test each | under 2 s each | 7 s in the 8-core CI (62f300c) | inside the CI total | |
-| installs and pytest | 557 tests at 62f300c (455 at 5ffa468) | | pytest 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
+| installs and pytest | 595 tests at b5184a1 (557 at 62f300c, 455 at 5ffa468) | | pytest 292.9 s on 8 cores (b5184a1) and 302.8 s on 2 (d5adc66); 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
-| CI total | | | 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c, with both 8-year points at 85 C and the sense orientations | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | yes |
+| CI total | | | 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 4 s at d5adc66, `thaw-budget:ci-two-cores` |
 
 ## The first run, counted before CI took it
 
@@ -31,6 +31,18 @@ The checks of every input run before any step and simulate nothing, so CI gains 
 | `thaw points` | not run by CI but by its test, once | 0.19 to 0.21 s with the 8-core CI running beside it | | |
 
 The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
+
+## The first run in CI and `make run`
+
+| item | figure | command | commit |
+|---|---|---|---|
+| CI on 8 cores, first run built | 1,954 s (32.6 minutes), green; thaw's sample 365.3 s, pytest 591 passed and 4 expected failures in 292.9 s, signoff logic 120 s, arcs 1,274 s, faults 5 of 5 in 8 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | b5184a1 |
+| CI on 2 cores, with the 2-core `make run` below on two other cores | 3,604 s (60.1 minutes), green; thaw's sample 1,018.6 s (ageing 11.1 s, stress 126.8 s, shifts 16.0 s, operating points 14.9 s and 29.5 s, capacitance and window reads 253.0 s, reads 560.7 s), pytest 302.8 s, signoff logic 148 s, arcs 2,241 s, faults 18 s. The goal of 60 minutes is missed by 4 s, `thaw-budget:ci-two-cores` | `HOME= taskset -c 2,3 bash .ci/run` on a clean clone | d5adc66 |
+| `make run` on 2 cores, with the 2-core CI above on two other cores | 57 min 52 s (3,451.0 s in thaw; ageing 10.3 s, stress 124.6 s and 140.5 s, shifts 10.3 s, fresh operating points 15.1 s, 24 aged operating points 190.5 s, 26 capacitance and window decks 1,152.3 s, 72 reads 1,802.7 s) | `HOME= taskset -c 0,1 bash -c "time make run"` on a clean clone | d5adc66 |
+| `make run` on 8 cores, with pytest running beside it for about 5 minutes | 20 min 15 s (1,213.0 s in thaw; capacitance and window reads 424.8 s, reads 532.7 s) | `time python3 -m thaw run missions/example.toml` on a clean clone | 65b16d9 |
+| `make run` on 8 cores, with the machine to itself | 18 min 48 s (1,114.3 s in thaw; ageing 16.4 s, stress 58.7 s and 57.0 s, shifts 16.2 s, fresh operating points 17.5 s, 24 aged operating points 65.3 s, 26 capacitance and window decks 350.2 s, 72 reads 526.1 s), 13 points written and the TT 25 C corner under `not_delivered/` | `HOME= bash -c "time make run"` on a clean clone | 8be4fd6 |
+
+The decks of `make run` are the same at 65b16d9, b5184a1, d5adc66 and 8be4fd6. b5184a1 differs from 8be4fd6 in the wording of the kit-root refusals and of the simulator line in Liberty headers, and both b5184a1 and d5adc66 in which profiles a `thaw-profile:` row applies to, in tests and in documents.
 
 ## Every mission point and the sense orientations, counted before CI took them
 
