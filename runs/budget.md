@@ -40,6 +40,7 @@ The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
 | CI on 2 cores, with the 2-core `make run` below on two other cores | 3,604 s (60.1 minutes), green; thaw's sample 1,018.6 s (ageing 11.1 s, stress 126.8 s, shifts 16.0 s, operating points 14.9 s and 29.5 s, capacitance and window reads 253.0 s, reads 560.7 s), pytest 302.8 s, signoff logic 148 s, arcs 2,241 s, faults 18 s. The goal of 60 minutes is missed by 4 s, `thaw-budget:ci-two-cores` | `HOME= taskset -c 2,3 bash .ci/run` on a clean clone | d5adc66 |
 | `make run` on 2 cores, with the 2-core CI above on two other cores | 57 min 52 s (3,451.0 s in thaw; ageing 10.3 s, stress 124.6 s and 140.5 s, shifts 10.3 s, fresh operating points 15.1 s, 24 aged operating points 190.5 s, 26 capacitance and window decks 1,152.3 s, 72 reads 1,802.7 s) | `HOME= taskset -c 0,1 bash -c "time make run"` on a clean clone | d5adc66 |
 | `make run` on 8 cores, with pytest running beside it for about 5 minutes | 20 min 15 s (1,213.0 s in thaw; capacitance and window reads 424.8 s, reads 532.7 s) | `time python3 -m thaw run missions/example.toml` on a clean clone | 65b16d9 |
+| CI on 8 cores at the head of the first run | 2,067 s (34.5 minutes), green; thaw's sample 424.3 s (ageing 14.4 s, stress 62.7 s, shifts 13.8 s, operating points 16.1 s and 16.1 s, capacitance and window reads 109.0 s, reads 185.9 s), pytest 591 passed and 4 expected failures in 265.0 s, signoff logic 146 s, arcs 1,357 s, faults 5 of 5 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | bca33e4 |
 | `make run` on 8 cores, with the machine to itself | 18 min 48 s (1,114.3 s in thaw; ageing 16.4 s, stress 58.7 s and 57.0 s, shifts 16.2 s, fresh operating points 17.5 s, 24 aged operating points 65.3 s, 26 capacitance and window decks 350.2 s, 72 reads 526.1 s), 13 points written and the TT 25 C corner under `not_delivered/` | `HOME= bash -c "time make run"` on a clean clone | 8be4fd6 |
 
 The decks of `make run` are the same at 65b16d9, b5184a1, d5adc66 and 8be4fd6. b5184a1 differs from 8be4fd6 in the wording of the kit-root refusals and of the simulator line in Liberty headers, and both b5184a1 and d5adc66 in which profiles a `thaw-profile:` row applies to, in tests and in documents.
