@@ -216,7 +216,7 @@ def test_header_names_thaw_commit_profile_kit_and_simulator():
     digest = provenance.digest(EXAMPLE)
     assert lines[0].startswith(f"thaw {provenance.version()}, commit ")
     assert lines[1] == f"Profile missions/example.toml, SHA-256 {digest}" and len(digest) == 64
-    assert lines[2].startswith("Kit sky130A at ") and "open_pdks" in lines[2]
+    assert lines[2].startswith("Kit sky130A under $PDK_ROOT (open_pdks ") and "sky130_sram_macros" in lines[2]
     assert lines[3].startswith("Simulator ngspice-")
     completed = subprocess.run(["sha256sum", str(EXAMPLE)], capture_output=True, text=True, check=True)
     assert completed.stdout.split()[0] == digest

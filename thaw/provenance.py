@@ -50,16 +50,17 @@ def shown(path: Path) -> str:
 
 @functools.cache
 def kit() -> str:
-    """The kit's node and the open_pdks build and device and macro commits that made it."""
+    """The kit's node and the open_pdks build and device and macro commits that made it. The kit's folder is
+    left out, so that a header reads the same on every machine."""
     root = models.kit_root()
     info = root / ".config" / "nodeinfo.json"
     if not info.is_file():
-        return f"{root.name} at {root} (no .config/nodeinfo.json, so its build is not known)"
+        return f"{root.name} under $PDK_ROOT (no .config/nodeinfo.json, so its build is not known)"
     data = json.loads(info.read_text())
     parts = [f"open_pdks {data.get('build', {}).get('open_pdks', 'unknown')}"]
     for group, name in (("primitive", "sky130_fd_pr"), ("memory", "sky130_sram_macros")):
         parts.append(f"{name} {str(data.get('reference', {}).get(name) or data.get(group, {}).get(name))[:12]}")
-    return f"{data.get('node', root.name)} at {root} ({', '.join(parts)})"
+    return f"{data.get('node', root.name)} under $PDK_ROOT ({', '.join(parts)})"
 
 
 def header_lines(mission: profile.Profile) -> list[str]:
