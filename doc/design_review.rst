@@ -735,3 +735,26 @@ change as input. That review's cases are V1 to V8, each worked through the chang
      - low
      - Superseded by M2.
      - None needed.
+
+Changes made while repairing the first run
+------------------------------------------
+
+Running the repaired command line on a build made by another process showed the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The start-state deck placed the two clock sources in the order of a Python set, which follows the
+       string hash seed of each process. The solved start state then moved by up to 1 uV, so every read of
+       an aged point that starts from it missed the cache in a later process and ran again. The tables of
+       the example's 85 C points were the same in both orders at the written precision.
+     - low
+     - The clock sources are placed in sorted order.
+     - ``tests/test_points.py``, start levels under two hash seeds.

@@ -1,5 +1,8 @@
 # Aged mission points in the flow
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -195,3 +198,20 @@ def test_mission_configuration_holds_every_point_of_the_example_profile():
         if not point.fresh:
             assert tables[point.name]["temp"] == point.corner.temperature
             assert tables[point.name]["vdd"] == point.corner.supply
+
+
+def test_start_levels_do_not_follow_the_hash_seed():
+    script = ("import sys, types; from thaw.characterise import start_levels; "
+              "ports = [types.SimpleNamespace(clock=name) for name in ('clk1', 'clk0', 'clk1')]; "
+              "timing = types.SimpleNamespace(ports=ports, start={'csb0': 0, 'web0': 1}); "
+              "print(list(start_levels(timing, 1.8)), list({port.clock for port in ports}))")
+    orders, raw = set(), set()
+    for seed in (0, 1):
+        completed = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                                   cwd=ROOT, env={**os.environ, "PYTHONHASHSEED": str(seed)})
+        levels, clocks = completed.stdout.strip().split("] [")
+        orders.add(levels)
+        raw.add(clocks)
+    print(f"start levels under hash seeds 0 and 1: {orders}; a bare set of the clocks: {raw}")
+    assert len(raw) > 1, "the hash seeds chosen do not reorder a set of two clocks"
+    assert orders == {"['csb0', 'web0', 'clk0', 'clk1'"}

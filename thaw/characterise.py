@@ -127,12 +127,20 @@ def write_netlist(timing: TimingCut, job: PointJob, variant: str | None,
 
 # Start state
 
+def start_levels(timing: TimingCut, supply: float) -> dict[str, float]:
+    """Every pin at its level in the first read, the clocks high.
+
+    The clocks are taken in sorted order, because the order of the sources in the deck moves the solved
+    start state by a microvolt and so changes the cache key of every read that starts from it."""
+    levels = {pin: supply * level for pin, level in timing.start.items()}
+    levels |= {clock: supply for clock in sorted({port.clock for port in timing.ports})}
+    return levels
+
+
 def operating_point_decks(timing: TimingCut, job: PointJob) -> list[tuple[str, str]]:
     """Write each netlist of the point and the deck that solves its start state."""
     corner = job.corner
-    clocks = {port.clock for port in timing.ports}
-    levels = {pin: corner.supply * level for pin, level in timing.start.items()}
-    levels |= {clock: corner.supply for clock in clocks}
+    levels = start_levels(timing, corner.supply)
     decks, job.plans = [], []
     for variant in job.variants:
         netlist = write_netlist(timing, job, variant)
