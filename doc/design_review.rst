@@ -753,8 +753,8 @@ Running the repaired command line on a build made by another process showed the 
    * - F1
      - The start-state deck placed the two clock sources in the order of a Python set, which follows the
        string hash seed of each process. The solved start state then moved by up to 1 uV, so every read of
-       an aged point that starts from it missed the cache in a later process and ran again. The tables of
-       the example's 85 C points were the same in both orders at the written precision.
+       an aged point that starts from it missed the cache in a later process and ran again. The tables of the
+       fresh 85 C corner and of 85c_1v80_8y_d75 were the same in both orders at the written precision.
      - low
      - The clock sources are placed in sorted order.
      - ``tests/test_points.py``, start levels under two hash seeds.

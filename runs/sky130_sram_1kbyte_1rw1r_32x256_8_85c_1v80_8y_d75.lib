@@ -20,9 +20,9 @@
  * Open item thaw-profile:table-one-recovery: Table I drops a recovery term of the source model, so
  * with the constants of missions/example.toml at a 10 ns clock the source model gives 1.7 mV where
  * Table I gives 417.6 mV before the bound (pfet_01v8, 85 C, duty 0.75, 8 years).
- * thaw 0.1.0, commit 8be4fd61510a
+ * thaw 0.1.0, commit 806e16676b5c
  * Profile missions/example.toml, SHA-256 9646d999c804a4e8876d9a6a6609c3d332e919f2a38518fa762605ead7adcec5
- * Kit sky130A at /opt/pdk/sky130A (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
+ * Kit sky130A under $PDK_ROOT (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
  * Simulator ngspice-45
  */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_85c_1v80_8y_d75) {

@@ -3,9 +3,9 @@
  * sky130_sram_1kbyte_1rw1r_32x256_8 at tt_085C_1v80, fresh (no ageing)
  * Characterised by thaw on the read-path cut in ngspice, in the slowest legal read: both ports
  * reading one row, unselected cells storing the complement, sense amplifiers starting on the slow side.
- * thaw 0.1.0, commit 8be4fd61510a
+ * thaw 0.1.0, commit 806e16676b5c
  * Profile missions/example.toml, SHA-256 9646d999c804a4e8876d9a6a6609c3d332e919f2a38518fa762605ead7adcec5
- * Kit sky130A at /opt/pdk/sky130A (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
+ * Kit sky130A under $PDK_ROOT (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
  * Simulator ngspice-45
  */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
