@@ -16,9 +16,9 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
 | ageing step (V_TH decks, exact map and ODE, invariants) | 2 corners x 1 V_TH deck of 9 PMOS geometries; 2 duties x 1,000,000 exact periods over 18 devices; 2 ODE runs and 2 cross-checks | V_TH deck about 1 s; exact map 10.7 s and 12.7 s per duty; ODE under 0.5 s | 27.3 s on one core (`taskset -c 6 python3 -m thaw ageing`, 8bfadd9); 47.6 s in the 8-core CI beside another ageing run (72698ce) and 45.0 s and 30.4 s in the 2-core CI (5ffa468, 44a18e4) | none of its own; inside the CI total | |
 | faults check | 3 planted ageing faults and 2 of the stress step, one pytest test each | under 2 s each | 7 s in the 8-core CI (62f300c) | inside the CI total | |
-| installs and pytest | 595 tests at b5184a1 (557 at 62f300c, 455 at 5ffa468) | | pytest 292.9 s on 8 cores (b5184a1) and 302.8 s on 2 (d5adc66); 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
+| installs and pytest | 596 tests at 920204c (595 at b5184a1, 557 at 62f300c, 455 at 5ffa468) | | pytest 304.2 s on 8 cores (920204c), 292.9 s on 8 cores (b5184a1) and 302.8 s on 2 (d5adc66); 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
-| CI total | | | 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 4 s at d5adc66, `thaw-budget:ci-two-cores` |
+| CI total | | | 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 4 s at d5adc66, `thaw-budget:ci-two-cores` |
 
 ## The first run, counted before CI took it
 
@@ -41,9 +41,10 @@ The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
 | `make run` on 2 cores, with the 2-core CI above on two other cores | 57 min 52 s (3,451.0 s in thaw; ageing 10.3 s, stress 124.6 s and 140.5 s, shifts 10.3 s, fresh operating points 15.1 s, 24 aged operating points 190.5 s, 26 capacitance and window decks 1,152.3 s, 72 reads 1,802.7 s) | `HOME= taskset -c 0,1 bash -c "time make run"` on a clean clone | d5adc66 |
 | `make run` on 8 cores, with pytest running beside it for about 5 minutes | 20 min 15 s (1,213.0 s in thaw; capacitance and window reads 424.8 s, reads 532.7 s) | `time python3 -m thaw run missions/example.toml` on a clean clone | 65b16d9 |
 | CI on 8 cores at the head of the first run | 2,067 s (34.5 minutes), green; thaw's sample 424.3 s (ageing 14.4 s, stress 62.7 s, shifts 13.8 s, operating points 16.1 s and 16.1 s, capacitance and window reads 109.0 s, reads 185.9 s), pytest 591 passed and 4 expected failures in 265.0 s, signoff logic 146 s, arcs 1,357 s, faults 5 of 5 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | bca33e4 |
+| CI on 8 cores at the head of the first run, with the clock sources sorted | 2,056 s (34.3 minutes), green; thaw's sample 425.6 s (ageing 15.8 s, stress 60.6 s, shifts 14.4 s, operating points 16.9 s and 15.9 s, capacitance and window reads 122.7 s, reads 172.5 s), pytest 592 passed and 4 expected failures in 304.2 s, signoff logic 131 s, arcs 1,304 s, faults 5 of 5 in 8 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | 920204c |
 | `make run` on 8 cores, with the machine to itself | 18 min 48 s (1,114.3 s in thaw; ageing 16.4 s, stress 58.7 s and 57.0 s, shifts 16.2 s, fresh operating points 17.5 s, 24 aged operating points 65.3 s, 26 capacitance and window decks 350.2 s, 72 reads 526.1 s), 13 points written and the TT 25 C corner under `not_delivered/` | `HOME= bash -c "time make run"` on a clean clone | 8be4fd6 |
 
-The decks of `make run` are the same at 65b16d9, b5184a1, d5adc66 and 8be4fd6. b5184a1 differs from 8be4fd6 in the wording of the kit-root refusals and of the simulator line in Liberty headers, and both b5184a1 and d5adc66 in which profiles a `thaw-profile:` row applies to, in tests and in documents.
+The decks of `make run` are the same at 65b16d9, b5184a1, d5adc66 and 8be4fd6, and from 8dbd6e1 the start-state decks place the two clock sources in sorted order, with the same count and length of every deck. b5184a1 differs from 8be4fd6 in the wording of the kit-root refusals and of the simulator line in Liberty headers, and both b5184a1 and d5adc66 in which profiles a `thaw-profile:` row applies to, in tests and in documents.
 
 ## Every mission point and the sense orientations, counted before CI took them
 
