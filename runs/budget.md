@@ -38,7 +38,7 @@ The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
 |---|---|---|---|
 | CI on 8 cores, first run built | 1,954 s (32.6 minutes), green; thaw's sample 365.3 s, pytest 591 passed and 4 expected failures in 292.9 s, signoff logic 120 s, arcs 1,274 s, faults 5 of 5 in 8 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | b5184a1 |
 | CI on 2 cores, with the 2-core `make run` below on two other cores | 3,604 s (60.1 minutes), green; thaw's sample 1,018.6 s (ageing 11.1 s, stress 126.8 s, shifts 16.0 s, operating points 14.9 s and 29.5 s, capacitance and window reads 253.0 s, reads 560.7 s), pytest 302.8 s, signoff logic 148 s, arcs 2,241 s, faults 18 s. The goal of 60 minutes is missed by 4 s, `thaw-budget:ci-two-cores` | `HOME= taskset -c 2,3 bash .ci/run` on a clean clone | d5adc66 |
-| CI on 2 cores alone at the head of the first run, started 15:55 | thaw's sample 1,113.8 s (ageing 13.5 s, stress 119.2 s, shifts 12.9 s, operating points 15.0 s and 27.9 s, capacitance and window reads 319.2 s, reads 599.7 s), pytest 592 passed and 4 expected failures in 309.8 s, signoff liberty 7 s and logic 136 s. The arcs check was still running after 48 minutes of CI when this row was written, so the total is not measured | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 11833a2 |
+| CI on 2 cores alone at the head of the first run, started 15:55 | thaw's sample 1,113.8 s (ageing 13.5 s, stress 119.2 s, shifts 12.9 s, operating points 15.0 s and 27.9 s, capacitance and window reads 319.2 s, reads 599.7 s), pytest 592 passed and 4 expected failures in 309.8 s, signoff liberty 7 s and logic 136 s. The arcs check was still running after about 52 minutes of CI when this row was written, so the total is not measured | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 11833a2 |
 | `make run` on 2 cores, with the 2-core CI above on two other cores | 57 min 52 s (3,451.0 s in thaw; ageing 10.3 s, stress 124.6 s and 140.5 s, shifts 10.3 s, fresh operating points 15.1 s, 24 aged operating points 190.5 s, 26 capacitance and window decks 1,152.3 s, 72 reads 1,802.7 s) | `HOME= taskset -c 0,1 bash -c "time make run"` on a clean clone | d5adc66 |
 | `make run` on 8 cores, with pytest running beside it for about 5 minutes | 20 min 15 s (1,213.0 s in thaw; capacitance and window reads 424.8 s, reads 532.7 s) | `time python3 -m thaw run missions/example.toml` on a clean clone | 65b16d9 |
 | CI on 8 cores at the head of the first run | 2,067 s (34.5 minutes), green; thaw's sample 424.3 s (ageing 14.4 s, stress 62.7 s, shifts 13.8 s, operating points 16.1 s and 16.1 s, capacitance and window reads 109.0 s, reads 185.9 s), pytest 591 passed and 4 expected failures in 265.0 s, signoff logic 146 s, arcs 1,357 s, faults 5 of 5 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | bca33e4 |
