@@ -74,8 +74,12 @@ def run_errors() -> tuple[type[Exception], ...]:
     from thaw.checks.invariants import InvariantError
     from thaw.netlist.aged import AgedError
     from thaw.netlist.spice import NetlistError
+    from thaw.netlist.bench import BenchError
+    from thaw.decks.constraint import BisectionError
+    from thaw.checks.constraints import ConfirmationError
+    from thaw.constraints import ConstraintError
     return (sim.SimulationError, models.KitError, ageing.AgeingError, stress.StressError, AgedError, NetlistError,
-            InvariantError)
+            InvariantError, BenchError, BisectionError, ConfirmationError, ConstraintError)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -76,6 +76,9 @@ class PointJob:
     low_ns: float = LOW_NS
     capacitance: dict[str, float] = field(default_factory=dict)
     plans: list = field(default_factory=list)
+    constrained: bool = False  # whether the point's address setup and hold are characterised
+    constraints: object = None  # thaw.constraints.Constraints, once bisected
+    split: int = 0  # decks of the stage before the point's setup and hold decks
 
     @property
     def name(self) -> str:

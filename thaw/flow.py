@@ -8,7 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from thaw import ageing, characterise, liberty, profile, provenance, sim, stress
+from thaw import ageing, characterise, constraints, liberty, profile, provenance, sim, stress
+from thaw.checks import constraints as constraint_check
 from thaw.checks import invariants, kit
 from thaw.errors import InputError
 from thaw.macro import EXTRA_LOADS_PF, KIT_CORNER, Macro, TimingCut, cut_of, grid_of, kit_macro
@@ -53,7 +54,13 @@ def run_stage(label: str, jobs: list, decks_of, take, timing: TimingCut, build: 
     started = time.monotonic()
     batches = [decks_of(timing, job) for job in jobs]
     decks = [deck for batch in batches for deck in batch]
-    outcomes = sim.run_decks(decks, build / "runs", build / "cache", workers, keep_going=True)
+
+    # start the reads of the timing cut first, since a setup and hold deck is a quarter of one
+    order = sorted(range(len(decks)), key=lambda index: decks[index][0].startswith("constraint_"))
+    ran = sim.run_decks([decks[index] for index in order], build / "runs", build / "cache", workers, keep_going=True)
+    outcomes = [None] * len(decks)
+    for index, outcome in zip(order, ran):
+        outcomes[index] = outcome
     taken, position = {}, 0
     for job, batch in zip(jobs, batches):
         part = outcomes[position: position + len(batch)]
@@ -68,6 +75,67 @@ def run_stage(label: str, jobs: list, decks_of, take, timing: TimingCut, build: 
             print(f"thaw: {job.name} is left out: {error}")
     print(f"thaw: {label}: {len(decks)} decks of {len(jobs)} points in {time.monotonic() - started:.1f} s")
     return taken
+
+
+def add_constraints(job, model: writer.MacroModel, timing: TimingCut, build: Path, entry: dict,
+                    problems: list[str]) -> list[str]:
+    """Add a point's setup and hold to its model once the timing cut confirms them; the header lines saying so.
+
+    A class that the cut does not confirm leaves the point's constraints out and fails the run."""
+    if not job.constrained:
+        return ["Setup and hold of the address pins are not characterised at this point in this run."]
+    found = job.constraints
+    bench_delays = {clock: found.reference_ns[(clock, "setup", "rise")][found.centre()[0]]
+                    for clock in found.benches}
+    report = constraint_check.format_report(job.name, found.confirmations, bench_delays)
+    (build / "report" / f"constraints_{job.name}.txt").write_text(report)
+    print(report, end="")
+    missed = constraint_check.misses(found.confirmations)
+    entry["constraints"] = constraints.summary_of(found, missed)
+    if missed:
+        problems.append(f"{job.name}: the timing cut does not confirm setup and hold: "
+                        + "; ".join(item.describe() for item in missed))
+        return ["Setup and hold of the address pins are left out: the timing cut does not confirm them "
+                f"(report/constraints_{job.name}.txt)."]
+    model.arcs += constraints.constraint_arcs(timing, found)
+    return constraints.header_lines(timing)
+
+
+def every_point_models(written: dict[str, writer.MacroModel]) -> list[writer.MacroModel]:
+    """The delivered models for the view of every point; where some carry no setup and hold, none do there."""
+    constrained = [name for name, model in written.items() if constraints.has_constraints(model)]
+    if not constrained or len(constrained) == len(written):
+        return list(written.values())
+    print(f"thaw: the view of every point carries no $setup or $hold, because "
+          f"{', '.join(sorted(set(written) - set(constrained)))} has no setup and hold tables")
+    return [constraints.without_constraints(model) for model in written.values()]
+
+
+def window_and_tables(timing: TimingCut, job) -> list[tuple[str, str]]:
+    """A point's capacitance and window decks, then its setup and hold tables."""
+    decks = characterise.window_decks(timing, job)
+    job.split = len(decks)
+    return decks + (constraints.bench_decks(timing, job) if job.constrained else [])
+
+
+def take_window_and_tables(timing: TimingCut, job, results: list, names: list[str]) -> None:
+    characterise.take_windows(timing, job, results[:job.split], names[:job.split])
+    if job.constrained:
+        constraints.take_tables(timing, job, results[job.split:], names[job.split:])
+
+
+def reads_and_confirmations(timing: TimingCut, job) -> list[tuple[str, str]]:
+    """A point's reads, then the reads of the timing cut that confirm its setup and hold."""
+    decks = characterise.read_decks(timing, job)
+    job.split = len(decks)
+    return decks + (constraints.confirmation_decks(timing, job) if job.constrained else [])
+
+
+def take_reads_and_confirmations(timing: TimingCut, job, results: list, names: list[str]):
+    result = characterise.take_reads(timing, job, results[:job.split], names[:job.split])
+    if job.constrained:
+        constraints.take_confirmations(timing, job, results[job.split:], names[job.split:])
+    return result
 
 
 @dataclass
@@ -187,13 +255,17 @@ def run(work: Plan) -> dict:
         stage("aged operating points", aged_jobs, characterise.operating_point_decks,
               characterise.take_operating_points)
 
-    # read every point: capacitance and the aged points' read cycle first, then every table
+    # read every point: capacitance, the aged points' read cycle and the setup and hold tables first, then
+    # every table with the confirmation of setup and hold
     every = fresh_jobs + aged_jobs
-    stage("capacitance and window reads", every, characterise.window_decks, characterise.take_windows)
-    results = stage("reads", every, characterise.read_decks, characterise.take_reads)
+    for job in every:
+        job.constrained = job.name in work.selection.constrained
+    stage("capacitance, window reads and setup and hold", every, window_and_tables, take_window_and_tables)
+    results = stage("reads and confirmations", every, reads_and_confirmations, take_reads_and_confirmations)
     summary["stage_seconds"] = stages
 
     # write each point's Liberty, the kit check deciding whether the kit's corner is delivered
+    problems: list[str] = []
     characterised: dict[str, writer.MacroModel] = {}
     written: dict[str, writer.MacroModel] = {}
     for job in every:
@@ -223,6 +295,7 @@ def run(work: Plan) -> dict:
             comments = characterise.liberty_comments(macro.name, job.corner)
         if not deliver:
             comments = characterise.withheld_comments(job.name, left_out[job.name]) + comments
+        comments += add_constraints(job, result.model, timing, build, entry, problems)
         result.model.comments = comments + provenance.header_lines(mission)
         result.model.delivered = deliver
         entry.update(writer.write_point(result.model, shipped, build))
@@ -243,7 +316,6 @@ def run(work: Plan) -> dict:
                 f"{row['pin']} {row['table']}": round(row["increase_pct"], 2) for row in rows}
 
     # check the delay invariants over every characterised point of the chosen corners
-    problems: list[str] = []
     rows = pending_rows()
     characterised_names = {job.name for job in fresh_jobs}
     expected = [point for corner in corners for point in mission.points(corner)
@@ -274,7 +346,8 @@ def run(work: Plan) -> dict:
     for name, model in written.items():
         print(f"thaw: wrote {write_view([model], shipped, timing, build / 'verilog' / name / f'{macro.name}.v')}")
     if written:
-        path = write_view(list(written.values()), shipped, timing, build / "verilog" / EVERY_POINT / f"{macro.name}.v")
+        path = write_view(every_point_models(written), shipped, timing,
+                          build / "verilog" / EVERY_POINT / f"{macro.name}.v")
         print(f"thaw: wrote {path}")
     else:
         problems.append("no corner or mission point was delivered, so no behavioural view can be written")

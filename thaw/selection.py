@@ -16,6 +16,7 @@ class Selection:
     corners: tuple[profile.Corner, ...]  # mission corners taken
     fresh: tuple[profile.Corner, ...]  # the kit corner, then every mission corner taken
     aged: tuple[profile.Point, ...]
+    constrained: tuple[str, ...] = ()  # points whose address setup and hold are characterised and confirmed
 
     def names(self) -> list[str]:
         """Names of the characterised points as the run prints them and names its files."""
@@ -24,14 +25,21 @@ class Selection:
 
 def select(mission: profile.Profile, ci: bool) -> Selection:
     """Every corner and point of the profile, or the CI sample: the first corner, aged at its longest mission
-    at every duty."""
+    at every duty.
+
+    Setup and hold are characterised at every point, and in the CI sample at the first corner's fresh point
+    and at its longest mission at the largest duty, the point that CI signs off."""
     corners = tuple(mission.operating[:1] if ci else mission.operating)
     aged = [point for corner in corners for point in mission.points(corner) if not point.fresh]
     if ci and aged:
         longest = max(mission.mission_years)
         aged = [point for point in aged if point.corner == corners[0] and point.years == longest]
     fresh = (KIT_CORNER,) + tuple(corner for corner in corners if corner.name != KIT_CORNER.name)
-    return Selection(corners, fresh, tuple(aged))
+    if ci:
+        constrained = [corners[0].name] + ([max(aged, key=lambda point: point.duty_zero).name] if aged else [])
+    else:
+        constrained = [corner.name for corner in fresh] + [point.name for point in aged]
+    return Selection(corners, fresh, tuple(aged), tuple(constrained))
 
 
 def aliases(mission: profile.Profile) -> dict[str, str]:
@@ -53,7 +61,8 @@ def narrow(selection: Selection, mission: profile.Profile, wanted: list[str], ci
             raise InputError(mission.path, "--point", f"no corner or mission point is named {name} "
                                                       f"(thaw points {mission.path} lists them)")
     return replace(selection, fresh=tuple(corner for corner in selection.fresh if corner.name in taken),
-                   aged=tuple(point for point in selection.aged if point.name in taken))
+                   aged=tuple(point for point in selection.aged if point.name in taken),
+                   constrained=tuple(name for name in selection.constrained if name in taken))
 
 
 def format_points(mission: profile.Profile) -> str:

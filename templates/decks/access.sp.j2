@@ -1,4 +1,8 @@
+{% if title is defined %}
+* {{ title }}
+{% else %}
 * thaw access time, {{ cell }} at {{ corner }}, clock transition {{ "%g"|format(slew_ns) }} ns
+{% endif %}
 {% for line in model_lines %}
 {{ line }}
 {% endfor %}
@@ -47,6 +51,13 @@ c{{ pin | replace("[", "_") | replace("]", "") }} {{ pin }} 0 {{ "%.6g"|format(l
 * inner nodes, at fixed times
 {% for probe in probes %}
 .measure tran {{ probe.name }} find v(xmacro.{{ probe.node }}) at={{ "%.6g"|format(probe.time_ns) }}n
+{% endfor %}
+
+{% endif %}
+{% if delays is defined and delays %}
+* flop outputs, from the clock edge that they capture on
+{% for delay in delays %}
+.measure tran {{ delay.name }} trig v({{ delay.clock }}) val={{ "%.6g"|format(delay.threshold) }} rise={{ delay.count }} targ v(xmacro.{{ delay.node }}) val={{ "%.6g"|format(delay.threshold) }} {{ delay.edge }}=1 td={{ "%.6g"|format(delay.after_ns) }}n
 {% endfor %}
 
 {% endif %}

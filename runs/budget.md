@@ -20,6 +20,20 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
 | CI total | | | 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 4 s at d5adc66, `thaw-budget:ci-two-cores` |
 
+## Address setup and hold, counted before CI took them
+
+Each point whose setup and hold are characterised runs 8 bench sessions (2 ports x setup and hold x rising and falling address), each bisecting the 3 x 3 points of the shipped constraint template in 10 steps after 2 bracket trials, with 3 reference trials, so 111 transients of 2.1 ns on the flop bench. The timing cut then reads once per class and condition, 8 reads with both ports moving their address bit 0 together. CI characterises them at `tt_085C_1v80` and `85c_1v80_8y_d75`, `make run` at all 14 points. The figures come from `python3 -m thaw run missions/example.toml --ci --jobs 8` on the work tree of this change on top of 20adad9, from an empty `build/example/`, with every deck of a stage running eight at a time.
+
+| item | count in CI | measured per run | 8 cores | 2 cores, counted |
+|---|---|---|---|---|
+| bench session, port 0 (206 devices, 72 of them gate loads) | 2 points x 4 tables | 36.7 to 40.5 s, 0.33 to 0.36 s a transient | the 16 sessions fill the cores beside the 2 window reads (90 s) and 4 capacitance decks (47 s): 170.0 s for the stage against 95 to 123 s before; with the reads started first about 110 s | 520 s of sessions, 260 s |
+| bench session, port 1 | 2 points x 4 tables | 22.5 to 29.6 s, 0.20 to 0.27 s a transient | with port 0's | with port 0's |
+| confirmation read of the timing cut | 2 points x 4 classes x 2 conditions = 16 | 56.8 to 78.3 s fresh, 67.5 to 93.4 s aged: 11.5 ns of transient where the data needs no capture before the tested edge, 15 ns where it does, against 11 to 14.5 ns for one full read and 22 to 28 ns for two | 38 decks in 337.6 s for the stage against 22 reads in 155.7 to 185.9 s before | 1,180 s of reads, 590 s |
+| pytest beside signoff | 1 run | 265 to 304 s on 8 cores alone | hidden behind the arcs check's 1,274 to 1,357 s, which keeps four cores | no gain, since the arcs check runs two sessions on two cores |
+| thaw's CI sample | | 597 s (9 min 57 s) on 8 workers, against 365 to 426 s before | | |
+
+On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 304 s, so CI is counted at about 32 to 33 minutes against 34.3 at 920204c, within the 40 minutes of this host. On 2 cores the sessions and reads add about 850 s, so CI is counted at about 74 minutes against 60.1 at d5adc66 (and about 62 to 64 for 11833a2 alone), within the 100-minute bound and past the 60-minute goal (`thaw-budget:ci-two-cores`). `make run` gains 14 x 8 sessions (about 3,700 s of one core) and 112 confirmation reads (about 8,000 s), about 25 minutes on 8 cores.
+
 ## The first run, counted before CI took it
 
 The checks of every input run before any step and simulate nothing, so CI gains only their tests. The CI sample writes the same decks as before into `build/example/`, and the new netlist paths and header lines miss the cache once, which a clean clone starts without.
