@@ -71,8 +71,9 @@ First review
      - medium
      - A second simulation at one grid point per class: the read must pass at the written value and fail
        30% short of it. A planted fault swaps the tables.
-     - Constraint check and the fault's entry. Not built yet, pending rows
-       ``thaw-unbuilt:address-setup-hold`` and ``thaw-unbuilt:fault-setup-hold-swapped``.
+     - ``thaw/checks/constraints.py``, run at every point that writes setup and hold, and its tests in
+       ``tests/test_constraints.py``. The fault ``constraint_setup_hold_swapped`` is caught by
+       ``test_written_constraints_are_the_confirmed_values``.
    * - R7
      - The cache key was the deck text alone, which names the netlist and models by include lines, so a
        changed cut or model file (also one included from another) reused stale results.
@@ -126,8 +127,9 @@ First review
        of a bisection.
      - low
      - The read is judged by the level of ``dout`` at a fixed sampling time.
-     - ``templates/decks/access.sp.j2`` measures the ``dout`` level at a fixed time. The bisection test
-       comes with ``thaw-unbuilt:address-setup-hold``.
+     - ``templates/decks/access.sp.j2`` measures the ``dout`` level at a fixed time, and
+       ``templates/decks/constraint.sp.j2`` the flop output's. ``tests/test_constraints.py`` replays bisections
+       whose ends and steps sit just either side of the bracket.
    * - R14
      - The plan gave the flat device count of the default macro as 300,000. It is 143,910.
      - low
@@ -183,7 +185,8 @@ built and the case is run.
      - Constraints are bisected on the address flop and its clock buffers, with one full read per class to
        confirm. Monte Carlo in CI runs at a fixed subset of slews on a single-port cut. Both are budgeted
        before they are built. The measured read transient of the cut is in ``runs/budget.md``.
-     - Still open, pending row ``thaw-unbuilt:ci-budget-constraints-mc``.
+     - The bisection and its confirmation reads are counted in ``runs/budget.md``. Monte Carlo is still
+       open, pending row ``thaw-unbuilt:ci-budget-monte-carlo``.
    * - 4
      - Stress cycles run at one address leave every PMOS whose gate carries the complement of an address
        bit unstressed, so the aged setup of that address edge comes out nearly fresh.
@@ -311,8 +314,8 @@ first cut.
      - high
      - The reference runs at one slew, each bisection table runs in one ngspice session, the sensitivities
        are counted before they are built, and the budget closes before each part is built.
-     - Not built yet, pending rows ``thaw-unbuilt:monte-carlo-sigma``,
-       ``thaw-unbuilt:address-setup-hold`` and ``thaw-unbuilt:ci-budget-constraints-mc``.
+     - Each bisection table is one session, counted in ``runs/budget.md``. Monte Carlo is not built yet,
+       pending rows ``thaw-unbuilt:monte-carlo-sigma`` and ``thaw-unbuilt:ci-budget-monte-carlo``.
    * - R21
      - The rising output reaches about 92% of the supply by following the bitline, then snaps to the rail
        when the sense enable fires, so its 90% point sits on that plateau and its transition is far more

@@ -1,5 +1,6 @@
 # Setup and hold tests
 
+import json
 import math
 import re
 from pathlib import Path
@@ -460,3 +461,74 @@ def test_selection_constrains_the_ci_pair_or_every_point():
     assert selection.narrow(sample, mission, ["85c_1v80_8y_d50", "tt_085C_1v80"], ci=True).constrained == (
         "tt_085C_1v80",)
     assert selection.narrow(every, mission, ["25c_1v80_4y_d50"], ci=False).constrained == ("25c_1v80_4y_d50",)
+
+
+# written constraints: each class's centre value is the one the timing cut confirmed
+def test_written_constraints_are_the_confirmed_values():
+    from types import SimpleNamespace
+
+    from thaw.constraints import TABLES, TIMING_TYPES, Constraints, constraint_arcs
+
+    data = json.loads((CASES / "confirmed_85c_1v80_8y_d75.json").read_text())
+    found = Constraints(data["related_ns"], data["constrained_ns"])
+    for key, values in data["tables_ns"].items():
+        clock, kind, edge = key.split()
+        found.tables[(clock, kind, edge)] = values
+    timing = SimpleNamespace(ports=[SimpleNamespace(address="addr0", clock="clk0"),
+                                    SimpleNamespace(address="addr1", clock="clk1")])
+    arcs = {(arc.pin, arc.timing_type): arc for arc in constraint_arcs(timing, found)}
+    row, column = found.centre()
+    assert len(data["confirmations"]) == 8
+    for item in data["confirmations"]:
+        assert item["passed"], item
+        pin = "addr" + item["clock"].removeprefix("clk")
+        table = arcs[(pin, TIMING_TYPES[item["kind"]])].tables[TABLES[item["edge"]]]
+        written = table.values[row][column]
+        print(f"{pin} {TIMING_TYPES[item['kind']]} {TABLES[item['edge']]}: written {written:.5f} ns, "
+              f"confirmed {item['offset_ns']:.5f} ns", flush=True)
+        assert abs(written - item["offset_ns"]) < 1e-4, (
+            f"{pin} {TIMING_TYPES[item['kind']]} {TABLES[item['edge']]} at the centre is {written:.5f} ns, but the "
+            f"timing cut confirmed {item['offset_ns']:.5f} ns")
+
+
+# trends: the change from the fresh point, in ps, for each table
+def test_trends_give_the_change_from_the_fresh_point():
+    from thaw.constraints import format_trends
+
+    keys = [f"{clock} {kind} {edge}" for clock in ("clk0", "clk1") for kind in ("setup", "hold")
+            for edge in ("rise", "fall")]
+    fresh = {"centre_ns": {key: 0.1 + index / 100 for index, key in enumerate(keys)}}
+    aged = {"centre_ns": {key: 0.1 + index / 100 + (0.0123 if index == 2 else -0.0005) for index, key in
+                          enumerate(keys)}}
+    text = format_trends([("tt_085C_1v80", "tt_085C_1v80", 0.0, None, fresh),
+                          ("tt_085C_1v80", "85c_1v80_8y_d75", 8.0, 0.75, aged)])
+    line = next(line for line in text.splitlines() if line.startswith("85c_1v80_8y_d75"))
+    assert "(+12.3)" in line and line.count("(-0.5)") == 7
+    fresh_line = next(line for line in text.splitlines() if line.startswith("tt_085C_1v80 "))
+    assert "(" not in fresh_line
+
+
+# trends without a fresh point say so
+def test_trends_without_a_fresh_point_say_so():
+    from thaw.constraints import format_trends
+
+    keys = [f"{clock} {kind} {edge}" for clock in ("clk0", "clk1") for kind in ("setup", "hold")
+            for edge in ("rise", "fall")]
+    text = format_trends([("tt_085C_1v80", "85c_1v80_8y_d75", 8.0, 0.75, {"centre_ns": dict.fromkeys(keys, 0.2)})])
+    assert "no fresh point" in text
+
+
+# view of every point: a mixed set drops setup and hold from all of them
+def test_every_point_view_drops_constraints_of_a_mixed_set():
+    from thaw.constraints import has_constraints
+    from thaw.flow import every_point_models
+    from thaw.writers.liberty import Arc, MacroModel
+
+    delay = Arc("dout0", "clk0", "falling_edge", "non_unate", {})
+    setup = Arc("addr0", "clk0", "setup_rising", None, {})
+    first = MacroModel("c", "a", "tt", 1.8, 85.0, arcs=[delay, setup])
+    second = MacroModel("c", "b", "tt", 1.8, 85.0, arcs=[delay])
+    for written in ({"a": first, "b": second}, {"b": second, "a": first}):
+        models = every_point_models(written)
+        assert not any(has_constraints(model) for model in models) and len(models) == 2
+    assert every_point_models({"a": first}) == [first]

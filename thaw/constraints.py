@@ -197,3 +197,32 @@ def summary_of(found: Constraints, missed: list) -> dict:
                            "tested_delay_ns": item.tested_delay_ns} for item in found.confirmations],
         "missed": len(missed),
     }
+
+
+def format_trends(rows: list[tuple[str, str, float, float | None, dict]]) -> str:
+    """Centre setup and hold of every point, by corner, with the change from the corner's fresh point.
+
+    rows holds (corner, point, years, duty_zero, constraints entry of summary.json) for each point with
+    setup and hold, the fresh point first in each corner."""
+    keys = [f"{clock} {kind} {edge}" for clock in ("clk0", "clk1") for kind in KINDS for edge in EDGES]
+    lines = ["Setup and hold at the centre of each table (related and constrained pin transitions at their "
+             "middle index), in ns, and their change from the corner's fresh point in ps. Not judged: no bound "
+             "applies to how constraints move with mission length and duty.", ""]
+    corners = list(dict.fromkeys(corner for corner, *_ in rows))
+    for corner in corners:
+        taken = [row for row in rows if row[0] == corner]
+        fresh = next((row for row in taken if not row[2]), None)
+        lines.append(f"{corner}:")
+        lines.append(f"{'point':18s} {'years':>5s} {'duty':>5s}  " + "  ".join(f"{key:>17s}" for key in keys))
+        for _, point, years, duty, entry in taken:
+            cells = []
+            for key in keys:
+                value = entry["centre_ns"][key]
+                change = "" if fresh is None or point == fresh[1] else \
+                    f" ({1e3 * (value - fresh[4]['centre_ns'][key]):+.1f})"
+                cells.append(f"{value:8.4f}{change:>9s}")
+            lines.append(f"{point:18s} {years:5g} {'-' if duty is None else f'{duty:g}':>5s}  " + "  ".join(cells))
+        if fresh is None:
+            lines.append("(no fresh point with setup and hold in this run, so no change is given)")
+        lines.append("")
+    return "\n".join(lines)

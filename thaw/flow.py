@@ -315,6 +315,16 @@ def run(work: Plan) -> dict:
             summary["corners"][job.name]["increase_pct"] = {
                 f"{row['pin']} {row['table']}": round(row["increase_pct"], 2) for row in rows}
 
+    # tabulate how setup and hold move with mission length and duty
+    trend_rows = [(job.corner.name if not job.aged else job.point.corner.name, job.name,
+                   job.point.years if job.aged else 0.0, job.point.duty_zero if job.aged else None,
+                   summary["corners"][job.name]["constraints"])
+                  for job in every if "constraints" in summary["corners"].get(job.name, {})]
+    if trend_rows:
+        report = constraints.format_trends(trend_rows)
+        (build / "report" / "constraint_trends.txt").write_text(report)
+        print(report, end="")
+
     # check the delay invariants over every characterised point of the chosen corners
     rows = pending_rows()
     characterised_names = {job.name for job in fresh_jobs}

@@ -44,6 +44,7 @@ Each profile writes under a folder of its own, `build/<profile>/`, named by the 
 | `report/kit_<corner>.txt`, `report/plateau_<point>.txt` | the kit check, and each rising output's plateau beside its transition |
 | `report/sense_<point>.txt`, `report/increase_<point>.txt` | the sense orientations, and the access-time change against the fresh corner |
 | `report/invariants.txt`, `report/summary.json` | the delay invariants, and the run's summary with its time per stage |
+| `bench/<point>/<cell>_bench_<bit>.sp`, `report/constraints_<point>.txt`, `report/constraint_trends.txt` | each port's flop bench, the confirmation of setup and hold on the timing cut, and their centre values at every point |
 | `profile.txt`, `runs/`, `cache/` | the profile that owns the folder, the ngspice run folders, and cached results |
 
 Every Liberty header names thaw's version and commit, the profile and its SHA-256, the kit and the ngspice version. Every output that carries the profile's shifts (the ageing report and shift table, the aged netlists, the shift, sense and increase reports, the summary and the aged Liberty) quotes, one sentence each, every `thaw-profile:` row of `signoff/pending` that names the profile's file or a profile with the same reaction-diffusion constants. For the example profile these say that its reaction-diffusion constants are not fitted to sky130.
@@ -143,6 +144,18 @@ An aged point reads more slowly, so its read cycle follows its own delays. A win
 
 After every point is written, thaw checks the delay invariants on every `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` entry. At constant duty no entry may fall from the fresh point through each longer mission, and at each mission length no entry at a smaller duty may exceed the larger duty's. `make run` checks every point of every corner and CI the points it characterises (the fresh 85 C corner and both 8-year points at 85 C). A point that was left out is skipped and named, and the series compares across it. A broken invariant fails the run unless `signoff/pending` holds its row, `thaw-miss:invariant:<mission or duty>:<table>`, with the measured miss. After a run of every point a row under which nothing fails also fails the run. The result is written to `build/<profile>/report/invariants.txt`.
 
+## Address setup and hold
+
+Each port's `addr` to `clk` setup and hold are written as `setup_rising` and `hold_rising` arcs of the address bus, each with a `rise_constraint` and a `fall_constraint` table on the shipped constraint template's index (related pin transition by constrained pin transition, 1.25, 5 and 40 ps). They are found on a flop bench, a netlist derived from each point's own aged netlist, since the address flops age as much as the read path.
+
+The bench holds the flop of address bit 0, the clock buffers from the clock pin to it, and every cell that a net of theirs drives, whole. Copies of a cell in the same state (the other address flops, the data and mask flops) merge into one with a multiplier, and the gates that those cells drive stay as gate loads with drain and source on their body. Nets that the bench reads but does not drive are held at their start level. Port 0's bench has 206 devices and port 1's fewer, and one 2.1 ns transient takes 0.2 to 0.36 s on one core with the machine full. Its clock-to-output delay is within 0.14 % of the timing cut's at the table's centre, fresh and aged (limit 0.5 %, `tests/test_constraint_build.py`).
+
+Each table is one ngspice session with one model load (`templates/decks/constraint.sp.j2`). A trial passes when the flop output has crossed half the supply, towards the value it must capture, at a sampling time fixed by a reference trial at each related pin transition: the clock's midpoint plus 1.1 times its clock-to-output delay, so a push-out of more than 10 % fails. The first point is bracketed from 0.5 ns to -0.5 ns (setup) or 0.6 ns to -0.6 ns (hold), and each later point at 40 ps either side of its neighbour's result. The passing end must pass and the failing end fail, or the run stops naming the deck. Ten halvings follow, and the passing end is written. Python replays every trial from the printed levels before a table is taken. Setup is the time from the address midpoint to the clock midpoint, hold the time from the clock midpoint to the address midpoint, both at the macro's pins. Setup is negative and hold positive because the clock buffers delay the flop's clock by about a quarter of a nanosecond. Every bit of a bus takes bit 0's tables. A probe at `85c_1v80_8y_d75` gave bits 1 and 7 setup-rise values 1.6 ps and 3.0 ps below bit 0's and hold-rise values 0.1 ps below, so bit 0's are the larger there.
+
+At the table's centre, the timing cut reads once per class (port, setup or hold, address rising or falling) with the address bit moved at the written value, and must read the right word, and once 30 % short of it, and must read another (`thaw/checks/constraints.py`, `build/<profile>/report/constraints_<point>.txt`). Both ports move at once, so each point takes eight reads. Where the flop must hold 1 before the tested edge, a short cycle captures it first. A point whose reads miss keeps its Liberty without setup and hold and fails the run. `make run` characterises and confirms setup and hold at every point and writes `build/<profile>/report/constraint_trends.txt`, their centre values and changes from the fresh point. CI does so at the fresh 85 C point and at `85c_1v80_8y_d75`, and the Liberty of its other points says that they carry none.
+
+The behavioural view checks `$setup` and `$hold` of each address bus, with the largest entry of the arc's tables, or for the view of every point the largest value inside every point's range. A run that writes some points without setup and hold writes the view of every point without them.
+
 ## Flow
 
 Each step reads the files of the step before it and writes its own under the profile's folder, `build/<profile>/`, so you can rerun any step alone. Nothing under `build/` is committed.
@@ -155,10 +168,10 @@ Each step reads the files of the step before it and writes its own under the pro
 | stress | stress duty of every PMOS at each corner with aged points, `build/<profile>/stress/<corner>.csv` and `build/<profile>/report/stress_<corner>.txt` | yes |
 | aged netlists | each mission point's netlists with every PMOS shifted, `build/<profile>/cut/<point>/<netlist>/<cell>.sp` (`larger`, and `stored` and `complement` at a skewed duty), and the shifts by group, `build/<profile>/report/shifts_<point>.txt` | yes |
 | decks and simulation | ngspice decks and their results, cached under `build/<profile>/cache/` | yes |
-| characterise | NLDM tables and pin capacitance of every point, read in three batches over all points (operating points, then the capacitance and window reads, then the reads), the orientation of the sense devices, and the netlist that signoff reads, `build/<profile>/cut/<point>/<cell>.sp` | yes |
+| characterise | NLDM tables, setup and hold, and pin capacitance of every point, run in three batches over all points (operating points, then the capacitance and window reads with the setup and hold sessions, then the reads with the confirmation reads), the orientation of the sense devices, and the netlist that signoff reads, `build/<profile>/cut/<point>/<cell>.sp` | yes |
 | statistics | sigma per table point, AOCV chains | no |
 | write | Liberty `build/<profile>/liberty/<cell>_<point>.lib` (parsed back after writing), or `build/<profile>/not_delivered/<cell>_<point>_not_delivered.lib` for a corner left out by the kit check, behavioural view `build/<profile>/verilog/<point>/<cell>.v` and one for every point, `build/<profile>/verilog/every_point/<cell>.v`, access-time change of each aged point `build/<profile>/report/increase_<point>.txt`, sense orientations `build/<profile>/report/sense_<point>.txt`, AOCV Tcl `build/<profile>/aocv/<point>.tcl`, report `build/<profile>/report/<point>/` | all but the AOCV Tcl and the report |
-| check | kit comparison, invariants (`build/<profile>/report/invariants.txt`), accuracy gates | kit comparison, shift and delay invariants |
+| check | kit comparison, invariants (`build/<profile>/report/invariants.txt`), setup and hold on the timing cut, accuracy gates | kit comparison, shift and delay invariants, setup and hold |
 
 ## Sign-off
 
@@ -168,7 +181,7 @@ Each step reads the files of the step before it and writes its own under the pro
 
 `signoff/mission.toml` holds every point of the example profile as a corner: the TT 25 C corner without a Liberty, the fresh 85 C corner and the 12 aged points. Its cell, vectors and start state are those of `thaw.toml`. Its `step_ns` is the longest low phase of any point, 6.5 ns, and its behavioural view, `build/<profile>/verilog/every_point/<cell>.v`, takes the fastest delays of every delivered point, so that each `specify` delay lies within the tables of every corner. Run it with `make signoff-mission` on the build of `make run`. It took 105 minutes on 8 cores and ended in `SIGNOFF OPEN`, open only on the TT 25 C corner that is left out (`runs/budget.md`).
 
-The faults check of `thaw.toml` plants five bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), and the sign of E_a/kT flipped (K_v at 25 C and 85 C). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
+The faults check of `thaw.toml` plants six bugs, each a patch under `tests/faults/` that signoff applies to a copy of the project, and runs the one test that must see it: the stress and recovery equations exchanged (the hand-worked 50 % square wave of `tests/test_ageing.py`), the duty read as its complement in the ageing model (the hand-worked 75 % square wave), in the stress step's bitcell rule (the worked duties of a bitcell pair at 0.75 in `tests/test_stress.py`) and in its sense rule (the worked sense duties), the sign of E_a/kT flipped (K_v at 25 C and 85 C), and the setup and hold tables of `addr0` exchanged (the written centre values against those that the timing cut confirmed at `85c_1v80_8y_d75`, kept in `tests/cases/constraints/`). The sense rule's fault only exchanges the two orientations, which leaves every table as it was, so only the worked duties can see it.
 
 Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHECK:ITEM` or `mission:CHECK:ITEM` covers an item of that configuration that misses, and its reason gives the measured error. A point left out of the written set needs a `liberty:<point>/present` row under every configuration that holds it as a corner. A `thaw-unbuilt:` key names a part that is not built yet, a `thaw-budget:` key a time budget that a measured run misses, with the measured time, a `thaw-miss:` key a case of thaw's own tests that misses and stays in as a strict expected failure, or a delay invariant (`thaw-miss:invariant:<mission or duty>:<table>:<point>`, keyed by the shorter mission's or smaller duty's point) or another measured figure that misses, with the measured miss, and a `thaw-profile:` key an open item of the constants of the profile whose file its reason names, in one sentence. Rows with these keys are only printed, and every output that carries a profile's shifts quotes each `thaw-profile:` row that applies to it. thaw's own accuracy gates (the kit's access-time median, the prediction of aged delays, sigma against the 200-sample reference and the timed path) never stand on the list, and fail CI when missed. A corner whose model misses is left out of the written library and listed by name with its measured error.
 
