@@ -53,7 +53,7 @@ def session(plan: SweepPlan, threshold_ns: float, override: dict[str, float] | N
         # the session's own test: gt half when the flop must capture 1, lt half when it must capture 0
         return level > half if plan.captured else level < half
 
-    # coarse sweep, keeping the last failing offset before the first passing one
+    # run the coarse sweep, keeping the last failing offset before the first passing one
     fail_end, last, previous = None, True, None
     for index, offset_ns in enumerate(plan.coarse_ns):
         offset = printed(offset_ns * 1e-9)
@@ -64,7 +64,7 @@ def session(plan: SweepPlan, threshold_ns: float, override: dict[str, float] | N
     if fail_end is None:
         fail_end = printed(plan.coarse_ns[0] * 1e-9)
 
-    # fine sweep
+    # run the fine sweep
     measured["fine_fail_end"] = fail_end
     for index in range(plan.fine_trials):
         trial(f"fine{index}", printed(fail_end + index * plan.fine_step_ns * 1e-9))
@@ -76,7 +76,8 @@ def test_fine_sweep_spans_one_coarse_step_and_the_coarse_sweep_the_window():
     offsets = coarse_offsets()
     assert len(offsets) == COARSE_TRIALS == 101
     assert (offsets[0], offsets[-1]) == WINDOW_NS == (-0.5, 0.5)
-    assert all(after - before == pytest.approx(COARSE_STEP_NS, abs=1e-12) for before, after in zip(offsets, offsets[1:]))
+    steps = [after - before for before, after in zip(offsets, offsets[1:])]
+    assert steps == pytest.approx([COARSE_STEP_NS] * (COARSE_TRIALS - 1), abs=1e-12)
     assert (FINE_TRIALS - 1) * FINE_STEP_NS == pytest.approx(COARSE_STEP_NS, abs=1e-12)
 
 
@@ -110,6 +111,7 @@ def test_sweep_without_a_crossing_fails(threshold_ns, outcome):
     ({"coarse40_level": 0.0}, 3),  # -0.1 ns fails after the crossing at -0.29 ns
     ({"coarse5_level": SUPPLY}, 3),  # -0.45 ns passes before it
     ({"coarse5_level": SUPPLY, "coarse6_level": SUPPLY, "coarse40_level": 0.0}, 5),
+    ({"coarse0_level": SUPPLY}, 2),  # the window's failing end passes
 ])
 def test_coarse_sweep_with_more_than_one_crossing_fails(override, times):
     with pytest.raises(SweepError, match=f"deck sweep_x: the coarse sweep changes between failing and passing "
@@ -196,7 +198,8 @@ def test_sampling_time_out_of_range_fails():
 
 
 def render_sweep(kind: str, edge: str, row: int = 1, column: int = 1):
-    return sweep_deck(cell="toy", corner="tt_025C_1v80", bench=benches.flop_bench(toy_cut(), "clk0", "addr0[0]", LEVELS),
+    bench = benches.flop_bench(toy_cut(), "clk0", "addr0[0]", LEVELS)
+    return sweep_deck(cell="toy", corner="tt_025C_1v80", bench=bench,
                       netlist=Path("bench.sp"), model_lines=["* models"], supply=SUPPLY, temperature=25.0,
                       thresholds=TEN_NINETY, kind=kind, edge=edge, related_ns=[0.005, 0.05, 0.4],
                       constrained_ns=[0.01, 0.1, 0.3], row=row, column=column)
@@ -260,7 +263,7 @@ def swept(tmp_path_factory):
     header = [line.split() for line in bench_file.read_text().splitlines() if line.lower().startswith(".subckt")]
     assert header == [[".subckt", bench.cut.cell, *bench.cut.ports]]
 
-    # the written setup tables, on the shipped template's grid
+    # read the written setup tables, on the shipped template's grid
     written = liberty.read_shipped(written_file)
     assert (written.header.nom_voltage, written.header.nom_temperature) == (AGED.supply, AGED.temperature)
     group = written.cell.timing(port.address, port.clock, TIMING_TYPES["setup"])

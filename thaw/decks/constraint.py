@@ -85,6 +85,56 @@ def seconds(value_ns: float) -> str:
     return f"{value_ns * 1e-9:.6e}"
 
 
+def clock_pulse(thresholds: Thresholds, related_ns: float) -> dict[str, str]:
+    """Pulse parameters of the bench clock: high, falling at CLOCK_FALL_NS, rising at EDGE_NS (midpoints)."""
+    fall = thresholds.ramp_ns(related_ns, rising=False)
+    rise = thresholds.ramp_ns(related_ns, rising=True)
+    return {"clock_delay": seconds(CLOCK_FALL_NS - fall / 2), "clock_fall": seconds(fall),
+            "clock_rise": seconds(rise), "clock_width": seconds(EDGE_NS - CLOCK_FALL_NS - fall / 2 - rise / 2)}
+
+
+def flop_start(bench: FlopBench, held: int, supply: float) -> list[tuple[str, float]]:
+    """Start state of the bench's flop, holding held: its output and inner nodes, by .ic."""
+    start = [(bench.output, held * supply)]
+    start += [(f"xbench.{bench.flop}/{node}", supply * (held if rule == "level" else 1 - held))
+              for node, rule in FLOP_NODES.items() if node != "q"]
+    return start
+
+
+def bench_context(*, cell: str, corner: str, bench: FlopBench, netlist: Path, model_lines: list[str], supply: float,
+                  temperature: float, kind: str, edge: str, step_ps: float) -> dict:
+    """Template values that every deck on the flop bench shares: the bench, its sources and the flop's start."""
+    held, captured = levels_of(kind, edge)
+    return dict(
+        cell=cell,
+        corner=corner,
+        kind=kind,
+        edge={"rise": "rising", "fall": "falling"}[edge],
+        data=bench.data,
+        clock=bench.clock,
+        output=bench.output,
+        bench=bench.cut.cell,
+        ports=bench.cut.ports,
+        ties=sorted((net, level * supply) for net, level in bench.ties.items()),
+        model_lines=model_lines,
+        netlist=str(netlist),
+        temperature=temperature,
+        supply=f"{supply:g}",
+        half=f"{supply / 2:g}",
+        clock_fall_ns=CLOCK_FALL_NS,
+        edge_ns=EDGE_NS,
+        early_ns=None if kind == "setup" else EARLY_NS,
+        held=held,
+        captured=captured,
+        first_level=held * supply,
+        second_level=captured * supply,
+        start=flop_start(bench, held, supply),
+        output_edge="rise" if captured else "fall",
+        step_ps=f"{step_ps:g}",
+        stop_ns=f"{STOP_NS:g}",
+    )
+
+
 def constraint_deck(
     *,
     cell: str,
@@ -107,56 +157,20 @@ def constraint_deck(
     points = []
     for point in order:
         related, constrained = related_ns[point.row], constrained_ns[point.column]
-        fall = thresholds.ramp_ns(related, rising=False)
-        rise = thresholds.ramp_ns(related, rising=True)
-        width = EDGE_NS - CLOCK_FALL_NS - fall / 2 - rise / 2
-        data_rising = edge == "rise"
         points.append({
             "name": point.name,
             "neighbour": point.neighbour,
             "reference": point.reference,
             "related_ns": related,
             "constrained_ns": constrained,
-            "clock_delay": seconds(CLOCK_FALL_NS - fall / 2),
-            "clock_fall": seconds(fall),
-            "clock_rise": seconds(rise),
-            "clock_width": seconds(width),
-            "data_ramp": seconds(thresholds.ramp_ns(constrained, rising=data_rising)),
+            **clock_pulse(thresholds, related),
+            "data_ramp": seconds(thresholds.ramp_ns(constrained, rising=edge == "rise")),
         })
-    if kind == "setup":
-        first, second, early = held, captured, None
-    else:
-        first, second, early = held, captured, EARLY_NS
-    flop = bench.flop
-    start = [(bench.output, held * supply)]
-    start += [(f"xbench.{flop}/{node}", supply * (held if rule == "level" else 1 - held))
-              for node, rule in FLOP_NODES.items() if node != "q"]
     pass_end, fail_end = WIDE_NS[kind]
     text = render(
         "constraint.sp.j2",
-        cell=cell,
-        corner=corner,
-        kind=kind,
-        edge={"rise": "rising", "fall": "falling"}[edge],
-        data=bench.data,
-        clock=bench.clock,
-        output=bench.output,
-        bench=bench.cut.cell,
-        ports=bench.cut.ports,
-        ties=sorted((net, level * supply) for net, level in bench.ties.items()),
-        model_lines=model_lines,
-        netlist=str(netlist),
-        temperature=temperature,
-        supply=f"{supply:g}",
-        half=f"{supply / 2:g}",
-        clock_fall_ns=CLOCK_FALL_NS,
-        edge_ns=EDGE_NS,
-        early_ns=early,
-        held=held,
-        captured=captured,
-        first_level=first * supply,
-        second_level=second * supply,
-        start=start,
+        **bench_context(cell=cell, corner=corner, bench=bench, netlist=netlist, model_lines=model_lines,
+                        supply=supply, temperature=temperature, kind=kind, edge=edge, step_ps=step_ps),
         points=points,
         reference_ns=REFERENCE_NS,
         pushout=PUSHOUT,
@@ -164,9 +178,6 @@ def constraint_deck(
         neighbour_ns=NEIGHBOUR_NS,
         pass_end_ns=pass_end,
         fail_end_ns=fail_end,
-        output_edge="rise" if captured else "fall",
-        step_ps=f"{step_ps:g}",
-        stop_ns=f"{STOP_NS:g}",
     )
     plan = ConstraintPlan(kind, edge, captured, tuple(order), tuple(related_ns), tuple(constrained_ns), supply)
     return text, plan

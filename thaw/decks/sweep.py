@@ -8,10 +8,9 @@ from pathlib import Path
 
 from thaw.decks import render
 from thaw.decks.access import Thresholds
-from thaw.decks.constraint import (CLOCK_FALL_NS, EARLY_NS, EDGE_NS, KINDS, PUSHOUT, REFERENCE_NS, STEP_PS, STOP_NS,
-                                   levels_of, passes, same, seconds, table_order)
+from thaw.decks.constraint import (CLOCK_FALL_NS, EARLY_NS, EDGE_NS, PUSHOUT, REFERENCE_NS, STEP_PS, STOP_NS,
+                                   bench_context, clock_pulse, levels_of, passes, same, seconds, table_order)
 from thaw.netlist.bench import FlopBench
-from thaw.netlist.cut import FLOP_NODES
 
 # The coarse sweep runs from the failing side of the window to the passing side, and the fine sweep
 # covers the first coarse interval that turns from failing to passing, both of its ends included.
@@ -73,51 +72,17 @@ def sweep_deck(
     order = {point.name: point for point in table_order(len(related_ns), len(constrained_ns))}
     reference = order[order[f"p{row}{column}"].reference]
 
-    # clock and data ramps of the point
     related = related_ns[row]
-    fall = thresholds.ramp_ns(related, rising=False)
-    rise = thresholds.ramp_ns(related, rising=True)
     data_rising = edge == "rise"
     coarse = coarse_offsets()
-
-    # the flop's start state
-    flop = bench.flop
-    start = [(bench.output, held * supply)]
-    start += [(f"xbench.{flop}/{node}", supply * (held if rule == "level" else 1 - held))
-              for node, rule in FLOP_NODES.items() if node != "q"]
-
     text = render(
         "constraint_sweep.sp.j2",
-        cell=cell,
-        corner=corner,
-        kind=kind,
-        edge={"rise": "rising", "fall": "falling"}[edge],
-        data=bench.data,
-        clock=bench.clock,
-        output=bench.output,
-        bench=bench.cut.cell,
-        ports=bench.cut.ports,
-        ties=sorted((net, level * supply) for net, level in bench.ties.items()),
-        model_lines=model_lines,
-        netlist=str(netlist),
-        temperature=temperature,
-        supply=f"{supply:g}",
-        half=f"{supply / 2:g}",
-        clock_fall_ns=CLOCK_FALL_NS,
-        edge_ns=EDGE_NS,
-        early_ns=None if kind == "setup" else EARLY_NS,
-        held=held,
-        captured=captured,
-        first_level=held * supply,
-        second_level=captured * supply,
-        start=start,
+        **bench_context(cell=cell, corner=corner, bench=bench, netlist=netlist, model_lines=model_lines,
+                        supply=supply, temperature=temperature, kind=kind, edge=edge, step_ps=step_ps),
         related_ns=related,
         constrained_ns=constrained_ns[column],
         reference_constrained_ns=constrained_ns[reference.column],
-        clock_delay=seconds(CLOCK_FALL_NS - fall / 2),
-        clock_fall=seconds(fall),
-        clock_rise=seconds(rise),
-        clock_width=seconds(EDGE_NS - CLOCK_FALL_NS - fall / 2 - rise / 2),
+        **clock_pulse(thresholds, related),
         data_ramp=seconds(thresholds.ramp_ns(constrained_ns[column], rising=data_rising)),
         reference_ramp=seconds(thresholds.ramp_ns(constrained_ns[reference.column], rising=data_rising)),
         reference_ns=REFERENCE_NS,
@@ -126,9 +91,6 @@ def sweep_deck(
         coarse_step_ps=f"{COARSE_STEP_NS * 1e3:g}",
         fine=[seconds(index * FINE_STEP_NS) for index in range(FINE_TRIALS)],
         fine_step_ps=f"{FINE_STEP_NS * 1e3:g}",
-        output_edge="rise" if captured else "fall",
-        step_ps=f"{step_ps:g}",
-        stop_ns=f"{STOP_NS:g}",
     )
     plan = SweepPlan(kind, edge, captured, supply, row, column, related, constrained_ns[column],
                      constrained_ns[reference.column], coarse, FINE_STEP_NS, FINE_TRIALS)
@@ -168,7 +130,7 @@ def sweep_value(measured: dict[str, float], plan: SweepPlan, deck: str) -> float
             states.append(passes(read(f"{label}{index}_level"), plan))
         return states
 
-    # sampling time from the reference trial
+    # check the sampling time that the reference trial set
     delay, sample = read("reference_delay"), read("sample_time")
     if not delay > 0:
         raise SweepError(f"deck {deck}: clock-to-output delay {delay:g} s in the reference trial")
@@ -176,11 +138,11 @@ def sweep_value(measured: dict[str, float], plan: SweepPlan, deck: str) -> float
         raise SweepError(f"deck {deck}: sampling time {sample:g} s does not follow from the reference delay "
                          "or falls after the transient's end")
 
-    # coarse sweep over the whole window
+    # judge the coarse sweep over the whole window
     coarse = [offset * 1e-9 for offset in plan.coarse_ns]
     first_pass = crossing(judged("coarse", coarse), coarse, "coarse", deck)
 
-    # fine sweep over the interval where the coarse sweep crosses
+    # judge the fine sweep over the interval where the coarse sweep crosses
     fail_end = read("fine_fail_end")
     if not same(fail_end, coarse[first_pass - 1]):
         raise SweepError(f"deck {deck}: the fine sweep starts at {fail_end:g} s, not at the coarse sweep's last "

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from collections import defaultdict
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -186,9 +187,8 @@ def device_shifts(bench: FlopBench, shifts: dict[str, float] | None) -> dict[str
     return {name: value for name, value in shifts.items() if name in names}
 
 
-def netlist_levels(path, supply: float) -> dict[str, float]:
+def netlist_levels(path: Path, supply: float) -> dict[str, float]:
     """Start level of every net that a written cut sets by .ic or .nodeset, as a fraction of the supply."""
-    import re
     found = {}
     for line in Path(path).read_text().splitlines():
         match = re.match(r"^\.(?:ic|nodeset)\s+v\(([^)]+)\)=(\S+)$", line.strip())

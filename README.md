@@ -55,7 +55,7 @@ Every Liberty header names thaw's version and commit, the profile and its SHA-25
 make test
 ```
 
-`make test` builds the CI sample, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thaw.toml`, and it fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,954 s on 8 cores (b5184a1) and 3,604 s on 2 (d5adc66, beside a 2-core `make run`), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,954 s on 8 cores (b5184a1) and 3,604 s on 2 (d5adc66, beside a 2-core `make run`), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 
