@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thaw.checks.kit import format_report, interpolate, kit_check
+from thaw.checks.kit import corner_check, format_report, interpolate, kit_check
 from thaw.liberty import read_shipped
 from thaw.writers.liberty import Arc, MacroModel, Table
 
@@ -189,3 +189,16 @@ def test_report_gives_the_slowest_read_beside_the_judged_one():
     lines = report.splitlines()
     assert "10.00 %" in lines[0] and "each port reading alone" in lines[0] and lines[0].endswith(": pass")
     assert "slowest read" in lines[1] and "30.00 %" in lines[1] and "not judged" in lines[1]
+
+
+def test_corner_check_without_the_slowest_read():
+    print("kit corner read alone: 30 % misses, and the reason and report leave the slowest read out")
+    shipped = case_shipped()
+    alone = model_from(shipped, {"cell_rise": [0.3] * 9, "cell_fall": [0.3] * 9})
+    deliver, report, figures = corner_check(alone, None, shipped)
+    assert not deliver and "slowest_delay_median_pct" not in figures
+    assert "slowest" not in figures["reason"] and "30.0 % with each port alone, pooled" in figures["reason"]
+    assert "slowest read" not in report
+    deliver, _, figures = corner_check(alone, alone, shipped)
+    assert figures["slowest_delay_median_pct"] == figures["delay_median_pct"]
+    assert "30.0 % in the slowest read" in figures["reason"]

@@ -122,6 +122,7 @@ def test_ci_sample_takes_the_longest_mission_at_every_duty():
     sample = selection.select(mission, ci=True)
     assert [point.name for point in sample.aged] == ["85c_1v80_8y_d75", "85c_1v80_8y_d50"]
     assert [corner.name for corner in sample.fresh] == ["tt_025C_1v80", "tt_085C_1v80"]
+    assert sample.kit_only == ("tt_025C_1v80",) and selection.select(mission, ci=False).kit_only == ()
     every = selection.select(mission, ci=False).aged
     assert len(every) == len(corners) * len(mission.mission_years) * len(mission.duty_zero)
     assert all(not point.fresh for point in every)

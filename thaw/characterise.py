@@ -77,6 +77,7 @@ class PointJob:
     capacitance: dict[str, float] = field(default_factory=dict)
     plans: list = field(default_factory=list)
     constrained: bool = False  # whether the point's address setup and hold are characterised
+    kit_only: bool = False  # the kit's corner read for its kit check alone, with no table of its own
     constraints: object = None  # thaw.constraints.Constraints, once bisected
     split: int = 0  # decks of the stage before the point's setup and hold decks
 
@@ -232,6 +233,9 @@ def capacitance_decks(timing: TimingCut, job: PointJob) -> tuple[list[tuple[str,
 
 def window_decks(timing: TimingCut, job: PointJob) -> list[tuple[str, str]]:
     """Capacitance deck of every point, and the window read of an aged point at the largest slew."""
+    if job.kit_only:
+        job.plans = []
+        return []
     decks, capacitance = capacitance_decks(timing, job)
     job.plans = [capacitance]
     if job.aged:
@@ -247,6 +251,8 @@ def window_decks(timing: TimingCut, job: PointJob) -> list[tuple[str, str]]:
 
 def take_windows(timing: TimingCut, job: PointJob, results: list[dict[str, float]], names: list[str]) -> None:
     """Pin capacitances, the largest bit standing for its bus, and an aged point's read cycle."""
+    if job.kit_only:
+        return
     capacitance, measured = job.plans[0], results[0]
     job.capacitance = {pin: max(capacitance_pf(measured, capacitance["stems"][bit], job.corner.supply)
                                 for bit in bits) for pin, bits in capacitance["bits"].items()}
@@ -286,7 +292,7 @@ def read_decks(timing: TimingCut, job: PointJob) -> list[tuple[str, str]]:
     at the centre slew only, for comparison."""
     ports = timing.ports
     loads = assign_loads(ports, job.grid.loads_pf)
-    conditions = [("", ports, [])]
+    conditions = [] if job.kit_only else [("", ports, [])]
     # At the kit's corner each port also reads alone, with the other clock held high, as the
     # kit's tables are defined.
     if job.kit_condition:
@@ -319,10 +325,14 @@ def take_reads(timing: TimingCut, job: PointJob, results: list[dict[str, float]]
     for (variant, label, _, _), measured in zip(job.plans, results):
         reads.setdefault((variant, label), []).append(measured)
     arcs = {variant: [arc for port in ports for arc in port_arcs(port, reads[(variant, "")], loads, job.grid)]
-            for variant in job.variants if len(reads[(variant, "")]) == len(job.grid.transitions_ns)}
+            for variant in job.variants if len(reads.get((variant, ""), [])) == len(job.grid.transitions_ns)}
     kit_arcs = []
     for port in ports if job.kit_condition else []:
         kit_arcs += port_arcs(port, reads[(next(iter(job.variants)), f"_{port.clock}_alone")], loads, job.grid)
+    if job.kit_only:
+        model = writer.MacroModel(cell=timing.macro.name, corner=job.name, process=job.corner.process,
+                                  voltage=job.corner.supply, temperature=job.corner.temperature, arcs=[])
+        return PointResult(job.corner, model, netlist_path(timing, job, None), replace(model, arcs=kit_arcs))
 
     # write the orientation of the sense devices that is slower on the edge where the two differ most
     # signoff validates one netlist per corner, and the other orientation's transitions differ from it by more

@@ -260,6 +260,7 @@ def run(work: Plan) -> dict:
     every = fresh_jobs + aged_jobs
     for job in every:
         job.constrained = job.name in work.selection.constrained
+        job.kit_only = job.name in work.selection.kit_only
     stage("capacitance, window reads and setup and hold", every, window_and_tables, take_window_and_tables)
     results = stage("reads and confirmations", every, reads_and_confirmations, take_reads_and_confirmations)
     summary["stage_seconds"] = stages
@@ -273,7 +274,16 @@ def run(work: Plan) -> dict:
         if result is None:
             summary["corners"][job.name] = {"delivered": False, "reason": left_out[job.name]}
             continue
-        entry: dict = {"plateau_pct": characterise.write_plateaus(result, build / "report" / f"plateau_{job.name}.txt")}
+        if job.kit_only:
+            entry = {"kit_only": True}
+            deliver, report, entry["kit"] = kit.corner_check(result.kit_model, None, shipped)
+            (build / "report" / f"kit_{job.name}.txt").write_text(report)
+            print(report)
+            left_out[job.name] = entry["kit"].get("reason", "the CI sample reads it for its kit check alone")
+            print(f"thaw: {job.name} is read for its kit check alone and not written: {left_out[job.name]}")
+            summary["corners"][job.name] = entry
+            continue
+        entry = {"plateau_pct": characterise.write_plateaus(result, build / "report" / f"plateau_{job.name}.txt")}
         deliver = True
         if job.kit_condition:
             deliver, report, entry["kit"] = kit.corner_check(result.kit_model, result.model, shipped)

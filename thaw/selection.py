@@ -17,6 +17,7 @@ class Selection:
     fresh: tuple[profile.Corner, ...]  # the kit corner, then every mission corner taken
     aged: tuple[profile.Point, ...]
     constrained: tuple[str, ...] = ()  # points whose address setup and hold are characterised and confirmed
+    kit_only: tuple[str, ...] = ()  # corners read for the kit check alone, each port reading by itself
 
     def names(self) -> list[str]:
         """Names of the characterised points as the run prints them and names its files."""
@@ -28,7 +29,8 @@ def select(mission: profile.Profile, ci: bool) -> Selection:
     at every duty.
 
     Setup and hold are characterised at every point, and in the CI sample at the first corner's fresh point
-    and at its longest mission at the largest duty, the point that CI signs off."""
+    and at its longest mission at the largest duty, the point that CI signs off. In the CI sample the kit's
+    corner, unless it is the first mission corner, is read only for its kit check, each port alone."""
     corners = tuple(mission.operating[:1] if ci else mission.operating)
     aged = [point for corner in corners for point in mission.points(corner) if not point.fresh]
     if ci and aged:
@@ -39,7 +41,8 @@ def select(mission: profile.Profile, ci: bool) -> Selection:
         constrained = [corners[0].name] + ([max(aged, key=lambda point: point.duty_zero).name] if aged else [])
     else:
         constrained = [corner.name for corner in fresh] + [point.name for point in aged]
-    return Selection(corners, fresh, tuple(aged), tuple(constrained))
+    kit_only = (KIT_CORNER.name,) if ci and KIT_CORNER.name not in {corner.name for corner in corners} else ()
+    return Selection(corners, fresh, tuple(aged), tuple(constrained), kit_only)
 
 
 def aliases(mission: profile.Profile) -> dict[str, str]:
@@ -62,7 +65,8 @@ def narrow(selection: Selection, mission: profile.Profile, wanted: list[str], ci
                                                       f"(thaw points {mission.path} lists them)")
     return replace(selection, fresh=tuple(corner for corner in selection.fresh if corner.name in taken),
                    aged=tuple(point for point in selection.aged if point.name in taken),
-                   constrained=tuple(name for name in selection.constrained if name in taken))
+                   constrained=tuple(name for name in selection.constrained if name in taken),
+                   kit_only=tuple(name for name in selection.kit_only if name in taken))
 
 
 def format_points(mission: profile.Profile) -> str:

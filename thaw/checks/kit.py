@@ -175,24 +175,28 @@ def pooled_median_pct(result: KitResult) -> float:
     return errors[middle] if len(errors) % 2 else (errors[middle - 1] + errors[middle]) / 2
 
 
-def corner_check(alone: MacroModel, slowest: MacroModel, shipped: ShippedLibrary) -> tuple[bool, str, dict]:
+def corner_check(alone: MacroModel, slowest: MacroModel | None, shipped: ShippedLibrary) -> tuple[bool, str, dict]:
     """Judge the kit's corner with each port reading alone; whether it may be delivered, the report and figures.
 
-    signoff pools delays and transitions, so a corner whose pooled median misses is kept out too."""
+    signoff pools delays and transitions, so a corner whose pooled median misses is kept out too. The slowest
+    read, both ports on one row, is reported beside it where it was read."""
     check = kit_check(alone, shipped)
-    slowest_check = kit_check(slowest, shipped)
+    slowest_check = kit_check(slowest, shipped) if slowest is not None else None
     pooled = pooled_median_pct(check)
     figures = {
         "delay_median_pct": round(check.delay_median_pct, 2),
-        "transition_median_pct": round(check.transition_median_pct, 2),
+        "transition_median_pct": (None if check.transition_median_pct is None
+                                  else round(check.transition_median_pct, 2)),
         "pooled_median_pct": round(pooled, 2),
-        "slowest_delay_median_pct": round(slowest_check.delay_median_pct, 2),
         "passed": check.passed,
         "not_compared": check.not_compared,
     }
+    if slowest_check is not None:
+        figures["slowest_delay_median_pct"] = round(slowest_check.delay_median_pct, 2)
     deliver = check.passed and pooled <= MEDIAN_LIMIT_PCT
     if not deliver:
+        slowest_text = (f", {slowest_check.delay_median_pct:.1f} % in the slowest read"
+                        if slowest_check is not None else "")
         figures["reason"] = (f"the kit check gives a delay median error of {check.delay_median_pct:.1f} % with each "
-                             f"port alone, {slowest_check.delay_median_pct:.1f} % in the slowest read, pooled "
-                             f"{pooled:.1f} %, limit {MEDIAN_LIMIT_PCT} %")
+                             f"port alone{slowest_text}, pooled {pooled:.1f} %, limit {MEDIAN_LIMIT_PCT} %")
     return deliver, format_report(check, slowest_check), figures

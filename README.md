@@ -154,6 +154,17 @@ Each table is one ngspice session with one model load (`templates/decks/constrai
 
 At the table's centre, the timing cut reads once per class (port, setup or hold, address rising or falling) with the address bit moved at the written value, and must read the right word, and once 30 % short of it, and must read another (`thaw/checks/constraints.py`, `build/<profile>/report/constraints_<point>.txt`). Both ports move at once, so each point takes eight reads. Where the flop must hold 1 before the tested edge, a short cycle captures it first. A point whose reads miss keeps its Liberty without setup and hold and fails the run. `make run` characterises and confirms setup and hold at every point and writes `build/<profile>/report/constraint_trends.txt`, their centre values and changes from the fresh point. CI does so at the fresh 85 C point and at `85c_1v80_8y_d75`, and the Liberty of its other points says that they carry none.
 
+The centre values of the CI sample (`python3 -m thaw run missions/example.toml --ci` at 8c68a19, with the decks of 1f4efcd) are given below in ns, with the shipped Liberty's at TT 1.8 V 25 C beside them. The shipped tables hold one analytical value throughout.
+
+| table | `tt_085C_1v80` addr0 | `tt_085C_1v80` addr1 | `85c_1v80_8y_d75` addr0 | `85c_1v80_8y_d75` addr1 | shipped |
+|---|---|---|---|---|---|
+| setup_rising rise_constraint | -0.2207 | -0.1642 | -0.2956 | -0.2180 | 0.103 |
+| setup_rising fall_constraint | -0.1978 | -0.1711 | -0.2299 | -0.1972 | 0.103 |
+| hold_rising rise_constraint | 0.2469 | 0.1994 | 0.3297 | 0.2660 | -0.056 |
+| hold_rising fall_constraint | 0.2002 | 0.1758 | 0.2352 | 0.2056 | -0.056 |
+
+After 8 years at duty 0.75 the hold of `addr0` grows by 35 to 83 ps and its setup falls by 32 to 75 ps. Over the same ageing, port 0's bench gives a clock-to-flop-output delay of 465.8 ps against 369.9 ps fresh, since the clock buffers and the flop age together. A sweep of port 0's setup-rise centre point in fixed steps on the same bench (10 ps, then 0.5 ps) gives -0.2955 ns against the written -0.29563 ns at `85c_1v80_8y_d75`, 0.125 ps apart, with a bound of 0.58 ps (`tests/test_constraint_sweep.py`).
+
 The behavioural view checks `$setup` and `$hold` of each address bus, with the largest entry of the arc's tables, or for the view of every point the largest value inside every point's range. A run that writes some points without setup and hold writes the view of every point without them.
 
 ## Flow
