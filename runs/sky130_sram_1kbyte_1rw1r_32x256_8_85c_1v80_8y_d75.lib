@@ -20,7 +20,13 @@
  * Open item thaw-profile:table-one-recovery: Table I drops a recovery term of the source model, so
  * with the constants of missions/example.toml at a 10 ns clock the source model gives 1.7 mV where
  * Table I gives 417.6 mV before the bound (pfet_01v8, 85 C, duty 0.75, 8 years).
- * thaw 0.1.0, commit 806e16676b5c
+ * Setup and hold of addr0 to clk0, addr1 to clk1: each point of each table bisected in 10 steps on a
+ * flop bench derived from this point's netlist (the flop of bit 0, which every bit of its bus takes,
+ * with its clock buffers and the cells and gates on its nets), a trial passing when the flop output
+ * has crossed half the supply by 1.1 times its clock-to-output delay. At the table's centre each class
+ * was read on the timing cut at the written value, giving the right word, and 30 % short of it, giving
+ * another.
+ * thaw 0.1.0, commit 3734663d6423
  * Profile missions/example.toml, SHA-256 9646d999c804a4e8876d9a6a6609c3d332e919f2a38518fa762605ead7adcec5
  * Kit sky130A under $PDK_ROOT (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
  * Simulator ngspice-45
@@ -62,6 +68,13 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_85c_1v80_8y_d75) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.00125, 0.005, 0.04");
     index_2 ("0.0017225, 0.0043062, 0.00689, 0.017225, 0.02756");
+  }
+
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.00125, 0.005, 0.04");
+    index_2 ("0.00125, 0.005, 0.04");
   }
 
   type (data) {
@@ -179,6 +192,50 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_85c_1v80_8y_d75) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00402067;
+      timing () {
+        related_pin : "clk0";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.294922, -0.294922, -0.287031", \
+            "-0.296171, -0.295625, -0.287656", \
+            "-0.304217, -0.303748, -0.295702" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.229492, -0.229258, -0.217305", \
+            "-0.230587, -0.229884, -0.21793", \
+            "-0.238009, -0.237306, -0.225353" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "clk0";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.330469, 0.329063, 0.319766", \
+            "0.330313, 0.329688, 0.320313", \
+            "0.337657, 0.337032, 0.327736" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.235547, 0.234532, 0.222579", \
+            "0.235862, 0.235158, 0.223204", \
+            "0.243205, 0.242502, 0.230549" \
+          );
+        }
+      }
     }
 
     bus (wmask0) {
@@ -262,6 +319,50 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_85c_1v80_8y_d75) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00402076;
+      timing () {
+        related_pin : "clk1";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.216797, -0.217344, -0.209922", \
+            "-0.218439, -0.218048, -0.210626", \
+            "-0.226564, -0.226251, -0.218751" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.197266, -0.196563, -0.184376", \
+            "-0.197893, -0.197189, -0.185001", \
+            "-0.205393, -0.204612, -0.192425" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "clk1";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.266016, 0.265391, 0.257656", \
+            "0.266484, 0.266016, 0.258281", \
+            "0.273828, 0.273282, 0.265626" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.20625, 0.204922, 0.192891", \
+            "0.206095, 0.205548, 0.193516", \
+            "0.213439, 0.212892, 0.200783" \
+          );
+        }
+      }
     }
 
     pin (csb1) {

@@ -3,7 +3,13 @@
  * sky130_sram_1kbyte_1rw1r_32x256_8 at tt_085C_1v80, fresh (no ageing)
  * Characterised by thaw on the read-path cut in ngspice, in the slowest legal read: both ports
  * reading one row, unselected cells storing the complement, sense amplifiers starting on the slow side.
- * thaw 0.1.0, commit 806e16676b5c
+ * Setup and hold of addr0 to clk0, addr1 to clk1: each point of each table bisected in 10 steps on a
+ * flop bench derived from this point's netlist (the flop of bit 0, which every bit of its bus takes,
+ * with its clock buffers and the cells and gates on its nets), a trial passing when the flop output
+ * has crossed half the supply by 1.1 times its clock-to-output delay. At the table's centre each class
+ * was read on the timing cut at the written value, giving the right word, and 30 % short of it, giving
+ * another.
+ * thaw 0.1.0, commit 3734663d6423
  * Profile missions/example.toml, SHA-256 9646d999c804a4e8876d9a6a6609c3d332e919f2a38518fa762605ead7adcec5
  * Kit sky130A under $PDK_ROOT (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
  * Simulator ngspice-45
@@ -45,6 +51,13 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.00125, 0.005, 0.04");
     index_2 ("0.0017225, 0.0043062, 0.00689, 0.017225, 0.02756");
+  }
+
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.00125, 0.005, 0.04");
+    index_2 ("0.00125, 0.005, 0.04");
   }
 
   type (data) {
@@ -162,6 +175,50 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00440369;
+      timing () {
+        related_pin : "clk0";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.219727, -0.220196, -0.21379", \
+            "-0.2209, -0.220666, -0.214259", \
+            "-0.228634, -0.228322, -0.221994" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.197266, -0.197344, -0.188828", \
+            "-0.198517, -0.197813, -0.189297", \
+            "-0.205627, -0.204924, -0.196487" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "clk0";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.247266, 0.246407, 0.23922", \
+            "0.247189, 0.246877, 0.239689", \
+            "0.254299, 0.253986, 0.246799" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.201562, 0.199766, 0.191329", \
+            "0.20094, 0.200236, 0.191798", \
+            "0.20805, 0.207347, 0.19891" \
+          );
+        }
+      }
     }
 
     bus (wmask0) {
@@ -245,6 +302,50 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00440564;
+      timing () {
+        related_pin : "clk1";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.163086, -0.163711, -0.157383", \
+            "-0.164414, -0.16418, -0.157852", \
+            "-0.172305, -0.171993, -0.165665" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "-0.170899, -0.170586, -0.161914", \
+            "-0.171993, -0.171055, -0.162383", \
+            "-0.17918, -0.178243, -0.169571" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "clk1";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.20039, 0.198984, 0.192969", \
+            "0.199844, 0.199376, 0.19336", \
+            "0.206876, 0.206408, 0.20047" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.00125, 0.005, 0.04");
+          index_2 ("0.00125, 0.005, 0.04");
+          values ( \
+            "0.175781, 0.175391, 0.166328", \
+            "0.17625, 0.175781, 0.166797", \
+            "0.183281, 0.182891, 0.173907" \
+          );
+        }
+      }
     }
 
     pin (csb1) {

@@ -14,8 +14,9 @@ make run
 
 | cores | time from an empty `build/` | command and commit |
 |---|---|---|
-| 8 | 18 min 48 s, with the machine to itself | `bash -c "time make run"` on a clean clone, 8be4fd6 |
-| 2 | 57 min 52 s, with a 2-core CI on two other cores | `taskset -c 0,1 bash -c "time make run"` on a clean clone, d5adc66 |
+| 6 | 52 min 55 s with setup and hold at every point, with a 2-core CI on the two other cores | `taskset -c 2-7 python3 -m thaw run missions/example.toml --jobs 6` on a clean clone, 3734663 |
+| 8 | 18 min 48 s before setup and hold were built, with the machine to itself | `bash -c "time make run"` on a clean clone, 8be4fd6 |
+| 2 | 57 min 52 s before setup and hold were built, with a 2-core CI on two other cores | `taskset -c 0,1 bash -c "time make run"` on a clean clone, d5adc66 |
 
 The run prints a line for every deck as it ends, and its last line lists every point written and every point left out with its reason. It exits with status 1 if a left-out point has no row in `signoff/pending` or a delay invariant misses without one. Afterwards `make signoff-mission` signs off every point of its build with `signoff/mission.toml` (see Sign-off).
 
@@ -55,7 +56,7 @@ Every Liberty header names thaw's version and commit, the profile and its SHA-25
 make test
 ```
 
-`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,954 s on 8 cores (b5184a1) and 3,604 s on 2 (d5adc66, beside a 2-core `make run`), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,996 s on 8 cores (1f4efcd) and 4,036 s on 2 (3734663, beside a `make run` on the six other cores), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 
@@ -150,11 +151,11 @@ Each port's `addr` to `clk` setup and hold are written as `setup_rising` and `ho
 
 The bench holds the flop of address bit 0, the clock buffers from the clock pin to it, and every cell that a net of theirs drives, whole. Copies of a cell in the same state (the other address flops, the data and mask flops) merge into one with a multiplier, and the gates that those cells drive stay as gate loads with drain and source on their body. Nets that the bench reads but does not drive are held at their start level. Port 0's bench has 206 devices and port 1's fewer, and one 2.1 ns transient takes 0.2 to 0.36 s on one core with the machine full. Its clock-to-output delay is within 0.14 % of the timing cut's at the table's centre, fresh and aged (limit 0.5 %, `tests/test_constraint_build.py`).
 
-Each table is one ngspice session with one model load (`templates/decks/constraint.sp.j2`). A trial passes when the flop output has crossed half the supply, towards the value it must capture, at a sampling time fixed by a reference trial at each related pin transition: the clock's midpoint plus 1.1 times its clock-to-output delay, so a push-out of more than 10 % fails. The first point is bracketed from 0.5 ns to -0.5 ns (setup) or 0.6 ns to -0.6 ns (hold), and each later point at 40 ps either side of its neighbour's result. The passing end must pass and the failing end fail, or the run stops naming the deck. Ten halvings follow, and the passing end is written. Python replays every trial from the printed levels before a table is taken. Setup is the time from the address midpoint to the clock midpoint, hold the time from the clock midpoint to the address midpoint, both at the macro's pins. Setup is negative and hold positive because the clock buffers delay the flop's clock by about a quarter of a nanosecond. Every bit of a bus takes bit 0's tables. A probe at `85c_1v80_8y_d75` gave bits 1 and 7 setup-rise values 1.6 ps and 3.0 ps below bit 0's and hold-rise values 0.1 ps below, so bit 0's are the larger there.
+Each table is one ngspice session with one model load (`templates/decks/constraint.sp.j2`). A trial passes when the flop output has crossed half the supply, towards the value it must capture, at a sampling time fixed by a reference trial at each related pin transition: the clock's midpoint plus 1.1 times its clock-to-output delay, so a push-out of more than 10 % fails. The first point is bracketed from 0.5 ns to -0.5 ns (setup) or 0.6 ns to -0.6 ns (hold), and each later point at 40 ps either side of its neighbour's result. The passing end must pass and the failing end fail, or the run stops naming the deck. Ten halvings follow, and the passing end is written, so the first point lies within 0.98 ps (setup) or 1.17 ps (hold) above the boundary and every later point within 0.08 ps. Python replays every trial from the printed levels before a table is taken. Setup is the time from the address midpoint to the clock midpoint, hold the time from the clock midpoint to the address midpoint, both at the macro's pins. Setup is negative and hold positive because the clock buffers delay the flop's clock by about a quarter of a nanosecond. Every bit of a bus takes bit 0's tables. A probe at `85c_1v80_8y_d75` gave bits 1 and 7 setup-rise values 1.6 ps and 3.0 ps below bit 0's and hold-rise values 0.1 ps below, so bit 0's are the larger there.
 
 At the table's centre, the timing cut reads once per class (port, setup or hold, address rising or falling) with the address bit moved at the written value, and must read the right word, and once 30 % short of it, and must read another (`thaw/checks/constraints.py`, `build/<profile>/report/constraints_<point>.txt`). Both ports move at once, so each point takes eight reads. Where the flop must hold 1 before the tested edge, a short cycle captures it first. A point whose reads miss keeps its Liberty without setup and hold and fails the run. `make run` characterises and confirms setup and hold at every point and writes `build/<profile>/report/constraint_trends.txt`, their centre values and changes from the fresh point. CI does so at the fresh 85 C point and at `85c_1v80_8y_d75`, and the Liberty of its other points says that they carry none.
 
-The centre values of the CI sample (`python3 -m thaw run missions/example.toml --ci` at 8c68a19, with the decks of 1f4efcd) are given below in ns, with the shipped Liberty's at TT 1.8 V 25 C beside them. The shipped tables hold one analytical value throughout.
+The centre values at 85 C from `python3 -m thaw run missions/example.toml` on a clean clone at 3734663, the same as the CI sample's, are given below in ns, with the shipped Liberty's at TT 1.8 V 25 C beside them. The shipped tables hold one analytical value throughout.
 
 | table | `tt_085C_1v80` addr0 | `tt_085C_1v80` addr1 | `85c_1v80_8y_d75` addr0 | `85c_1v80_8y_d75` addr1 | shipped |
 |---|---|---|---|---|---|
@@ -163,7 +164,7 @@ The centre values of the CI sample (`python3 -m thaw run missions/example.toml -
 | hold_rising rise_constraint | 0.2469 | 0.1994 | 0.3297 | 0.2660 | -0.056 |
 | hold_rising fall_constraint | 0.2002 | 0.1758 | 0.2352 | 0.2056 | -0.056 |
 
-After 8 years at duty 0.75 the hold of `addr0` grows by 35 to 83 ps and its setup falls by 32 to 75 ps. Over the same ageing, port 0's bench gives a clock-to-flop-output delay of 465.8 ps against 369.9 ps fresh, since the clock buffers and the flop age together. A sweep of port 0's setup-rise centre point in fixed steps on the same bench (10 ps, then 0.5 ps) gives -0.2955 ns against the written -0.29563 ns at `85c_1v80_8y_d75`, 0.125 ps apart, with a bound of 0.58 ps (`tests/test_constraint_sweep.py`).
+After 8 years at duty 0.75 the hold of `addr0` grows by 35 to 83 ps and its setup falls by 32 to 75 ps. Every value grows or falls steadily with mission length, at 25 C by less than half as much, and duty 0.50 gives the same values as 0.75 to the printed digit (`report/constraint_trends.txt` of that run). Over the same ageing, port 0's bench gives a clock-to-flop-output delay of 465.8 ps against 369.9 ps fresh, since the clock buffers and the flop age together. A sweep of port 0's setup-rise centre point in fixed steps on the same bench (10 ps, then 0.5 ps) gives -0.2955 ns against the written -0.29563 ns at `85c_1v80_8y_d75`, 0.125 ps apart, with a bound of 0.58 ps (`tests/test_constraint_sweep.py`).
 
 The behavioural view checks `$setup` and `$hold` of each address bus, with the largest entry of the arc's tables, or for the view of every point the largest value inside every point's range. A run that writes some points without setup and hold writes the view of every point without them.
 

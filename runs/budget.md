@@ -18,7 +18,7 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | faults check | 3 planted ageing faults and 2 of the stress step, one pytest test each | under 2 s each | 7 s in the 8-core CI (62f300c) | inside the CI total | |
 | installs and pytest | 596 tests at 920204c (595 at b5184a1, 557 at 62f300c, 455 at 5ffa468) | | pytest 304.2 s on 8 cores (920204c), 292.9 s on 8 cores (b5184a1) and 302.8 s on 2 (d5adc66); 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
-| CI total | | | 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 4 s at d5adc66, `thaw-budget:ci-two-cores` |
+| CI total | | | 33.3 minutes on 8 cores (1,996 s, 1f4efcd) and 67.3 minutes on 2 (4,036 s, 3734663, beside a `make run` on six other cores) with setup and hold; 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 7.3 minutes at 3734663, `thaw-budget:ci-two-cores` |
 
 ## Address setup and hold, counted before CI took them
 
@@ -33,6 +33,19 @@ Each point whose setup and hold are characterised runs 8 bench sessions (2 ports
 | thaw's CI sample | | 597 s (9 min 57 s) on 8 workers, against 365 to 426 s before | | |
 
 On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 304 s, so CI is counted at about 32 to 33 minutes against 34.3 at 920204c, within the 40 minutes of this host. On 2 cores the sessions and reads add about 850 s, so CI is counted at about 74 minutes against 60.1 at d5adc66 (and about 62 to 64 for 11833a2 alone), within the 100-minute bound and past the 60-minute goal (`thaw-budget:ci-two-cores`). `make run` gains 14 x 8 sessions (about 3,700 s of one core) and 112 confirmation reads (about 8,000 s), about 25 minutes on 8 cores.
+
+### Measured in CI
+
+| item | figure | command | commit |
+|---|---|---|---|
+| CI on 8 cores with setup and hold, pytest beside signoff | 1,996 s (33.3 minutes), green; thaw's sample 634.5 s (ageing 15.8 s, stress 62.7 s, shifts 14.9 s, operating points 16.3 s and 16.2 s, capacitance, window reads and 16 bench sessions 157.8 s, 22 reads and 16 confirmation reads 343.3 s), pytest 741 passed and 4 expected failures in 369.2 s beside signoff, signoff logic 121 s, arcs 1,336 s, faults 6 of 6 in 11 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | 1f4efcd |
+| bench sessions in that run | 16, 30.2 to 60.5 s each, 712.5 s in all | same | 1f4efcd |
+| confirmation reads in that run | 16, 58.6 to 93.2 s each, 1,171.6 s in all | same | 1f4efcd |
+
+| CI on 2 cores with setup and hold, with the `make run` below on the six other cores | 4,036 s (67.3 minutes), green; thaw's sample 1,734.3 s (ageing 14.0 s, stress 137.1 s, shifts 10.5 s, operating points 16.4 s and 28.1 s, capacitance, window reads and 16 bench sessions 534.4 s, 19 reads and 16 confirmation reads 984.5 s), pytest 742 passed and 4 expected failures in 612.3 s beside signoff, signoff logic 118 s, arcs 2,270 s, faults 6 of 6 in 18 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 100-minute bound, and past the 60-minute goal (`thaw-budget:ci-two-cores`) | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 3734663 |
+| `make run` with setup and hold at every point, on 6 cores with the 2-core CI below on the other two | 52 min 55 s (3,173.1 s in thaw; ageing 11.9 s, stress 56.7 s and 57.4 s, shifts 11.5 s, fresh operating points 15.5 s, 24 aged operating points 73.7 s, 26 capacitance and window decks with 112 bench sessions 1,150.5 s, 72 reads with 112 confirmation reads 1,787.3 s); every one of the 14 points confirmed 16 of 16 reads | `taskset -c 2-7 python3 -m thaw run missions/example.toml --jobs 6` on a clean clone | 3734663 |
+
+From 3734663 the CI sample reads the TT 25 C corner for its kit check alone (its six reads of each port alone), with no capacitance deck, no read of both ports and no Liberty, so the sample has 21 and 35 decks in those two stages in place of 22 and 38.
 
 ## The first run, counted before CI took it
 
