@@ -56,7 +56,7 @@ Every Liberty header names thaw's version and commit, the profile and its SHA-25
 make test
 ```
 
-`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,996 s on 8 cores (1f4efcd) and 4,036 s on 2 (3734663, beside a `make run` on the six other cores), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,743 s on 8 cores and 2,706 s on 2 (a67dfdd, each with the machine otherwise idle), and 4,036 s on 2 with a `make run` on the six other cores (3734663), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 

@@ -11,14 +11,14 @@ Each row is a count times a measured time per run. The CI rows come from the cle
 | timing cut | 3,477 instances | | | at most 3,500 | yes |
 | thaw read transient of the timing cut | 22 reads in CI: each port alone at 3 slews at TT 25 C, 3 slews at fresh 85 C, 3 slews of each sense orientation and the centre slew of the larger-duty netlist at `85c_1v80_8y_d75`, 3 slews at `85c_1v80_8y_d50` | 42.8 s alone on one core (85 C, 5 ps); 50 to 58 s with all eight cores busy | 155.7 s for the 22 reads on 8 cores in CI (62f300c), beside 6 capacitance and window decks in 95.2 s | at most 45 s a read, one core | yes, alone |
 | signoff, one corner | 30 re-simulated reads in 4 ngspice sessions on 8 cores and 2 on 2, and a logic walk | 140 to 160 s a read | about 20 minutes on 8 cores (CI), 17.7 minutes alone | at most 15 minutes on 8 cores | no, `thaw-budget:signoff-eight-cores` |
-| signoff, one corner, 2 cores | the same | | about 31 minutes on the fresh 85 C corner (arcs 1,886 s, holding the logic walk of 105 s, 8a4e06f); 34.7 minutes on the aged point (arcs 2,082 s, holding the logic walk of 147 s, d18140e); 35.1 minutes of arcs on the aged point in its stored orientation (2,108 s, holding the logic walk of 99 s, 62f300c) | at most 35 minutes | no, `thaw-budget:signoff-two-cores` |
+| signoff, one corner, 2 cores | the same | | about 31 minutes on the fresh 85 C corner (arcs 1,886 s, holding the logic walk of 105 s, 8a4e06f); 34.7 minutes on the aged point (arcs 2,082 s, holding the logic walk of 147 s, d18140e); 35.1 minutes of arcs on the aged point in its stored orientation (2,108 s, holding the logic walk of 99 s, 62f300c); 27.1 minutes on the aged point with pytest beside it and the machine otherwise idle (logic 85 s, arcs 1,541 s, a67dfdd) | at most 35 minutes | yes at a67dfdd alone; 39.8 minutes with a `make run` on six other cores at 3734663 |
 | statistical cut, one read | 100 samples x 3 slews + 200 x 1 slew = 500 | not built | | at most 10 s | |
 | sensitivities, bisection, confirmation reads, AOCV chains | | not built | | | |
 | ageing step (V_TH decks, exact map and ODE, invariants) | 2 corners x 1 V_TH deck of 9 PMOS geometries; 2 duties x 1,000,000 exact periods over 18 devices; 2 ODE runs and 2 cross-checks | V_TH deck about 1 s; exact map 10.7 s and 12.7 s per duty; ODE under 0.5 s | 27.3 s on one core (`taskset -c 6 python3 -m thaw ageing`, 8bfadd9); 47.6 s in the 8-core CI beside another ageing run (72698ce) and 45.0 s and 30.4 s in the 2-core CI (5ffa468, 44a18e4) | none of its own; inside the CI total | |
 | faults check | 3 planted ageing faults and 2 of the stress step, one pytest test each | under 2 s each | 7 s in the 8-core CI (62f300c) | inside the CI total | |
 | installs and pytest | 596 tests at 920204c (595 at b5184a1, 557 at 62f300c, 455 at 5ffa468) | | pytest 304.2 s on 8 cores (920204c), 292.9 s on 8 cores (b5184a1) and 302.8 s on 2 (d5adc66); 268.2 s on 8 cores (62f300c); 174.5 s on 8 cores and 183.7 s on 2 at 72698ce | 4 minutes | no, `thaw-budget:pytest` |
 | thaw's CI sample on 2 cores | the 22 reads, 6 operating points, 4 capacitance decks, 2 window reads, the stress step and the ageing step | | 1,043.4 s at 62f300c (887.1 s at d18140e, 344.6 s at 5ffa468) | | |
-| CI total | | | 33.3 minutes on 8 cores (1,996 s, 1f4efcd) and 67.3 minutes on 2 (4,036 s, 3734663, beside a `make run` on six other cores) with setup and hold; 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds; the 2-core goal missed by 7.3 minutes at 3734663, `thaw-budget:ci-two-cores` |
+| CI total | | | 29.1 minutes on 8 cores (1,743 s, a67dfdd) and 45.1 minutes on 2 (2,706 s, a67dfdd, alone), 33.3 minutes on 8 cores (1,996 s, 1f4efcd) and 67.3 minutes on 2 (4,036 s, 3734663, beside a `make run` on six other cores) with setup and hold; 34.3 minutes on 8 cores (2,056 s, 920204c), 32.6 minutes on 8 cores (1,954 s, b5184a1) and 60.1 minutes on 2 (3,604 s, d5adc66, beside a 2-core `make run`); 32.3 minutes on 8 cores (1,940 s) and 57.7 minutes on 2 (3,462 s) at 62f300c | at most 60 minutes on 8 cores, 100 on 2, and the goal of 60 on 2 | within both bounds and the 2-core goal at a67dfdd alone; beside a `make run` on six other cores the 2-core run took 7.3 minutes past the goal at 3734663 |
 
 ## Address setup and hold, counted before CI took them
 
@@ -32,7 +32,7 @@ Each point whose setup and hold are characterised runs 8 bench sessions (2 ports
 | pytest beside signoff | 1 run | 265 to 304 s on 8 cores alone | hidden behind the arcs check's 1,274 to 1,357 s, which keeps four cores | no gain, since the arcs check runs two sessions on two cores |
 | thaw's CI sample | | 597 s (9 min 57 s) on 8 workers, against 365 to 426 s before | | |
 
-On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 304 s, so CI is counted at about 32 to 33 minutes against 34.3 at 920204c, within the 40 minutes of this host. On 2 cores the sessions and reads add about 850 s, so CI is counted at about 74 minutes against 60.1 at d5adc66 (and about 62 to 64 for 11833a2 alone), within the 100-minute bound and past the 60-minute goal (`thaw-budget:ci-two-cores`). `make run` gains 14 x 8 sessions (about 3,700 s of one core) and 112 confirmation reads (about 8,000 s), about 25 minutes on 8 cores.
+On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 304 s, so CI is counted at about 32 to 33 minutes against 34.3 at 920204c, within the 40 minutes of this host. On 2 cores the sessions and reads add about 850 s, so CI is counted at about 74 minutes against 60.1 at d5adc66 (and about 62 to 64 for 11833a2 alone), within the 100-minute bound and past the 60-minute goal. Measured alone at a67dfdd, with the TT 25 C corner read for its kit check alone, it took 45.1 minutes (below). `make run` gains 14 x 8 sessions (about 3,700 s of one core) and 112 confirmation reads (about 8,000 s), about 25 minutes on 8 cores.
 
 ### Measured in CI
 
@@ -42,7 +42,9 @@ On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 
 | bench sessions in that run | 16, 30.2 to 60.5 s each, 712.5 s in all | same | 1f4efcd |
 | confirmation reads in that run | 16, 58.6 to 93.2 s each, 1,171.6 s in all | same | 1f4efcd |
 
-| CI on 2 cores with setup and hold, with the `make run` below on the six other cores | 4,036 s (67.3 minutes), green; thaw's sample 1,734.3 s (ageing 14.0 s, stress 137.1 s, shifts 10.5 s, operating points 16.4 s and 28.1 s, capacitance, window reads and 16 bench sessions 534.4 s, 19 reads and 16 confirmation reads 984.5 s), pytest 742 passed and 4 expected failures in 612.3 s beside signoff, signoff logic 118 s, arcs 2,270 s, faults 6 of 6 in 18 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 100-minute bound, and past the 60-minute goal (`thaw-budget:ci-two-cores`) | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 3734663 |
+| CI on 8 cores with setup and hold, the TT 25 C corner read for its kit check alone | 1,743 s (29.1 minutes), green; thaw's sample 543.3 s (ageing 11.3 s, stress 55.6 s, shifts 14.5 s, operating points 15.3 s and 14.5 s, capacitance, window reads and 16 bench sessions 131.7 s, 19 reads and 16 confirmation reads 291.7 s), pytest 742 passed and 4 expected failures in 344.9 s beside signoff, signoff logic 100 s, arcs 1,180 s, faults 6 of 6 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | a67dfdd |
+| CI on 2 cores with setup and hold, the machine otherwise idle | 2,706 s (45.1 minutes), green; thaw's sample 1,144.0 s (ageing 7.6 s, stress 95.2 s, shifts 7.9 s, operating points 11.3 s and 19.9 s, capacitance, window reads and 16 bench sessions 372.6 s, 19 reads and 16 confirmation reads 624.4 s), pytest 742 passed and 4 expected failures in 419.8 s beside signoff, signoff logic 85 s, arcs 1,541 s, faults 6 of 6 in 11 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 60-minute goal, and signoff within its 35 minutes on 2 cores (27.1 minutes) | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | a67dfdd |
+| CI on 2 cores with setup and hold, with the `make run` below on the six other cores | 4,036 s (67.3 minutes), green; thaw's sample 1,734.3 s (ageing 14.0 s, stress 137.1 s, shifts 10.5 s, operating points 16.4 s and 28.1 s, capacitance, window reads and 16 bench sessions 534.4 s, 19 reads and 16 confirmation reads 984.5 s), pytest 742 passed and 4 expected failures in 612.3 s beside signoff, signoff logic 118 s, arcs 2,270 s, faults 6 of 6 in 18 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 100-minute bound, and past the 60-minute goal with the other six cores busy; the same CI alone at a67dfdd, above, meets it | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 3734663 |
 | `make run` with setup and hold at every point, on 6 cores with the 2-core CI below on the other two | 52 min 55 s (3,173.1 s in thaw; ageing 11.9 s, stress 56.7 s and 57.4 s, shifts 11.5 s, fresh operating points 15.5 s, 24 aged operating points 73.7 s, 26 capacitance and window decks with 112 bench sessions 1,150.5 s, 72 reads with 112 confirmation reads 1,787.3 s); every one of the 14 points confirmed 16 of 16 reads | `taskset -c 2-7 python3 -m thaw run missions/example.toml --jobs 6` on a clean clone | 3734663 |
 
 From 3734663 the CI sample reads the TT 25 C corner for its kit check alone (its six reads of each port alone), with no capacitance deck, no read of both ports and no Liberty, so the sample has 21 and 35 decks in those two stages in place of 22 and 38.
@@ -65,7 +67,7 @@ The CI total is counted at the 32.3 and 57.7 minutes of 62f300c plus about 5 s.
 |---|---|---|---|
 | CI on 8 cores, first run built | 1,954 s (32.6 minutes), green; thaw's sample 365.3 s, pytest 591 passed and 4 expected failures in 292.9 s, signoff logic 120 s, arcs 1,274 s, faults 5 of 5 in 8 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | b5184a1 |
 | CI on 2 cores, with the 2-core `make run` below on two other cores | 3,604 s (60.1 minutes), green; thaw's sample 1,018.6 s (ageing 11.1 s, stress 126.8 s, shifts 16.0 s, operating points 14.9 s and 29.5 s, capacitance and window reads 253.0 s, reads 560.7 s), pytest 302.8 s, signoff logic 148 s, arcs 2,241 s, faults 18 s. The goal of 60 minutes is missed by 4 s, `thaw-budget:ci-two-cores` | `HOME= taskset -c 2,3 bash .ci/run` on a clean clone | d5adc66 |
-| CI on 2 cores alone at the head of the first run, started 15:55 | thaw's sample 1,113.8 s (ageing 13.5 s, stress 119.2 s, shifts 12.9 s, operating points 15.0 s and 27.9 s, capacitance and window reads 319.2 s, reads 599.7 s), pytest 592 passed and 4 expected failures in 309.8 s, signoff liberty 7 s and logic 136 s. The arcs check was still running after about 52 minutes of CI when this row was written, so the total is not measured | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 11833a2 |
+| CI on 2 cores alone at the head of the first run, started 15:55 | thaw's sample 1,113.8 s (ageing 13.5 s, stress 119.2 s, shifts 12.9 s, operating points 15.0 s and 27.9 s, capacitance and window reads 319.2 s, reads 599.7 s), pytest 592 passed and 4 expected failures in 309.8 s, signoff liberty 7 s and logic 136 s. signoff arcs 2,068 s. The run was stopped after its goals line, before the faults check, so it has no total and no verdict | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 11833a2 |
 | `make run` on 2 cores, with the 2-core CI above on two other cores | 57 min 52 s (3,451.0 s in thaw; ageing 10.3 s, stress 124.6 s and 140.5 s, shifts 10.3 s, fresh operating points 15.1 s, 24 aged operating points 190.5 s, 26 capacitance and window decks 1,152.3 s, 72 reads 1,802.7 s) | `HOME= taskset -c 0,1 bash -c "time make run"` on a clean clone | d5adc66 |
 | `make run` on 8 cores, with pytest running beside it for about 5 minutes | 20 min 15 s (1,213.0 s in thaw; capacitance and window reads 424.8 s, reads 532.7 s) | `time python3 -m thaw run missions/example.toml` on a clean clone | 65b16d9 |
 | CI on 8 cores at the head of the first run | 2,067 s (34.5 minutes), green; thaw's sample 424.3 s (ageing 14.4 s, stress 62.7 s, shifts 13.8 s, operating points 16.1 s and 16.1 s, capacitance and window reads 109.0 s, reads 185.9 s), pytest 591 passed and 4 expected failures in 265.0 s, signoff logic 146 s, arcs 1,357 s, faults 5 of 5 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | bca33e4 |
