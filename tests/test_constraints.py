@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from thaw import profile, selection
-from thaw.checks.constraints import LEVEL_FRACTION, ConfirmationError, judge, misses
+from thaw.characterise import LEVEL_FRACTION
+from thaw.checks.constraints import ConfirmationError, judge, misses
 from thaw.constraints import short_of
 from thaw.decks.access import ReadPort, Thresholds
 from thaw.decks.confirmation import (EARLY_NS, FIRST_FALL_NS, SHORT_HIGH_NS, SHORT_LOW_NS, ConfirmationPlan,

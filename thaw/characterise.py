@@ -50,14 +50,18 @@ def check_levels(measured: dict[str, float], plan: AccessPlan, supply: float, de
     check_reads(measured, plan.expected, supply, deck)
 
 
+def reads_value(level: float, value: int, supply: float) -> bool:
+    """Whether an output level reads the bit value: above 90 % of the supply for a 1, below 10 % for a 0."""
+    return level > (1 - LEVEL_FRACTION) * supply if value else level < LEVEL_FRACTION * supply
+
+
 def check_reads(measured: dict[str, float], expected: dict[str, list[int]], supply: float, deck: str) -> None:
     """Every bit must read its stored value at the end of each read."""
     for pin, values in expected.items():
         output, bit = pin.rstrip("]").split("[")
         for index, value in enumerate(values):
             level = measured[f"level_{output}_{bit}_{index}"]
-            good = level > (1 - LEVEL_FRACTION) * supply if value else level < LEVEL_FRACTION * supply
-            if not good:
+            if not reads_value(level, value, supply):
                 raise ReadError(f"deck {deck}: {pin} read {level:.3f} V in read {index}, expected {value}")
 
 

@@ -5,8 +5,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-# a bit reads 1 above 90 % of the supply and 0 below 10 %, as the reads of the tables do
-LEVEL_FRACTION = 0.1
+from thaw.characterise import reads_value
+
 
 
 class ConfirmationError(ValueError):
@@ -65,7 +65,7 @@ def judge(measured: dict[str, float], plan, condition: str, supply: float, deck:
             bit = pin[len(output) + 1:-1]
             level = level_of(measured, f"level_{output}_{bit}_0", deck)
             value = plan.expected[pin][0]
-            right += level > (1 - LEVEL_FRACTION) * supply if value else level < LEVEL_FRACTION * supply
+            right += reads_value(level, value, supply)
         capture = level_of(measured, f"capture_{clock}_delay", deck) * 1e9 if plan.capture else None
         tested = (level_of(measured, f"tested_{clock}_delay", deck) * 1e9
                   if f"tested_{clock}_delay" in measured else None)

@@ -36,7 +36,7 @@ def instance_of(device: str) -> str:
     return device.rsplit("/", 1)[0] if "/" in device else device
 
 
-def flop_bench(cut: Cut, clock: str, data: str, levels: dict[str, float], whole_limit: int | None = None) -> FlopBench:
+def flop_bench(cut: Cut, clock: str, data: str, levels: dict[str, float]) -> FlopBench:
     """The bench of the flop that captures input pin data on clock.
 
     levels gives the start level of every net (fraction of the supply) that a kept cell reads but no kept
@@ -98,8 +98,6 @@ def flop_bench(cut: Cut, clock: str, data: str, levels: dict[str, float], whole_
     # every cell that a bench net drives, whole; copies in the same state merge into one
     bench_nets = chain_nets | {clock_net, data, output}
     loads = sorted({instance_of(device.name) for net in bench_nets for device in gated[net]} - {flop, *chain})
-    if whole_limit is not None:
-        loads = [load for load in loads if len(cells[load]) <= whole_limit]
     groups: dict[tuple, list[tuple[str, dict[str, int]]]] = {}
     for load in loads:
         key, outputs_of = signature(load, cells[load], produced(load), bench_nets, levels)
