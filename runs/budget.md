@@ -42,6 +42,7 @@ On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 
 | bench sessions in that run | 16, 30.2 to 60.5 s each, 712.5 s in all | same | 1f4efcd |
 | confirmation reads in that run | 16, 58.6 to 93.2 s each, 1,171.6 s in all | same | 1f4efcd |
 
+| CI on 8 cores at the head of this change | 1,079 s (18.0 minutes), green; thaw's sample 341.5 s with every deck as at a67dfdd, pytest 742 passed and 4 expected failures in 221.3 s beside signoff, signoff logic 62 s, arcs 724 s, faults 6 of 6 in 6 s, SIGNOFF OPEN on the TT 25 C corner only. The same decks took 1,743 s at a67dfdd, so CI time on this host varied by a factor of 1.6 between two runs with nothing else started beside them; the 2-core CI was not run again at this commit | `HOME= bash .ci/run` on a clean clone | 0758258 |
 | CI on 8 cores with setup and hold, the TT 25 C corner read for its kit check alone | 1,743 s (29.1 minutes), green; thaw's sample 543.3 s (ageing 11.3 s, stress 55.6 s, shifts 14.5 s, operating points 15.3 s and 14.5 s, capacitance, window reads and 16 bench sessions 131.7 s, 19 reads and 16 confirmation reads 291.7 s), pytest 742 passed and 4 expected failures in 344.9 s beside signoff, signoff logic 100 s, arcs 1,180 s, faults 6 of 6 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | a67dfdd |
 | CI on 2 cores with setup and hold, the machine otherwise idle | 2,706 s (45.1 minutes), green; thaw's sample 1,144.0 s (ageing 7.6 s, stress 95.2 s, shifts 7.9 s, operating points 11.3 s and 19.9 s, capacitance, window reads and 16 bench sessions 372.6 s, 19 reads and 16 confirmation reads 624.4 s), pytest 742 passed and 4 expected failures in 419.8 s beside signoff, signoff logic 85 s, arcs 1,541 s, faults 6 of 6 in 11 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 60-minute goal, and signoff within its 35 minutes on 2 cores (27.1 minutes) | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | a67dfdd |
 | CI on 2 cores with setup and hold, with the `make run` below on the six other cores | 4,036 s (67.3 minutes), green; thaw's sample 1,734.3 s (ageing 14.0 s, stress 137.1 s, shifts 10.5 s, operating points 16.4 s and 28.1 s, capacitance, window reads and 16 bench sessions 534.4 s, 19 reads and 16 confirmation reads 984.5 s), pytest 742 passed and 4 expected failures in 612.3 s beside signoff, signoff logic 118 s, arcs 2,270 s, faults 6 of 6 in 18 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 100-minute bound, and past the 60-minute goal with the other six cores busy; the same CI alone at a67dfdd, above, meets it | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 3734663 |
