@@ -762,3 +762,81 @@ Running the repaired command line on a build made by another process showed the 
      - low
      - The clock sources are placed in sorted order.
      - ``tests/test_points.py``, start levels under two hash seeds.
+
+What a delivered Liberty says about itself
+------------------------------------------
+
+The written Liberty files and the command line were tried as a new user would, with the committed samples
+and a full ``make run`` build read in OpenSTA 3.1.0 and Yosys. The cases below were seen, and R32 of the
+second review of the plan is taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A clock or address slew of 0.2 ns was extrapolated without a word. The shipped ``max_transition``
+       of 0.04 ns on ``addr0``, ``addr1`` and ``wmask0`` and ``min_capacitance`` on the outputs were
+       dropped, and the setup of ``addr0`` came out five times past the grid.
+     - medium
+     - Every input pin whose slew indexes a table takes ``max_transition`` equal to the tighter of the
+       shipped limit and the tables' last slew, a pin without tables keeps the shipped limit, and each
+       output takes ``min_capacitance`` and ``max_capacitance`` from the tighter of the shipped limit and
+       its tables' loads.
+     - ``tests/test_liberty_limits.py``: both orders of shipped limit and grid end, read-back of a changed
+       or dropped limit, and OpenSTA on a clock and an address slew 0.1 ps past and 1 fs inside the grid's
+       end, on a case and on the CI build.
+   * - L2
+     - Setting ``default_max_transition`` to the grid's last slew flags every output (R32). Carrying the
+       shipped 0.5 ns flags every output too, because OpenSTA applies it to output pins only and the
+       macro's own output transitions reach 1.2 ns within ``max_capacitance``.
+     - medium
+     - The shipped value is carried where no output transition of the tables exceeds it. Otherwise it is
+       left out and the header says why with the largest transition.
+     - ``tests/test_liberty_limits.py``, just inside and just past the largest transition.
+   * - L3
+     - A slew of exactly the grid's last slew (0.04 ns) is reported by OpenSTA with slack 0.00, and an
+       ideal clock's slew from ``set_clock_transition`` is checked against no ``max_transition``.
+     - low
+     - None in the Liberty. Both are OpenSTA's own behaviour, and the README says how to have a clock slew
+       checked (a propagated clock).
+     - Strict expected failures in ``tests/test_liberty_limits.py``, pending rows
+       ``thaw-miss:sta-slew-at-grid-end`` and ``thaw-miss:sta-ideal-clock-slew``.
+   * - L4
+     - The other pins' setup and hold, ``min_pulse_width``, ``minimum_period``, power and leakage of the
+       shipped Liberty were missing from the written file without a word in its header or the README, so
+       ``report_checks -to din0`` gave "No paths found" where the kit's file times it.
+     - medium
+     - Each header names every timing check and group of the shipped Liberty that the file leaves out, with
+       the pending row that stands for it. A group with no row stops the writer.
+     - ``tests/test_open_items.py``.
+   * - L5
+     - The delivered headers did not say that the same cut misses the kit check at TT 25 C, nor name the
+       pending rows about their own tables, and the README's first paragraph claimed POCV and AOCV outputs
+       that do not exist.
+     - medium
+     - Each header gives the kit check's result with its rows, and every row of ``signoff/pending`` that
+       concerns its tables or arcs, one sentence each. Each row's scope is set in
+       ``thaw/writers/open_items.py``, and a row without one stops the writer. The README says what is
+       written today and points at ``signoff/pending`` for the rest.
+     - ``tests/test_open_items.py``: each row that applies and no other at five kinds of point, on a case
+       list of rows of every scope, and the headers of the CI build.
+   * - L6
+     - A ``--build`` that named a file or a read-only folder ended in a traceback of 20 to 24 lines. Ctrl-C
+       printed 48 lines and left the run folder of the interrupted deck behind. A fake ``ngspice-30`` first
+       on ``PATH`` was taken and failed at the first deck, ``--jobs 10000`` was taken, a misspelt
+       ``[mission_year]`` was reported as ``mission_years: missing``, a key given twice gave a TOML error
+       without its name, and ``--jobs two`` exited 2 with the usage text.
+     - medium
+     - The build folder is tried with a temporary file before anything is written. A stop kills the ngspice
+       runs, removes their run folders, caches nothing of them and exits 130 (143 on SIGTERM) with one line.
+       ngspice must be version 45 and built with KLU, ``--jobs`` may not exceed the cores the process may
+       use, an unknown key is named with the key it likely stands for, a key given twice is named with its
+       line, options are never abbreviated, and every command-line error gives one line and exit 1.
+     - ``tests/test_refusals.py``, one test per case with its input under ``tests/cases/first_run/``; the
+       stop test sends SIGINT to the process group, SIGINT to thaw alone and SIGTERM to three real runs.

@@ -74,7 +74,8 @@ def test_written_liberty_carries_the_confirmed_tables(point):
 # a point of the sample without setup and hold says so
 def test_point_without_constraints_says_so():
     text = (BUILD / "liberty" / f"{CELL}_85c_1v80_8y_d50.lib").read_text()
-    assert "setup_rising" not in text and "hold_rising" not in text
+    body = text[text.index("*/"):]
+    assert "setup_rising" not in body and "hold_rising" not in body
     assert "Setup and hold of the address pins are not characterised at this point in this run." in text
     assert "constraints" not in built("85c_1v80_8y_d50")
 

@@ -220,6 +220,13 @@ def test_header_names_thaw_commit_profile_kit_and_simulator():
     assert lines[3].startswith("Simulator ngspice-")
     completed = subprocess.run(["sha256sum", str(EXAMPLE)], capture_output=True, text=True, check=True)
     assert completed.stdout.split()[0] == digest
+    assert len(lines) == 4
+
+    print("the command of a run of two points, as a plan gives it")
+    work = flow.plan(EXAMPLE, points=["85c_1v80_8y_d75", "tt_085C_1v80"], build=Path("/nonexistent/build"))
+    assert work.command == "thaw run missions/example.toml --point 85c_1v80_8y_d75 --point tt_085C_1v80"
+    assert provenance.header_lines(mission, work.command)[4] == f"Written by {work.command}"
+    assert flow.plan(EXAMPLE, ci=True, build=Path("/nonexistent/build")).command == "thaw run missions/example.toml --ci"
 
 
 # Open items of the profile in every output carrying its shifts

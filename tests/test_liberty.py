@@ -188,7 +188,9 @@ def test_writer_carries_slew_derate(tmp_path):
     assert written.header.slew_derate_from_library == 0.5
     assert written.header.voltage_map == [("VPWR", 1.6), ("VGND", 0.0)]
     assert written.header.nom_temperature == 125.0
-    assert written.cell.pin("dout0").max_capacitance == 0.005
+    print("the shipped max_capacitance of 0.004 pF is tighter than the table's last load of 0.005 pF")
+    assert written.cell.pin("dout0").max_capacitance == 0.004
+    assert written.cell.pin("dout0").min_capacitance == 0.001
 
 
 def test_writer_refuses_incomplete_model(tmp_path):

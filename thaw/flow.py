@@ -17,6 +17,7 @@ from thaw.netlist import aged
 from thaw.pending import caveats, left_out_rows, pending_rows
 from thaw.selection import Selection, narrow, select
 from thaw.writers import liberty as writer
+from thaw.writers import open_items
 from thaw.writers.report import access_increase, format_increase, format_sense
 from thaw.writers.verilog import write_view
 
@@ -101,6 +102,13 @@ def add_constraints(job, model: writer.MacroModel, timing: TimingCut, build: Pat
     return constraints.header_lines(timing)
 
 
+def subject_of(job, result) -> open_items.Subject:
+    """The point of a job as the rows of signoff/pending name it."""
+    point = job.point.name if job.aged else profile.point_name(job.corner, 0.0, None)
+    return open_items.Subject(point, job.name, job.aged, bool(job.aged and result.sense),
+                              constraints.has_constraints(result.model))
+
+
 def every_point_models(written: dict[str, writer.MacroModel]) -> list[writer.MacroModel]:
     """The delivered models for the view of every point; where some carry no setup and hold, none do there."""
     constrained = [name for name, model in written.items() if constraints.has_constraints(model)]
@@ -150,6 +158,7 @@ class Plan:
     workers: int
     ci: bool
     narrowed: bool
+    command: str = ""  # the run as a command line, for the headers of what it writes
 
 
 def plan(profile_path: Path, points: list[str] | None = None, ci: bool = False, jobs: int | None = None,
@@ -157,15 +166,20 @@ def plan(profile_path: Path, points: list[str] | None = None, ci: bool = False, 
     """Check every argument and profile key, the kit and the simulator, writing nothing."""
     mission = profile.read(profile_path)
     macro = kit_macro(mission.macro, mission.path)
-    if shutil.which("ngspice") is None:
-        raise InputError("PATH", "ngspice", "ngspice is not on PATH, and thaw runs every simulation in it")
+    sim.check_ngspice()
+
+    # refuse more parallel runs than this process has cores
+    cores = sim.default_jobs()
     if jobs is not None and jobs < 1:
         raise InputError("command line", "--jobs", f"{jobs} is not a count of parallel ngspice runs (at least 1)")
+    if jobs is not None and jobs > cores:
+        raise InputError("command line", "--jobs", f"{jobs} is more than the {cores} cores this process may use")
     selection = select(mission, ci)
     if points:
         selection = narrow(selection, mission, points, ci)
     folder = provenance.folder_of(build, mission.path)
     provenance.check_folder(folder, mission.path)
+    provenance.check_writable(build, folder)
 
     # compare the Liberty's pins with the netlist's ports
     shipped = liberty.read_shipped(macro.liberty)
@@ -175,8 +189,10 @@ def plan(profile_path: Path, points: list[str] | None = None, ci: bool = False, 
     if dropped:
         raise InputError(macro.liberty, "pin", f"arcs on pins that the netlist lacks are not characterised yet: "
                                                f"{', '.join(dropped)}")
+    command = " ".join(["thaw run", provenance.shown(mission.path)] + (["--ci"] if ci else [])
+                       + [f"--point {name}" for name in points or []])
     return Plan(mission, macro, shipped, ports, comparison, selection, folder, jobs or sim.default_jobs(), ci,
-                bool(points))
+                bool(points), command)
 
 
 def run_ageing(work: Plan) -> dict:
@@ -265,8 +281,19 @@ def run(work: Plan) -> dict:
     results = stage("reads and confirmations", every, reads_and_confirmations, take_reads_and_confirmations)
     summary["stage_seconds"] = stages
 
-    # write each point's Liberty, the kit check deciding whether the kit's corner is delivered
+    # judge the kit's corner first, because every header states its kit check
     problems: list[str] = []
+    listed = pending_rows()
+    kit_checks = {}
+    for job in every:
+        result = results.get(job.name)
+        if result is not None and (job.kit_only or job.kit_condition):
+            kit_checks[job.name] = kit.corner_check(result.kit_model, None if job.kit_only else result.model,
+                                                    shipped)
+    figures = kit_checks.get(KIT_CORNER.name, (None, None, None))[2]
+    kit_outcome = open_items.KitOutcome(KIT_CORNER.name, figures, kit.MEDIAN_LIMIT_PCT)
+
+    # write each point's Liberty, the kit check deciding whether the kit's corner is delivered
     characterised: dict[str, writer.MacroModel] = {}
     written: dict[str, writer.MacroModel] = {}
     for job in every:
@@ -276,7 +303,7 @@ def run(work: Plan) -> dict:
             continue
         if job.kit_only:
             entry = {"kit_only": True}
-            deliver, report, entry["kit"] = kit.corner_check(result.kit_model, None, shipped)
+            deliver, report, entry["kit"] = kit_checks[job.name]
             (build / "report" / f"kit_{job.name}.txt").write_text(report)
             print(report)
             left_out[job.name] = entry["kit"].get("reason", "the CI sample reads it for its kit check alone")
@@ -286,7 +313,7 @@ def run(work: Plan) -> dict:
         entry = {"plateau_pct": characterise.write_plateaus(result, build / "report" / f"plateau_{job.name}.txt")}
         deliver = True
         if job.kit_condition:
-            deliver, report, entry["kit"] = kit.corner_check(result.kit_model, result.model, shipped)
+            deliver, report, entry["kit"] = kit_checks[job.name]
             (build / "report" / f"kit_{job.name}.txt").write_text(report)
             print(report)
             if not deliver:
@@ -306,7 +333,11 @@ def run(work: Plan) -> dict:
         if not deliver:
             comments = characterise.withheld_comments(job.name, left_out[job.name]) + comments
         comments += add_constraints(job, result.model, timing, build, entry, problems)
-        result.model.comments = comments + provenance.header_lines(mission)
+        comments += open_items.header_lines(result.model, shipped, subject_of(job, result), mission,
+                                            listed, kit_outcome, left_out_rows(KIT_CORNER.name),
+                                            {port.address for port in timing.ports})
+        result.model.comments = comments
+        result.model.provenance = provenance.header_lines(mission, work.command)
         result.model.delivered = deliver
         entry.update(writer.write_point(result.model, shipped, build))
         characterised[job.name] = result.model
@@ -336,7 +367,6 @@ def run(work: Plan) -> dict:
         print(report, end="")
 
     # check the delay invariants over every characterised point of the chosen corners
-    rows = pending_rows()
     characterised_names = {job.name for job in fresh_jobs}
     expected = [point for corner in corners for point in mission.points(corner)
                 if (point.fresh and corner.name in characterised_names) or point in aged_points]
@@ -355,7 +385,7 @@ def run(work: Plan) -> dict:
         summary["invariants"] = {"compared": check.compared, "pairs": check.pairs, "skipped": check.skipped,
                                  "not_compared": check.not_compared,
                                  "violations": [violation.describe() for violation in check.violations]}
-        for line in invariants.judge_delays(check, rows, complete=not ci and not work.narrowed):
+        for line in invariants.judge_delays(check, listed, complete=not ci and not work.narrowed):
             print(f"thaw: {line}")
     except invariants.InvariantError as error:
         problems.append(f"delay invariants: {error}")
@@ -373,7 +403,7 @@ def run(work: Plan) -> dict:
         problems.append("no corner or mission point was delivered, so no behavioural view can be written")
 
     # list what was written and left out, last
-    problems += missing_rows(left_out, rows)
+    problems += missing_rows(left_out, listed)
     summary["seconds"] = round(time.monotonic() - started, 1)
     summary["jobs"] = workers
     summary["written"] = list(written)

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +51,7 @@ class LibraryHeader:
     voltage_map: list[tuple[str, float]]
     operating_conditions: list[OperatingConditions]
     default_operating_conditions: str | None
+    default_max_transition: float | None = None
 
 
 @dataclass(frozen=True)
@@ -113,6 +114,9 @@ class ShippedPin:
     capacitance: float | None
     max_capacitance: float | None
     timing: list[TimingGroup]
+    min_capacitance: float | None = None
+    max_transition: float | None = None
+    internal_power: int = 0  # count of internal_power groups
 
 
 @dataclass(frozen=True)
@@ -123,6 +127,7 @@ class ShippedCell:
     memory: dict[str, str | int] | None
     pg_pins: list[PgPin]
     pins: list[ShippedPin]
+    leakage: list[str] = field(default_factory=list)  # leakage groups and attributes given
 
     def pin(self, name: str) -> ShippedPin:
         for pin in self.pins:
@@ -279,6 +284,7 @@ def _read_header(library: Group, where: str) -> LibraryHeader:
             )
         )
     default_conditions = _optional(library, "default_operating_conditions", where)
+    default_max_transition = _optional(library, "default_max_transition", where)
 
     return LibraryHeader(
         delay_model=_text(_single(library, "delay_model", where)),
@@ -292,6 +298,8 @@ def _read_header(library: Group, where: str) -> LibraryHeader:
         voltage_map=voltage_map,
         operating_conditions=conditions,
         default_operating_conditions=None if default_conditions is None else _text(default_conditions),
+        default_max_transition=(None if default_max_transition is None
+                                else _number(default_max_transition, f"{where} default_max_transition")),
     )
 
 
@@ -402,6 +410,8 @@ def _read_pin(group: Group, templates: dict[str, TableTemplate], where: str) -> 
     clock = _optional(group, "clock", label)
     capacitance = _optional(group, "capacitance", label)
     max_capacitance = _optional(group, "max_capacitance", label)
+    min_capacitance = _optional(group, "min_capacitance", label)
+    max_transition = _optional(group, "max_transition", label)
     return ShippedPin(
         name=name,
         is_bus=is_bus,
@@ -413,6 +423,9 @@ def _read_pin(group: Group, templates: dict[str, TableTemplate], where: str) -> 
         capacitance=None if capacitance is None else _number(capacitance, label),
         max_capacitance=None if max_capacitance is None else _number(max_capacitance, label),
         timing=timing,
+        min_capacitance=None if min_capacitance is None else _number(min_capacitance, label),
+        max_transition=None if max_transition is None else _number(max_transition, label),
+        internal_power=len(group.get_groups("internal_power")),
     )
 
 
@@ -453,6 +466,8 @@ def _read_cell(library: Group, templates: dict[str, TableTemplate], where: str) 
         for attribute in cell.attributes
         if attribute.value in ("true", "false")
     }
+    leakage = [name for name in ("leakage_power", "cell_leakage_power")
+               if cell.get_groups(name) or cell.get_attributes(name)]
     return ShippedCell(
         name=name,
         area=_number(_single(cell, "area", label), label),
@@ -460,6 +475,7 @@ def _read_cell(library: Group, templates: dict[str, TableTemplate], where: str) 
         memory=memory,
         pg_pins=pg_pins,
         pins=pins,
+        leakage=leakage,
     )
 
 

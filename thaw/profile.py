@@ -2,7 +2,10 @@
 
 from __future__ import annotations
 
+import ast
+import difflib
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,6 +31,16 @@ RD_KEYS: dict[str, tuple[str, float, float, bool]] = {
 }
 YEARS_RANGE = (0.0, 100.0)
 PERIOD_RANGE_NS = (0.0, 1e9)
+FIELDS = ("value", "unit", "source")
+CORNER_KEYS = ("name", "process", "temperature_c", "supply_v")
+
+# tomllib's messages for a key, table or inline key given twice
+TWICE = re.compile(r"(?:Cannot overwrite a value|Cannot declare (?P<table>\(.*\)) twice"
+                   r"|Cannot mutate immutable namespace \(.*\)|Cannot redefine namespace \(.*\)"
+                   r"|Duplicate inline table key (?P<inline>.+)) \(at line (?P<line>\d+), column \d+\)")
+HEADER = re.compile(r"^\s*(\[\[?)\s*([^\]]+?)\s*\]")
+PAIR = re.compile(r"^\s*((?:\"[^\"]*\"|'[^']*'|[\w.\s-])+?)\s*=")
+KEY_PART = re.compile(r"\"([^\"]*)\"|'([^']*)'|([\w-]+)")
 
 
 class ProfileError(InputError):
@@ -123,6 +136,62 @@ def _key(where: str, key: str) -> str:
     return f"{where}.{key}" if where else key
 
 
+def _unknown(table: dict, known: tuple[str, ...], file: str, where: str, kind: str = "key") -> None:
+    """Name the first key that does not belong in the table, with the absent key it most likely stands for."""
+    unknown = sorted(set(table) - set(known))
+    if not unknown:
+        return
+    absent = {key.lower(): key for key in known if key not in table}
+    close = difflib.get_close_matches(unknown[0].lower(), list(absent), n=1)
+    guess = f" (did you mean {absent[close[0]]}?)" if close else ""
+    raise ProfileError(file, _key(where, unknown[0]), f"unknown {kind}{guess}")
+
+
+def _dotted(text: str) -> str:
+    return ".".join(double or single or bare for double, single, bare in KEY_PART.findall(text))
+
+
+def _table_above(lines: list[str], index: int) -> str:
+    """The table that a line lies in, with the index of an array of tables, as in operating[1]."""
+    for above in range(index - 1, -1, -1):
+        header = HEADER.match(lines[above])
+        if header:
+            name = _dotted(header.group(2))
+            if header.group(1) == "[[":
+                headers = [HEADER.match(line) for line in lines[:above + 1]]
+                count = sum(1 for found in headers
+                            if found and found.group(1) == "[[" and _dotted(found.group(2)) == name)
+                return f"{name}[{count - 1}]"
+            return name
+    return ""
+
+
+def _given_twice(text: str, message: str) -> tuple[str, int] | None:
+    """The dotted key and line of a key that tomllib found given twice, or None for any other error."""
+    found = TWICE.fullmatch(message)
+    if not found:
+        return None
+    lines = text.splitlines()
+    number = int(found.group("line"))
+    if found.group("table"):
+        return ".".join(ast.literal_eval(found.group("table"))), number
+
+    # take the key of the pair that the error ends in, or of the table header that it stands on
+    for index in range(min(number, len(lines)) - 1, -1, -1):
+        header = HEADER.match(lines[index])
+        pair = PAIR.match(lines[index])
+        if header and index == number - 1:
+            return _dotted(header.group(2)), number
+        if pair:
+            key = _key(_table_above(lines, index), _dotted(pair.group(1)))
+            if found.group("inline"):
+                key = _key(key, ast.literal_eval(found.group("inline")))
+            return key, index + 1
+        if header:
+            break
+    return None
+
+
 def _shown(value: float) -> str:
     # Print the full value when the short form would round it onto a limit (1.0000000000000002 as 1).
     short = f"{value:g}"
@@ -144,12 +213,10 @@ def _entry(table: dict, key: str, unit: str, file: str, where: str) -> tuple[obj
     entry = table[key]
     if not isinstance(entry, dict):
         raise ProfileError(file, name, "expected a table with value, unit and source")
-    for field_name in ("value", "unit", "source"):
+    _unknown(entry, FIELDS, file, name, "field")
+    for field_name in FIELDS:
         if field_name not in entry:
             raise ProfileError(file, name, f"missing {field_name}")
-    unknown = sorted(set(entry) - {"value", "unit", "source"})
-    if unknown:
-        raise ProfileError(file, _key(name, unknown[0]), "unknown field")
     if not isinstance(entry["source"], str) or not entry["source"].strip():
         raise ProfileError(file, name, "empty source")
     if entry["unit"] != unit:
@@ -203,9 +270,7 @@ def _corners(data: dict, file: str) -> tuple[Corner, ...]:
         place = f"operating[{number}]"
         if not isinstance(entry, dict):
             raise ProfileError(file, place, "expected a table")
-        unknown = sorted(set(entry) - {"name", "process", "temperature_c", "supply_v"})
-        if unknown:
-            raise ProfileError(file, _key(place, unknown[0]), "unknown key")
+        _unknown(entry, CORNER_KEYS, file, place)
         if "process" not in entry:
             raise ProfileError(file, f"{place}.process", "missing")
         process = entry["process"]
@@ -246,6 +311,9 @@ def _load(path: Path) -> dict:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         reason = str(error)
+        twice = _given_twice(text, reason)
+        if twice:
+            raise ProfileError(file, twice[0], f"given twice (line {twice[1]})") from None
         raise ProfileError(file, "profile", f"not a TOML file, {reason[:1].lower()}{reason[1:]}") from None
 
 
@@ -254,13 +322,11 @@ def read(path: Path) -> Profile:
     file = str(path)
     data = _load(path)
 
-    # Check the top-level keys
+    # Check the top-level keys, naming a misspelt one before the key it stands for
+    _unknown(data, TOP_KEYS, file, "")
     for key in TOP_KEYS:
         if key not in data:
             raise ProfileError(file, key, "missing")
-    unknown = sorted(set(data) - set(TOP_KEYS))
-    if unknown:
-        raise ProfileError(file, unknown[0], "unknown key")
     if not isinstance(data["macro"], str) or not data["macro"].strip():
         raise ProfileError(file, "macro", f"{data['macro']!r} is not a cell name")
 
@@ -278,9 +344,7 @@ def read(path: Path) -> Profile:
     rd_table = data["rd"]
     if not isinstance(rd_table, dict):
         raise ProfileError(file, "rd", "expected a table")
-    unknown = sorted(set(rd_table) - set(RD_KEYS))
-    if unknown:
-        raise ProfileError(file, f"rd.{unknown[0]}", "unknown key")
+    _unknown(rd_table, tuple(RD_KEYS), file, "rd")
     rd = {}
     for key, (unit, low, high, open_low) in RD_KEYS.items():
         rd[key] = _quantity(rd_table, key, unit, low, high, file, "rd", open_low)

@@ -6,6 +6,7 @@ import functools
 import hashlib
 import json
 import subprocess
+import tempfile
 import tomllib
 from importlib import metadata
 from pathlib import Path
@@ -63,14 +64,15 @@ def kit() -> str:
     return f"{data.get('node', root.name)} under $PDK_ROOT ({', '.join(parts)})"
 
 
-def header_lines(mission: profile.Profile) -> list[str]:
-    """What made an output: thaw, the profile, the kit and the simulator."""
-    return [
+def header_lines(mission: profile.Profile, command: str = "") -> list[str]:
+    """What made an output: thaw, the profile, the kit, the simulator and the command that ran."""
+    lines = [
         f"thaw {version()}, commit {commit()}",
         f"Profile {shown(mission.path)}, SHA-256 {digest(mission.path)}",
         f"Kit {kit()}",
         f"Simulator {sim.ngspice_version().split(' : ')[0]}",
     ]
+    return lines + ([f"Written by {command}"] if command else [])
 
 
 def folder_of(build: Path, mission_path: Path) -> Path:
@@ -88,6 +90,27 @@ def check_folder(folder: Path, mission_path: Path) -> None:
         if found != str(Path(mission_path).resolve()):
             raise InputError(mission_path, "--build", f"{folder} holds the outputs of {found}; rename this profile "
                                                       f"or give another --build")
+
+
+def check_writable(build: Path, folder: Path) -> None:
+    """Refuse a build folder that cannot be made or written, before anything is written.
+
+    Writing is tried with a temporary file, which leaves nothing behind, because permission bits do not stop
+    root and a read-only file system shows only on a write."""
+    build, folder = Path(build), Path(folder)
+    if build.exists() and not build.is_dir():
+        raise InputError("command line", "--build", f"{build} is a file, not a folder")
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise InputError("command line", "--build", f"{folder} cannot be made, because {existing} is a file")
+    try:
+        with tempfile.TemporaryFile(dir=existing):
+            pass
+    except OSError as error:
+        problem = "cannot be written" if existing == folder else f"cannot be made in {existing}"
+        raise InputError("command line", "--build", f"{folder} {problem} ({error.strerror})") from None
 
 
 def claim_folder(folder: Path, mission_path: Path) -> None:

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 import threading
@@ -14,6 +15,12 @@ import warnings
 from pathlib import Path
 
 from joblib import Parallel, delayed
+
+from thaw.errors import InputError
+
+# Decks, their measure output and the solver settings are verified on ngspice 45 alone, the version CI runs.
+# Another major version can change how a measure prints or how an operating point converges.
+NGSPICE_MAJOR = (45, 45)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -46,16 +53,87 @@ class SimulationError(RuntimeError):
     pass
 
 
-@functools.cache
-def ngspice_version() -> str:
+class Interrupted(Exception):
+    """A deck stopped by a signal before it finished."""
+
+
+# ngspice runs in flight and the stop that ends them
+_lock = threading.RLock()
+_idle = threading.Condition(_lock)
+_running: set[subprocess.Popen] = set()
+_stopping = threading.Event()
+_tally = {"active": 0, "killed": 0, "removed": 0}
+
+
+def stop() -> None:
+    """Start no further deck and kill every ngspice run. A signal handler may call it, again and again."""
+    with _lock:
+        _stopping.set()
+        for process in list(_running):
+            if process.poll() is None:
+                try:
+                    process.kill()
+                    _tally["killed"] += 1
+                except ProcessLookupError:
+                    pass
+                _running.discard(process)
+
+
+def wait_stopped() -> tuple[int, int]:
+    """Wait until every deck has cleaned up after a stop; the ngspice runs killed and run folders removed."""
+    with _idle:
+        while _tally["active"]:
+            _idle.wait()
+        return _tally["killed"], _tally["removed"]
+
+
+def reset() -> None:
+    """Allow decks again after a stop, once every deck has cleaned up."""
+    wait_stopped()
+    with _lock:
+        _stopping.clear()
+        _tally.update(killed=0, removed=0)
+
+
+def version_output() -> tuple[str, str]:
+    """The version line and the whole text that ngspice --version prints."""
     try:
         done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, errors="replace")
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on PATH") from error
+    except OSError as error:
+        raise SimulationError(f"ngspice does not start ({error.strerror})") from error
     for line in done.stdout.splitlines():
         if "ngspice-" in line:
-            return line.strip("* \t")
+            return line.strip("* \t"), done.stdout
     raise SimulationError(f"ngspice --version printed no version line (exit {done.returncode})")
+
+
+@functools.cache
+def ngspice_version() -> str:
+    return version_output()[0]
+
+
+def check_ngspice() -> str:
+    """Refuse an ngspice outside the supported major versions or built without KLU; its version line."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise InputError("PATH", "ngspice", "ngspice is not on PATH, and thaw runs every simulation in it")
+    try:
+        line, text = version_output()
+    except SimulationError as error:
+        raise InputError(found, "version", str(error)) from None
+    low, high = NGSPICE_MAJOR
+    supported = f"ngspice-{low}" if low == high else f"ngspice-{low} to ngspice-{high}"
+    major = re.search(r"ngspice-(\d+)", line)
+    if major is None:
+        raise InputError(found, "version", f"{line!r} carries no major version; thaw supports {supported}")
+    if not low <= int(major.group(1)) <= high:
+        raise InputError(found, "version", f"ngspice-{major.group(1)} found, thaw supports {supported}")
+    if not re.search(r"compiled with klu", text, re.IGNORECASE):
+        raise InputError(found, "KLU", f"ngspice-{major.group(1)} is not compiled with KLU, which every deck "
+                                       f"sets with .options klu")
+    return line
 
 
 def split_tokens(rest: str) -> list[str]:
@@ -165,9 +243,18 @@ def write_cache(path: Path, name: str, result: dict[str, float]) -> None:
 
     # Write beside the target and rename, so a reader never sees half a file
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
-    with os.fdopen(handle, "w") as stream:
-        json.dump(entry, stream, indent=1, sort_keys=True)
-    os.replace(temporary, path)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(entry, stream, indent=1, sort_keys=True)
+        os.replace(temporary, path)
+    except OSError as error:
+        Path(temporary).unlink(missing_ok=True)
+        if error.filename is None:
+            raise OSError(error.errno, error.strerror, temporary) from error
+        raise
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def check_output(stdout: str, stderr: str) -> tuple[dict[str, float], list[str]]:
@@ -203,11 +290,62 @@ def slug(name: str) -> str:
     return re.sub(r"[^\w.-]+", "_", name)[:60] or "deck"
 
 
+def run_ngspice(folder: Path, name: str) -> tuple[str, str, int]:
+    """Run ngspice on the folder's deck, tracked so that a stop can kill it.
+
+    ngspice gets a process group of its own, so that a Ctrl-C at the terminal reaches thaw alone and thaw
+    decides which run folders go."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with _lock:
+        if _stopping.is_set():
+            raise Interrupted(f"deck {name}: stopped before ngspice started")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace",
+                                       process_group=0)
+        except FileNotFoundError as error:
+            raise SimulationError(f"deck {name} (run folder {folder}): ngspice is not on PATH") from error
+        _running.add(process)
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.communicate()
+        raise
+    finally:
+        with _lock:
+            _running.discard(process)
+    return stdout, stderr, process.returncode
+
+
 def simulate(text: str, name: str, workdir: Path, cache_dir: Path | None) -> tuple[dict[str, float], bool]:
+    with _lock:
+        if _stopping.is_set():
+            raise Interrupted(f"deck {name}: stopped before it started")
+        _tally["active"] += 1
+    try:
+        return simulate_once(text, name, workdir, cache_dir)
+    finally:
+        with _idle:
+            _tally["active"] -= 1
+            _idle.notify_all()
+
+
+def simulate_once(text: str, name: str, workdir: Path, cache_dir: Path | None) -> tuple[dict[str, float], bool]:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=slug(name) + "-", dir=workdir))
+    try:
+        return simulate_in(folder, text, name, cache_dir)
+    except (Interrupted, KeyboardInterrupt):
+        # Remove the run folder of a deck that did not finish
+        shutil.rmtree(folder, ignore_errors=True)
+        with _lock:
+            _tally["removed"] += 1
+        raise
 
+
+def simulate_in(folder: Path, text: str, name: str, cache_dir: Path | None) -> tuple[dict[str, float], bool]:
     # Look up the cache
     cache_file = None
     if cache_dir is not None:
@@ -223,38 +361,61 @@ def simulate(text: str, name: str, workdir: Path, cache_dir: Path | None) -> tup
     # Run ngspice in its own folder
     (folder / "deck.sp").write_text(text, encoding="utf-8", errors="surrogateescape")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, errors="replace")
-    except FileNotFoundError as error:
-        raise SimulationError(f"deck {name} (run folder {folder}): ngspice is not on PATH") from error
+    stdout, stderr, returncode = run_ngspice(folder, name)
+    if _stopping.is_set():
+        raise Interrupted(f"deck {name}: stopped while ngspice ran")
     log = folder / "ngspice.log"
-    log.write_text(f"{done.stdout}\n---- stderr ----\n{done.stderr}")
+    log.write_text(f"{stdout}\n---- stderr ----\n{stderr}")
 
     # Reject failed runs
-    result, problems = check_output(done.stdout, done.stderr)
-    if done.returncode != 0:
-        problems.insert(0, f"ngspice exited with {done.returncode}")
+    result, problems = check_output(stdout, stderr)
+    if returncode != 0:
+        problems.insert(0, f"ngspice exited with {returncode}")
     if not result and not problems:
         problems.append("no measurement in the output")
     if problems:
         listed = "; ".join(problems[:6]) + ("; ..." if len(problems) > 6 else "")
         raise SimulationError(f"deck {name} failed (log {log}): {listed}")
 
+    # Cache only what finished before a stop
     if cache_file is not None:
+        if _stopping.is_set():
+            raise Interrupted(f"deck {name}: stopped before its result was cached")
         write_cache(cache_file, name, result)
     return result, False
 
 
+def off_main_thread(text: str, name: str, workdir: Path, cache_dir: Path | None) -> tuple[dict[str, float], bool]:
+    """simulate, in a thread of its own when called from the main thread.
+
+    A signal handler raises in the main thread at any line, so the main thread only waits. Its exception then
+    reaches the caller at once, while the deck's thread sees the stop and removes its run folder."""
+    if threading.current_thread() is not threading.main_thread():
+        return simulate(text, name, workdir, cache_dir)
+    outcome: list = []
+
+    def work() -> None:
+        try:
+            outcome.append(simulate(text, name, workdir, cache_dir))
+        except BaseException as error:
+            outcome.append(error)
+
+    worker = threading.Thread(target=work, name=f"deck {name}", daemon=True)
+    worker.start()
+    worker.join()
+    if isinstance(outcome[0], BaseException):
+        raise outcome[0]
+    return outcome[0]
+
+
 def run_deck(text: str, name: str, workdir: Path, cache_dir: Path | None) -> dict[str, float]:
-    return simulate(text, name, workdir, cache_dir)[0]
+    return off_main_thread(text, name, workdir, cache_dir)[0]
 
 
 def attempt(text: str, name: str, workdir: Path, cache_dir: Path | None, progress: dict):
     started = time.monotonic()
     try:
-        outcome = simulate(text, name, workdir, cache_dir)
+        outcome = off_main_thread(text, name, workdir, cache_dir)
     except SimulationError as error:
         outcome = error
 

@@ -18,6 +18,9 @@ library ({{ library }}) {
   slew_derate_from_library : {{ header.slew_derate_from_library | exact }};
 {% endif %}
 
+{% if default_max_transition is not none %}
+  default_max_transition : {{ default_max_transition | exact }};
+{% endif %}
   nom_process : {{ header.nom_process | exact }};
   nom_voltage : {{ model.voltage | exact }};
   nom_temperature : {{ model.temperature | exact }};
@@ -83,9 +86,9 @@ library ({{ library }}) {
 {% if pin.capacitance is not none %}
       capacitance : {{ pin.capacitance | num }};
 {% endif %}
-{% if pin.max_capacitance is not none %}
-      max_capacitance : {{ pin.max_capacitance | num }};
-{% endif %}
+{% for name, value in pin.limits.items() %}
+      {{ name }} : {{ value | num }};
+{% endfor %}
 {% for group_name, attributes in pin.memory %}
       {{ group_name }} () {
 {% for name, value in attributes.items() %}

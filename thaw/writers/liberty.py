@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import re
+import textwrap
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -61,6 +62,7 @@ class MacroModel:
     capacitance: dict[str, float] = field(default_factory=dict)  # pin or bus name, pF
     arcs: list[Arc] = field(default_factory=list)
     delivered: bool = True
+    provenance: list[str] = field(default_factory=list)  # last header lines: thaw, profile, kit, simulator
 
     @property
     def library(self) -> str:
@@ -93,7 +95,7 @@ def _check_model(model: MacroModel, shipped: ShippedLibrary) -> None:
         raise ValueError(f"model is for {model.cell}, shipped Liberty for {cell.name}")
     if not re.fullmatch(r"\w+", model.corner):
         raise ValueError(f"corner name {model.corner!r} is not a Liberty identifier")
-    for line in model.comments:
+    for line in model.comments + model.provenance:
         if "*/" in line or "\n" in line:
             raise ValueError(f"comment line {line!r} would break the comment block")
     check_units(shipped)
@@ -131,14 +133,74 @@ def _template_key(table: Table) -> tuple:
     return tuple(table.variables), (len(table.index_1), len(table.index_2))
 
 
-def _largest_load(arcs: list[Arc]) -> float | None:
-    loads = [
-        table.index_2[-1]
-        for arc in arcs
-        for table in arc.tables.values()
-        if table.variables[1] == "total_output_net_capacitance"
-    ]
-    return max(loads) if loads else None
+def _table_ends(model: MacroModel) -> dict[str, dict[str, list[float]]]:
+    """Per pin, the last slew and the first and last load of every table that the pin indexes."""
+    ends: dict[str, dict[str, list[float]]] = {}
+
+    def add(pin: str, name: str, value: float) -> None:
+        ends.setdefault(pin, {}).setdefault(name, []).append(float(value))
+
+    for arc in model.arcs:
+        for table in arc.tables.values():
+            first, second = table.variables
+            if first in ("input_net_transition", "related_pin_transition"):
+                add(arc.related_pin, "slew", table.index_1[-1])
+            if second == "constrained_pin_transition":
+                add(arc.pin, "slew", table.index_2[-1])
+            if second == "total_output_net_capacitance":
+                add(arc.pin, "smallest_load", table.index_2[0])
+                add(arc.pin, "largest_load", table.index_2[-1])
+    return ends
+
+
+def pin_limits(model: MacroModel, shipped: ShippedLibrary) -> dict[str, dict[str, float]]:
+    """max_transition, min_capacitance and max_capacitance of each pin: the tighter of the shipped limit and the
+    end of the pin's own tables, so that OpenSTA reports a slew or load that the tables do not cover."""
+    ends = _table_ends(model)
+    limits: dict[str, dict[str, float]] = {}
+    for pin in shipped.cell.pins:
+        own = ends.get(pin.name, {})
+        found = {}
+        if pin.direction in ("input", "inout"):
+            candidates = own.get("slew", []) + ([pin.max_transition] if pin.max_transition is not None else [])
+            if candidates:
+                found["max_transition"] = min(candidates)
+        if pin.direction in ("output", "inout"):
+            smallest = own.get("smallest_load", []) + (
+                [pin.min_capacitance] if pin.min_capacitance is not None else [])
+            largest = own.get("largest_load", []) + (
+                [pin.max_capacitance] if pin.max_capacitance is not None else [])
+            if smallest:
+                found["min_capacitance"] = max(smallest)
+            if largest:
+                found["max_capacitance"] = min(largest)
+        if found:
+            limits[pin.name] = found
+    return limits
+
+
+def largest_output_transition(model: MacroModel) -> float | None:
+    values = [value for arc in model.arcs for name, table in arc.tables.items()
+              if name in ("rise_transition", "fall_transition") for row in table.values for value in row]
+    return max(values) if values else None
+
+
+def default_max_transition(model: MacroModel, shipped: ShippedLibrary) -> tuple[float | None, str | None]:
+    """The shipped default_max_transition where no output transition of the tables exceeds it, or None and the
+    header line saying why it is left out.
+
+    OpenSTA applies the default to output pins only, so a default below the macro's own output transitions
+    would flag every read of a load that max_capacitance allows."""
+    default = shipped.header.default_max_transition
+    if default is None:
+        return None, None
+    largest = largest_output_transition(model)
+    if largest is None or largest <= default:
+        return default, None
+    return None, (f"default_max_transition ({number(default)} ns in the shipped Liberty) is left out, because "
+                  f"OpenSTA applies it to output pins and this file's own output transitions reach "
+                  f"{number(largest)} ns within max_capacitance. Input slews are bounded by max_transition on "
+                  f"every pin whose slew indexes a table.")
 
 
 def _voltage_map(model: MacroModel, shipped: ShippedLibrary) -> list[tuple[str, float]]:
@@ -172,6 +234,8 @@ def _view(model: MacroModel, shipped: ShippedLibrary) -> dict:
                 }
 
     # Lay out every shipped pin with the measured arcs only
+    limits = pin_limits(model, shipped)
+    default_transition, default_comment = default_max_transition(model, shipped)
     pins = []
     for pin in shipped.cell.pins:
         arcs = [arc for arc in model.arcs if arc.pin == pin.name]
@@ -188,7 +252,7 @@ def _view(model: MacroModel, shipped: ShippedLibrary) -> dict:
                 "direction": pin.direction,
                 "clock": pin.clock,
                 "capacitance": model.capacitance.get(pin.name),
-                "max_capacitance": _largest_load(arcs) if pin.direction == "output" else None,
+                "limits": limits.get(pin.name, {}),
                 "memory": memory,
                 "arcs": [
                     {
@@ -216,8 +280,11 @@ def _view(model: MacroModel, shipped: ShippedLibrary) -> dict:
         "comments": [
             f"Process {model.process}, {float(model.voltage)!r} V, {float(model.temperature)!r} C",
             *model.comments,
+            *(textwrap.wrap(default_comment, 100, break_on_hyphens=False) if default_comment else []),
+            *model.provenance,
         ],
         "header": shipped.header,
+        "default_max_transition": default_transition,
         "model": model,
         "voltage_map": _voltage_map(model, shipped),
         "templates": list(templates.values()),
@@ -329,11 +396,21 @@ def read_back(path: str | Path, model: MacroModel, shipped: ShippedLibrary) -> N
             for row, (read_row, meant_row) in enumerate(zip(read.values, table.values)):
                 _compare_list(f"{label} {name} values[{row}]", read_row, meant_row)
 
-    # Compare the load limits
+    # Compare the slew and load limits
+    limits = pin_limits(model, shipped)
     for pin in cell.pins:
-        limit = _largest_load([arc for arc in model.arcs if arc.pin == pin.name])
-        if pin.direction == "output" and limit is not None:
-            _compare(f"{where} {pin.name} max_capacitance", pin.max_capacitance, limit)
+        meant = limits.get(pin.name, {})
+        for name in ("max_transition", "min_capacitance", "max_capacitance"):
+            if name in meant:
+                _compare(f"{where} {pin.name} {name}", getattr(pin, name), meant[name])
+            elif getattr(pin, name) is not None:
+                raise ValueError(f"{where}: {pin.name} has a {name} that was not meant")
+    default, _ = default_max_transition(model, shipped)
+    if default is None:
+        if header.default_max_transition is not None:
+            raise ValueError(f"{where}: default_max_transition is written but was meant to be left out")
+    else:
+        _compare(f"{where} default_max_transition", header.default_max_transition, default)
 
 
 def write_point(model: MacroModel, shipped: ShippedLibrary, build: Path) -> dict:

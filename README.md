@@ -1,8 +1,10 @@
 # thaw
 
-thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM and POCV tables, an AOCV derate table for OpenSTA and a report. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids and header.
+thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macro's read path after years of PMOS threshold ageing (NBTI), which the kit's device models do not include. You give it the macro as the PDK installs it, the kit's device models and a mission profile. thaw cuts the macro's transistor netlist down to its read path (wordline driver, bitcells, precharge, sense amplifier and output driver, with every load on the nets it keeps), shifts each PMOS threshold by the amount that the reaction-diffusion model predicts for the mission (*iRMW: A Low-Cost Technique to Reduce NBTI-Dependent Parametric Failures in L1 Data Caches*, section II.A and Table I), and simulates the cut in ngspice. For each mission point it writes a Liberty file with NLDM tables of the clock-to-output arcs, setup and hold of the address buses and the input pin capacitances, a behavioural Verilog view for signoff, and short reports on the ageing, the stress duties, the kit check and the delay invariants. Every number in those files comes from thaw's own ngspice runs. No table value is taken from the shipped Liberty, which gives only the cell's name, pins, grids, header and limits.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it with the clk0 to dout0 and clk1 to dout1 tables and the input pin capacitances, fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, and `make signoff-mission` signs them off. CI characterises the fresh 25 C and 85 C corners and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it. Every part that is not built yet stands in `signoff/pending`, which is described under Sign-off.
+The POCV `ocv_sigma` tables, the AOCV derates for OpenSTA, the report with error histograms, the other pins' setup and hold, power and pulse width are not built yet, and each stands as a row in `signoff/pending` with every other unmet figure.
+
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, with setup and hold at every point, and `make signoff-mission` signs them off. CI reads the TT 1.8 V 25 C corner for its kit check alone, characterises the fresh 85 C corner and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), with setup and hold at the first two, and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered, and the header of every delivered Liberty gives that result. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it.
 
 ## Running
 
@@ -27,7 +29,7 @@ thaw points [PROFILE]
 thaw run [PROFILE] [--point NAME] [--ci] [--jobs N] [--build FOLDER]
 ```
 
-`thaw points` lists the corners and mission points of a profile by the names that the run prints and that `--point` takes, without simulating. `--ci` restricts the run to the CI sample. `thaw --version` prints the version and commit, and `thaw run --help` describes every argument. thaw checks every argument and profile key, the kit and ngspice before any step runs. A refused input prints one line, `thaw: error: <file>: <key>: <problem>`, exits with status 1 and writes nothing. Add `--debug` to see the traceback.
+`thaw points` lists the corners and mission points of a profile by the names that the run prints and that `--point` takes, without simulating. `--ci` restricts the run to the CI sample. `thaw --version` prints the version and commit, and `thaw run --help` describes every argument. thaw checks every argument and profile key, the kit and ngspice before any step runs. A refused input prints one line, `thaw: error: <file>: <key>: <problem>`, exits with status 1 and writes nothing. Add `--debug` to see the traceback. thaw takes ngspice 45 built with KLU, `--jobs` up to the count of cores that the process may use, and a `--build` folder that it can make and write. Options are never abbreviated. Ctrl-C (or SIGTERM) stops a run with one line and exit status 130 (143). thaw then kills the ngspice runs still going and removes their run folders, and the run folders and cached results of the decks that finished are kept.
 
 ### Outputs
 
@@ -49,6 +51,21 @@ Each profile writes under a folder of its own, `build/<profile>/`, named by the 
 | `profile.txt`, `runs/`, `cache/` | the profile that owns the folder, the ngspice run folders, and cached results |
 
 Every Liberty header names thaw's version and commit, the profile and its SHA-256, the kit and the ngspice version. Every output that carries the profile's shifts (the ageing report and shift table, the aged netlists, the shift, sense and increase reports, the summary and the aged Liberty) quotes, one sentence each, every `thaw-profile:` row of `signoff/pending` that names the profile's file or a profile with the same reaction-diffusion constants. For the example profile these say that its reaction-diffusion constants are not fitted to sky130.
+
+### What a Liberty carries and leaves out
+
+A written Liberty keeps the shipped Liberty's cell, pins, buses, memory groups, header and units, and its limits are those of its own tables, so that OpenSTA reports a slew or load that the tables do not cover instead of extrapolating.
+
+| attribute | where | value |
+|---|---|---|
+| `max_transition` | every input pin whose slew indexes a table (`clk0`, `clk1`, and `addr0` and `addr1` where setup and hold are written) | the tighter of the shipped limit and the tables' last slew, 0.04 ns on the default macro |
+| `max_transition` | an input pin without tables that the shipped Liberty limits (`wmask0`) | the shipped limit |
+| `min_capacitance`, `max_capacitance` | every output bus | the tighter of the shipped limit and the tables' first and last load |
+| `default_max_transition` | library | the shipped value where no output transition of the tables exceeds it, otherwise left out |
+
+The default macro's output transitions reach 1.08 ns fresh and 1.23 ns after 8 years at 85 C within `max_capacitance` (the samples under `runs/`), past the shipped `default_max_transition` of 0.5 ns, and OpenSTA applies that default to output pins only, so it is left out and the header says why. OpenSTA checks a clock pin's slew only with a propagated clock (`set_propagated_clock` and `set_input_transition` on the clock port). With an ideal clock it takes the slew from `set_clock_transition`, extrapolates with it and reports nothing (`thaw-miss:sta-ideal-clock-slew`). A slew of exactly 0.04 ns is reported with slack 0.00 because of OpenSTA's float rounding (`thaw-miss:sta-slew-at-grid-end`).
+
+The header of each Liberty also states, one sentence each, the kit check at the kit's corner with its rows in `signoff/pending`, every row of `signoff/pending` that concerns the file's own tables or arcs (the delay invariants that compare this point, the sense orientation at a skewed duty, the missing `ocv_sigma` and constraint sigma, NMOS PBTI at an aged point), and each timing check or group of the shipped Liberty that the file leaves out with its row (the other pins' setup and hold, `min_pulse_width`, `minimum_period`, `internal_power` and leakage). Which rows concern which files is set in `thaw/writers/open_items.py`, and a row that it does not place stops the writer.
 
 ## Testing
 
@@ -94,7 +111,7 @@ Each read holds the clock low for 6 ns, long enough for the bitline to settle, s
 
 ## Mission profile
 
-A profile is a TOML file. Every physical parameter is a table with `value`, `unit` and `source`, where the source cites a document by title and section or names the thaw run that measured it. thaw has no default for any of them, and a missing key, a missing source, a wrong unit, a value outside its physical range or a garbled file stops the run with the key's name before anything is written.
+A profile is a TOML file. Every physical parameter is a table with `value`, `unit` and `source`, where the source cites a document by title and section or names the thaw run that measured it. thaw has no default for any of them, and a missing key, a missing source, a wrong unit, a value outside its physical range, an unknown or misspelt key (named with the key it most likely stands for), a key given twice or a garbled file stops the run with the key's name before anything is written.
 
 | key | meaning | unit |
 |---|---|---|

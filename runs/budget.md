@@ -50,6 +50,20 @@ On 8 cores the sample grows by about 170 s and pytest no longer adds its 265 to 
 
 From 3734663 the CI sample reads the TT 25 C corner for its kit check alone (its six reads of each port alone), with no capacitance deck, no read of both ports and no Liberty, so the sample has 21 and 35 decks in those two stages in place of 22 and 38.
 
+## What a delivered Liberty says, and the last refusals, counted before CI took them
+
+The limits and open items of each header are written with the Liberty files and run no deck, and the refusals are checked before any step. CI gains their tests and nothing in the sample. The per-run figures come from `python3 -m pytest -q -o addopts= tests/test_refusals.py tests/test_liberty_limits.py tests/test_open_items.py --durations=8` on the work tree of this change on top of 6475add, with the machine otherwise idle, and the sample's figure from `python3 -m thaw run missions/example.toml --ci` on the same tree with every deck in the cache.
+
+| item | count in CI | measured per run | 8 cores | 2 cores, counted |
+|---|---|---|---|---|
+| limits and open items in the writer | 3 Liberty files of the sample | no deck; the whole sample took 27.6 s with every deck from the cache | no change | no change |
+| tests of limits and open items | 31 tests of `tests/test_liberty_limits.py` and `tests/test_open_items.py`, 5 of them an OpenSTA run (the build test runs two) | 0.08 to 0.16 s an OpenSTA run, about 2.5 s for the 31 | beside signoff, which keeps four cores | about 3 s |
+| stop test | 1 test, 3 runs of `thaw run --ci --jobs 2` at once, each stopped once 2 ngspice decks run | 19.6 s: 3 ageing steps of about 10 s of one core each, then 6 operating-point decks for a few seconds | about 20 s beside signoff | about 60 s, since the 3 ageing steps share 2 cores with signoff's two sessions |
+| full-disk test | 1 run to its first write on a 4 kB tmpfs | 6.5 s | beside signoff | about 10 s |
+| other refusal tests | 34 tests of `tests/test_refusals.py` | under 0.1 s each | under 4 s | under 4 s |
+
+On 8 cores pytest runs beside the arcs check (724 to 1,336 s), so CI is counted at the 18 to 33 minutes of the last runs. On 2 cores it is counted at about 47 minutes, the 45.1 minutes of a67dfdd plus about 80 s, within 75.
+
 ## The first run, counted before CI took it
 
 The checks of every input run before any step and simulate nothing, so CI gains only their tests. The CI sample writes the same decks as before into `build/example/`, and the new netlist paths and header lines miss the cache once, which a clean clone starts without.
