@@ -9,10 +9,34 @@
  * has crossed half the supply by 1.1 times its clock-to-output delay. At the table's centre each class
  * was read on the timing cut at the written value, giving the right word, and 30 % short of it, giving
  * another.
- * thaw 0.1.0, commit 3734663d6423
+ * Kit check: read at the kit's corner tt_025C_1v80, each port alone, the same cut gives an access-time
+ * median error of 448.5 % against the shipped Liberty (limit 25 %), so that corner is not delivered
+ * and stands in signoff/pending as thaw:liberty:tt_025C_1v80/present and
+ * mission:liberty:tt_025C_1v80/present.
+ * Open item thaw-unbuilt:monte-carlo-sigma: Monte Carlo sigma and its ocv_sigma tables are not
+ * characterised, and the independent 200-sample reference run at another seed is not built.
+ * Open item thaw-unbuilt:constraint-sigma: Sigma of the setup and hold constraints is not
+ * characterised.
+ * Open item thaw-miss:invariant:mission:rise_transition:85c_1v80_0y: rise_transition falls from
+ * 85c_1v80_0y to 85c_1v80_2y_d50 and 85c_1v80_2y_d75 (longer mission) in 15 of 60 entries, by up to
+ * 66.72 %, while cell_rise grows.
+ * Open item thaw-miss:sta-slew-at-grid-end: OpenSTA 3.1.0 reports an input slew of exactly the grid's
+ * last slew (0.04 ns) as past max_transition with slack 0.00.
+ * Open item thaw-miss:sta-ideal-clock-slew: With an ideal clock OpenSTA checks no clock slew against
+ * max_transition, so a clock slew past the grid is extrapolated without a report unless the clock is
+ * propagated.
+ * Left out of this file: setup_rising and hold_rising of din0, wmask0, csb0, web0 and csb1 (open item
+ * thaw-unbuilt:other-pin-constraints).
+ * Left out of this file: min_pulse_width, minimum_period and internal_power of clk0 and clk1, and
+ * leakage_power and cell_leakage_power of the cell (open item thaw-unbuilt:power-and-pulse-width).
+ * default_max_transition (0.5 ns in the shipped Liberty) is left out, because OpenSTA applies it to
+ * output pins and this file's own output transitions reach 1.08395 ns within max_capacitance. Input
+ * slews are bounded by max_transition on every pin whose slew indexes a table.
+ * thaw 0.1.0, commit 736ae1a08ec9
  * Profile missions/example.toml, SHA-256 9646d999c804a4e8876d9a6a6609c3d332e919f2a38518fa762605ead7adcec5
  * Kit sky130A under $PDK_ROOT (open_pdks 1.0.493, sky130_fd_pr afc63d29f811, sky130_sram_macros 7b40220ebd47)
  * Simulator ngspice-45
+ * Written by thaw run missions/example.toml --point 85c_1v80_8y_d75 --point tt_085C_1v80 --point tt_025C_1v80
  */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
   delay_model : table_lookup;
@@ -119,6 +143,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
     bus (dout0) {
       bus_type : data;
       direction : output;
+      min_capacitance : 0.0017225;
       max_capacitance : 0.02756;
       memory_read () {
         address : addr0;
@@ -175,6 +200,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00440369;
+      max_transition : 0.04;
       timing () {
         related_pin : "clk0";
         timing_type : setup_rising;
@@ -225,6 +251,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       bus_type : wmask;
       direction : input;
       capacitance : 0.00440376;
+      max_transition : 0.04;
     }
 
     pin (csb0) {
@@ -241,11 +268,13 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       direction : input;
       clock : true;
       capacitance : 0.00188874;
+      max_transition : 0.04;
     }
 
     bus (dout1) {
       bus_type : data;
       direction : output;
+      min_capacitance : 0.0017225;
       max_capacitance : 0.02756;
       memory_read () {
         address : addr1;
@@ -302,6 +331,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       bus_type : addr;
       direction : input;
       capacitance : 0.00440564;
+      max_transition : 0.04;
       timing () {
         related_pin : "clk1";
         timing_type : setup_rising;
@@ -357,6 +387,7 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_tt_085C_1v80) {
       direction : input;
       clock : true;
       capacitance : 0.00188834;
+      max_transition : 0.04;
     }
   }
 }

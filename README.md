@@ -63,7 +63,7 @@ A written Liberty keeps the shipped Liberty's cell, pins, buses, memory groups, 
 | `min_capacitance`, `max_capacitance` | every output bus | the tighter of the shipped limit and the tables' first and last load |
 | `default_max_transition` | library | the shipped value where no output transition of the tables exceeds it, otherwise left out |
 
-The default macro's output transitions reach 1.08 ns fresh and 1.23 ns after 8 years at 85 C within `max_capacitance` (the samples under `runs/`), past the shipped `default_max_transition` of 0.5 ns, and OpenSTA applies that default to output pins only, so it is left out and the header says why. OpenSTA checks a clock pin's slew only with a propagated clock (`set_propagated_clock` and `set_input_transition` on the clock port). With an ideal clock it takes the slew from `set_clock_transition`, extrapolates with it and reports nothing (`thaw-miss:sta-ideal-clock-slew`). A slew of exactly 0.04 ns is reported with slack 0.00 because of OpenSTA's float rounding (`thaw-miss:sta-slew-at-grid-end`).
+The default macro's output transitions reach 1.08 ns fresh and 1.23 ns after 8 years at 85 C within `max_capacitance` (the samples under `runs/`, written at 736ae1a), past the shipped `default_max_transition` of 0.5 ns, and OpenSTA applies that default to output pins only, so it is left out and the header says why. OpenSTA checks a clock pin's slew only with a propagated clock (`set_propagated_clock` and `set_input_transition` on the clock port). With an ideal clock it takes the slew from `set_clock_transition`, extrapolates with it and reports nothing (`thaw-miss:sta-ideal-clock-slew`). A slew of exactly 0.04 ns is reported with slack 0.00 because of OpenSTA's float rounding (`thaw-miss:sta-slew-at-grid-end`).
 
 The header of each Liberty also states, one sentence each, the kit check at the kit's corner with its rows in `signoff/pending`, every row of `signoff/pending` that concerns the file's own tables or arcs (the delay invariants that compare this point, the sense orientation at a skewed duty, the missing `ocv_sigma` and constraint sigma, NMOS PBTI at an aged point), and each timing check or group of the shipped Liberty that the file leaves out with its row (the other pins' setup and hold, `min_pulse_width`, `minimum_period`, `internal_power` and leakage). Which rows concern which files is set in `thaw/writers/open_items.py`, and a row that it does not place stops the writer.
 
@@ -235,4 +235,4 @@ Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHE
 
 ## Figures
 
-`runs/budget.md` holds every measured figure (cut size, run time and memory of a read transient, the cut against the whole macro, the kit medians, signoff's run time and the CI time), each with the command and commit that measured it. `runs/` also holds a small Liberty sample and the short result of the whole-macro comparison. A figure that misses its bound stands in `signoff/pending` with its measured error.
+`runs/budget.md` holds every measured figure (cut size, run time and memory of a read transient, the cut against the whole macro, the kit medians, signoff's run time and the CI time), each with the command and commit that measured it. `runs/` also holds the short result of the whole-macro comparison and two Liberty samples, the fresh 85 C corner and `85c_1v80_8y_d75`, written by `thaw run missions/example.toml --point 85c_1v80_8y_d75 --point tt_085C_1v80 --point tt_025C_1v80` at 736ae1a on a build whose cache held every deck of those points but the kit corner's. Their last header lines name that command and commit. A figure that misses its bound stands in `signoff/pending` with its measured error.
