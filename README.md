@@ -235,4 +235,4 @@ Each row of `signoff/pending` is a key and a reason. A key of the form `thaw:CHE
 
 ## Figures
 
-`runs/budget.md` holds every measured figure (cut size, run time and memory of a read transient, the cut against the whole macro, the kit medians, signoff's run time and the CI time), each with the command and commit that measured it. `runs/` also holds the short result of the whole-macro comparison and two Liberty samples, the fresh 85 C corner and `85c_1v80_8y_d75`, written by `thaw run missions/example.toml --point 85c_1v80_8y_d75 --point tt_085C_1v80 --point tt_025C_1v80` at 736ae1a on a build whose cache held every deck of those points but the kit corner's. Their last header lines name that command and commit. A figure that misses its bound stands in `signoff/pending` with its measured error.
+`runs/budget.md` holds every measured figure (cut size, run time and memory of a read transient, the cut against the whole macro, the kit medians, signoff's run time and the CI time), each with the command and commit that measured it. `runs/` also holds the short result of the whole-macro comparison and two Liberty samples, the fresh 85 C corner and `85c_1v80_8y_d75`, written by `thaw run missions/example.toml --point 85c_1v80_8y_d75 --point tt_085C_1v80 --point tt_025C_1v80` at 736ae1a. Their last header lines name that command and commit. A figure that misses its bound stands in `signoff/pending` with its measured error.
