@@ -4,7 +4,7 @@ thaw, the threshold ageing workbench, writes timing models of a sky130 SRAM macr
 
 The POCV `ocv_sigma` tables, the AOCV derates for OpenSTA, the report with error histograms, the other pins' setup and hold, power and pulse width are not built yet, and each stands as a row in `signoff/pending` with every other unmet figure.
 
-The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, with setup and hold at every point, and `make signoff-mission` signs them off. CI reads the TT 1.8 V 25 C corner for its kit check alone, characterises the fresh 85 C corner and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), with setup and hold at the first two, and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered, and the header of every delivered Liberty gives that result. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it.
+The default macro is `sky130_sram_1kbyte_1rw1r_32x256_8`. thaw characterises it fresh at TT 1.8 V 25 C (the kit's corner) and at each corner of the profile, and aged at each mission point of the profile. `make run` characterises all 12 aged points of the example profile and the fresh point of each corner, with setup and hold at every point, and `make signoff-mission` signs them off. CI reads the TT 1.8 V 25 C corner for its kit check alone, characterises the fresh 85 C corner and both 8-year points at 85 C, with '0' stored 75 % and 50 % of the time (`85c_1v80_8y_d75` and `85c_1v80_8y_d50`), with setup and hold at the fresh 85 C corner and `85c_1v80_8y_d75`, and signs off `85c_1v80_8y_d75`. The TT 1.8 V 25 C Liberty misses the kit check by far (the cut reads in about 2 ns where the shipped tables give 0.34 to 0.48 ns), so it is not delivered, and the header of every delivered Liberty gives that result. The kit check reads each port alone, as the kit's tables are defined, and its report gives the median of the slowest read beside it.
 
 ## Running
 
@@ -73,7 +73,7 @@ The header of each Liberty also states, one sentence each, the kit check at the 
 make test
 ```
 
-`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,743 s on 8 cores and 2,706 s on 2 (a67dfdd, each with the machine otherwise idle), and 4,036 s on 2 with a `make run` on the six other cores (3734663), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
+`make test` builds the CI sample, prints `signoff/pending`, and runs the tests beside `signoff run signoff/thaw.toml`, whose arcs check keeps only four cores busy, printing the tests' log after signoff's. It fails when any of these fails. As `.ci/run` in CI on a clean clone it took 1,217 s on 8 cores and 2,747 s on 2 (87e3551, each with the machine otherwise idle), most of it in the thaw sample and signoff's arcs check (`runs/budget.md`). `signoff` is the project's sign-off command. It is installed on the machine beside the other tools (`signoff --version` and `signoff help`), it is not part of this repository, and only its last line `SIGNOFF PASS` means signed off. CI runs `.ci/run`, which checks that the tools are present, prints their versions and calls `make test`. It works with an empty `HOME`. The whole-macro comparison under `tests/slow/` is left out of `make test`, and you run it with `python3 -m pytest -o addopts= tests/slow`.
 
 ## Tools
 
