@@ -18,7 +18,7 @@ from joblib import Parallel, delayed
 
 from thaw.errors import InputError
 
-# Decks, their measure output and the solver settings are verified on ngspice 45 alone, the version CI runs.
+# Decks, their measure output and the solver settings have been run on ngspice 45 alone, the version CI runs.
 # Another major version can change how a measure prints or how an operating point converges.
 NGSPICE_MAJOR = (45, 45)
 
