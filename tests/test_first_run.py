@@ -25,18 +25,24 @@ CASES = ROOT / "tests" / "cases" / "first_run"
 CELL = "sky130_sram_1kbyte_1rw1r_32x256_8"
 
 
-def refused_run(capsys, arguments: list[str], build: Path) -> str:
-    """Run the command line on an input that must be refused: exit 1, one line, nothing written."""
+def refused_run(capsys, arguments: list[str], build: Path | None = None) -> str:
+    """Run the command line on an input that must be refused: exit 1, one line, no usage text, and with a build
+    folder given, nothing written there."""
+    if build is not None:
+        arguments = arguments + ["--build", str(build)]
+    shown = capsys.readouterr().out
     started = time.monotonic()
-    status = main(arguments + ["--build", str(build)])
+    status = main(arguments)
     printed = capsys.readouterr()
+    print(shown, end="")
     print(f"thaw {' '.join(arguments)}: exit {status} in {time.monotonic() - started:.2f} s: {printed.err.strip()}")
     assert status == 1
     assert printed.out == ""
     lines = printed.err.splitlines()
     assert len(lines) == 1 and lines[0].startswith("thaw: error: "), printed.err
-    assert "Traceback" not in printed.err
-    assert not build.exists(), f"a refused run wrote {sorted(build.rglob('*'))}"
+    assert "Traceback" not in printed.err and "usage" not in printed.err
+    if build is not None:
+        assert not build.exists(), f"a refused run wrote {sorted(build.rglob('*'))}"
     return lines[0].removeprefix("thaw: error: ")
 
 

@@ -123,15 +123,21 @@ def macro_with_setup(shipped) -> MacroModel:
     return replace(model, arcs=model.arcs + arcs)
 
 
-def reported_slews(tmp_path: Path, slew_ns: float, propagated: bool) -> dict[str, str]:
-    """Run OpenSTA on one macro instance and return the pins it reports past max_transition, with their slack."""
-    sta = shutil.which("sta")
-    if sta is None:
-        pytest.fail("sta is not on PATH")
+def case_library(tmp_path: Path) -> Path:
+    """The default macro's Liberty with setup and hold on the address buses, written and read back."""
     shipped = read_shipped(shipped_path())
     model = macro_with_setup(shipped)
     library = write_liberty(model, shipped, tmp_path / "macro.lib")
     read_back(library, model, shipped)
+    return library
+
+
+def reported_slews(tmp_path: Path, slew_ns: float, propagated: bool, library: Path | None = None) -> dict[str, str]:
+    """Run OpenSTA on one macro instance and return the pins it reports past max_transition, with their slack."""
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta is not on PATH")
+    library = library or case_library(tmp_path)
     clock = (f"set_propagated_clock [get_clocks clk0]\nset_input_transition {slew_ns} [get_ports clk0]\n" if propagated
              else f"set_clock_transition {slew_ns} [get_clocks clk0]\n")
     script = tmp_path / "slews.tcl"
@@ -199,17 +205,6 @@ def test_built_liberty_limits_and_opensta_at_the_grid_end(tmp_path):
     assert "default_max_transition (0.5 ns in the shipped Liberty) is left out" in path.read_text()
 
     print("OpenSTA on the built file, 0.1 ps past and 1 fs inside the grid's end")
-    for slew, expected in ((GRID_END_NS + 0.0001, True), (GRID_END_NS - 0.000001, False)):
-        script = tmp_path / "slews.tcl"
-        script.write_text(
-            f"read_liberty {path}\nread_verilog {CASES / 'macro_top.v'}\nlink_design macro_top\n"
-            "create_clock -name clk0 -period 20 [get_ports clk0]\nset_propagated_clock [get_clocks clk0]\n"
-            f"set_input_transition {slew} [get_ports {{clk0 addr0*}}]\n"
-            "set_input_delay 1 -clock clk0 [get_ports addr0*]\n"
-            "report_check_types -max_slew -violators\nputs checked\n")
-        result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        assert result.returncode == 0 and "checked" in output and "Warning" not in output, output
-        found = set(re.findall(r"^macro/(\S+)\s.*\(VIOLATED\)", output, re.M))
-        print(f"  {slew} ns: {sorted(found) or 'nothing'}")
-        assert ({"clk0", "addr0[0]"} <= found) if expected else not found
+    past = reported_slews(tmp_path, GRID_END_NS + 0.0001, propagated=True, library=path)
+    assert {"clk0"} | {f"addr0[{bit}]" for bit in range(8)} <= set(past)
+    assert reported_slews(tmp_path, GRID_END_NS - 0.000001, propagated=True, library=path) == {}

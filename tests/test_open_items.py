@@ -130,7 +130,12 @@ def test_every_row_of_the_pending_list_has_a_scope():
     scopes = {key: open_items.row_scope(key) for key in rows}
     print(f"{len(scopes)} rows: " + ", ".join(f"{scope} {list(scopes.values()).count(scope)}"
                                                 for scope in sorted(set(scopes.values()))))
-    assert scopes
+    known = {scope for _, scope in open_items.SCOPES}
+    assert scopes and set(scopes.values()) <= known
+    for key in ("thaw-unbuilt:monte-carlo-sigma", "thaw:liberty:tt_025C_1v80/present", "thaw-budget:pytest"):
+        if key in rows:
+            assert scopes[key] == {"thaw-unbuilt:monte-carlo-sigma": "every", "thaw-budget:pytest": "none"}.get(
+                key, "present"), key
 
 
 def test_a_row_without_a_scope_stops_the_writer(tmp_path):
