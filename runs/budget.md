@@ -71,6 +71,7 @@ On 8 cores pytest runs beside the arcs check (724 to 1,336 s), so CI is counted 
 | CI on 8 cores, the machine otherwise idle | 1,217 s (20.3 minutes), green; thaw's sample 400.7 s (operating points 14.0 s and 12.0 s, capacitance, window reads and 16 bench sessions 103.4 s, 19 reads and 16 confirmation reads 200.7 s), pytest 807 passed and 6 expected failures in 257.3 s beside signoff, signoff liberty 4 s, logic 78 s, arcs 797 s, faults 6 of 6 in 6 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | 87e3551 |
 | CI on 2 cores, the machine otherwise idle | 2,747 s (45.8 minutes), green; thaw's sample 1,092.5 s (operating points 10.8 s and 18.5 s, capacitance, window reads and 16 bench sessions 327.7 s), pytest 807 passed and 6 expected failures in 502.3 s beside signoff (419.8 s at a67dfdd), signoff liberty 4 s, logic 88 s, arcs 1,633 s, faults 6 of 6 in 13 s, SIGNOFF OPEN on the TT 25 C corner only. Within the 75-minute target | `HOME= taskset -c 0,1 bash .ci/run` on a clean clone | 87e3551 |
 | CI on 8 cores at the head of this change (a comment changed since 87e3551), the machine otherwise idle | 1,294 s (21.6 minutes), green; thaw's sample 388.5 s, pytest 807 passed and 6 expected failures in 264.9 s beside signoff, signoff liberty 5 s, logic 85 s, arcs 888 s, faults 6 of 6 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | c8ed546 |
+| CI on 8 cores after the test helpers were merged (tests only changed since c8ed546), the machine otherwise idle | 1,276 s (21.3 minutes), green; thaw's sample 383.7 s, pytest 807 passed and 6 expected failures in 288.9 s beside signoff, signoff liberty 5 s, logic 80 s, arcs 876 s, faults 6 of 6 in 7 s, SIGNOFF OPEN on the TT 25 C corner only | `HOME= bash .ci/run` on a clean clone | d741477 |
 
 ## The first run, counted before CI took it
 
