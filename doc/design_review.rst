@@ -971,3 +971,9 @@ calibrated example gave C14.
        signoff takes no pending row for an accuracy miss. A denser load axis costs no read, because every
        load is carried by bits of the same read, and is the fix in view. It is not built.
      - ``make signoff-mission`` and signoff in CI.
+   * - C15
+     - At 25 C gate inputs hold an output's plateau below half the supply, so ``cell_rise`` into them is
+       more than 5 % later than the table.
+     - medium
+     - The README states that the tables hold for a capacitive load.
+     - None.

@@ -106,7 +106,7 @@ The merged write path is exact while the pins of a bus move together, as they do
 
 The cut powers up in the precharge phase of its first read. The clocks start high, every bitline starts precharged, and every flop, master and slave, starts holding the level that its input pin has in that read, so the first falling clock edge moves every output bit up. The sense amplifier's output follows the bitline before the sense enable fires and returns low when the rising clock edge starts the precharge. The written Liberty therefore has a `falling_edge` arc with `cell_rise` and `rise_transition` and a `rising_edge` arc with `cell_fall` and `fall_transition` for each output bus. thaw also writes a behavioural Verilog view of the cut for each delivered point, `build/<profile>/verilog/<point>/<cell>.v`, with the same return to zero, the stored words of the selected row and a `specify` block whose delays are the fastest entries of that point's tables, and one whose delays are the fastest of every delivered point, `build/<profile>/verilog/every_point/<cell>.v`. signoff compares the cut with that view.
 
-Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. `build/<profile>/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
+Each read holds the clock low for 6 ns, long enough for the bitline to settle, so the return to zero does not depend on the low phase. Decks limit the time step to 10 ps, which gave delays within 0.14 % of a 1 ps step on the cut. thaw solves the cut's start state once per corner and writes it into the netlist as `.nodeset` lines, so every read, and every signoff run of the same netlist, reaches its operating point without gmin stepping (`runs/solver_settings.md`). The rising output follows the bitline to a plateau before the sense enable snaps it to the rail, so its 90 % point, and with it the rise transition, is far more sensitive than its delay. The tables hold for a capacitive load, which is what NLDM indexes. Where the plateau lies near half the supply, as at 25 C, gate inputs on an output hold it below half the supply until the sense enable fires, so `cell_rise` into standard-cell inputs was found later than the table by more than the 5 % bound (four `sky130_fd_sc_hd__inv_2` inputs on `dout0[31]` at `25c_1v80_8y_d75`). `build/<profile>/report/plateau_<corner>.txt` gives each rising output's level when the sense enable fires beside its transition.
 
 `python3 -m thaw.comparison` builds and runs the whole macro and any mix of the reductions from the same deck, and `tests/slow/test_cut_against_full.py` holds the cut to the whole macro (`runs/cut_against_full.md`).
 
