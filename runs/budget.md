@@ -97,14 +97,15 @@ The slower of the last two clean runs on 8 cores is 1,751 s (29.2 minutes), with
 
 ## CI on a slower host
 
-The two runs below are of the same decks as 9ab839e (only the README and the design review changed), on a host whose CPU reports itself as an Intel Xeon at 2.00 GHz. thaw's sample took 1.9 times as long on 8 cores as at 9ab839e and 2.0 times as long on 2 cores as at 87e3551, and signoff's arcs check 2.0 and 1.9 times as long (1,626 s against 826 s, and 3,056 s against 1,633 s).
+The runs below are of the same decks as 9ab839e (only the README, the design review, this file and `signoff/pending` changed), on a host whose CPU reports itself as an Intel Xeon at 2.00 GHz. thaw's sample took 1.9 times as long on 8 cores as at 9ab839e and 2.0 times as long on 2 cores as at 87e3551, and signoff's arcs check 2.0 and 1.9 times as long (1,626 s against 826 s, and 3,056 s against 1,633 s).
 
 | item | figure | command | commit |
 |---|---|---|---|
 | CI on 8 cores, the machine otherwise idle | 2,422 s (40.4 minutes), green; thaw's sample 766.1 s (ageing 23.1 s, operating points 25.7 s and 23.2 s, stress 75.7 s, capacitance, window reads and setup and hold 211.1 s, 35 reads and confirmations 376.6 s), pytest 899 passed and 6 expected failures in 704.6 s beside signoff, signoff liberty 12 s, logic 171 s, arcs 552 of 552 in 1,626 s, faults 6 of 6 in 11 s, SIGNOFF OPEN on the TT 25 C corner and `85c_1v80_8y_d75` | `bash .ci/run` with `HOME` an empty folder, on a clean clone | 6b43857 |
+| CI on 8 cores, the machine otherwise idle, with only `runs/budget.md` and `signoff/pending` changed since 6b43857 | 2,602 s (43.4 minutes), green; thaw's sample 830.2 s (ageing 25.5 s, operating points 27.2 s and 24.8 s, stress 78.5 s, capacitance, window reads and setup and hold 223.9 s, 35 reads and confirmations 415.8 s), pytest 899 passed and 6 expected failures in 639.2 s beside signoff, signoff liberty 11 s, logic 172 s, arcs 552 of 552 in 1,739 s, faults 6 of 6 in 14 s, SIGNOFF OPEN as at 6b43857 | `bash .ci/run` with `HOME` an empty folder, on a clean clone | 73e5073 |
 | CI on 2 cores, the machine otherwise idle | 5,294 s (88.2 minutes), green; thaw's sample 2,188.7 s (ageing 20.9 s, operating points 22.4 s and 34.5 s, stress 159.5 s, capacitance, window reads and setup and hold 636.6 s, 35 reads and confirmations 1,281.1 s), pytest 899 passed and 6 expected failures in 1,102.2 s beside signoff, signoff liberty 12 s, logic 165 s, arcs 552 of 552 in 3,056 s, faults 6 of 6 in 29 s, SIGNOFF OPEN as on 8 cores | `taskset -c 0,1 bash .ci/run` with `HOME` an empty folder, on a clean clone | 6b43857 |
 
-The slower of the last two clean runs on 8 cores is now 2,422 s, past the 40-minute target by 22 s, and the 2-core run is past both the 60-minute goal and the 75-minute target. On the earlier host the 2-core CI took 45.8 minutes, and a host 2.7 times slower than that would take about 124 minutes, past the 120-minute bound. Both stand in `signoff/pending` (`thaw-budget:ci-eight-cores`, `thaw-budget:ci-two-cores`). Which cut to the sample or to the signed-off netlist would bring them back was not measured.
+The slower of the last two clean runs on 8 cores is now 2,602 s (73e5073), past the 40-minute target by 3.4 minutes, and the 2-core run is past both the 60-minute goal and the 75-minute target. On the earlier host the 2-core CI took 45.8 minutes, and a host 2.7 times slower than that would take about 124 minutes, past the 120-minute bound. Both stand in `signoff/pending` (`thaw-budget:ci-eight-cores`, `thaw-budget:ci-two-cores`). Which cut to the sample or to the signed-off netlist would bring them back was not measured.
 
 ## The first run, counted before CI took it
 
